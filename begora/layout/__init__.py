@@ -1,0 +1,113 @@
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "prBoundary": (189, 4),
+}
+
+VIA = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
+VIA_SIZE = 0.19
+VIA_SPACE = 0.22
+CONT_SIZE = 0.16
+CONT_SPACE = 0.18
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def load_kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; the SG13_dev PCells live under $PDK_ROOT/ihp-sg13g2")
+    python = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    if not python.is_dir():
+        raise KitError(f"no IHP SG13G2 KLayout library under {python}")
+    for entry in (str(python / "pycell4klayout-api" / "source" / "python"), str(python)):
+        if entry not in sys.path:
+            sys.path.insert(0, entry)
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    library = db.Library.library_by_name("SG13_dev")
+    if library is None:
+        raise KitError("the SG13_dev PCell library did not register")
+    return library
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+class Canvas:
+    def __init__(self, name):
+        load_kit()
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+
+    def pcell(self, name, x, y, rotation=0, **parameters):
+        text = {key: str(value) for key, value in parameters.items()}
+        cell = self.layout.create_cell(name, "SG13_dev", text)
+        if cell is None:
+            raise KitError(f"SG13_dev has no PCell {name}")
+        trans = db.Trans(rotation, False, um(x), um(y))
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        return cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1)))
+        self.top.shapes(self.index[layer]).insert(box)
+        return box
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        # an array of cuts centred in the box, as many as fit
+        pitch = size + space
+        columns = max(1, int((x1 - x0 - size) / pitch + 1e-9) + 1)
+        rows = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
+        left = (x0 + x1 - (columns - 1) * pitch - size) / 2
+        bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+        for column in range(columns):
+            for row in range(rows):
+                cx = round((left + column * pitch) / 0.005) * 0.005
+                cy = round((bottom + row * pitch) / 0.005) * 0.005
+                self.rect(layer, cx, cy, cx + size, cy + size)
+
+    def via(self, name, x0, y0, x1, y1):
+        lower, upper = VIA[name]
+        self.rect(lower, x0, y0, x1, y1)
+        self.rect(upper, x0, y0, x1, y1)
+        self.cuts(name, x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05, VIA_SIZE, VIA_SPACE)
+
+    def pin(self, layer, net, x0, y0, x1, y1):
+        self.rect(layer, x0, y0, x1, y1)
+        self.rect(layer + ".pin", x0, y0, x1, y1)
+        text = db.Text(net, db.Trans(um((x0 + x1) / 2), um((y0 + y1) / 2)))
+        self.top.shapes(self.index[layer + ".pin"]).insert(text)
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)
+        return path

@@ -1,0 +1,178 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from begora.layout import CONT_SIZE, CONT_SPACE, VIA_SIZE, VIA_SPACE, Canvas, KitError, um
+from begora.sizes import load_stage
+
+RING = 0.78
+RING_GAP = 3.0
+CHANNEL = 4.0
+BUS_MARGIN = 0.3
+BUS_HEIGHT = 1.2
+STRIP = 0.3
+BAR_GAP = 0.3
+BAR = 0.4
+RES_PITCH = 2.0
+RES_GAP = 4.0
+TAP = 1.0
+WELL_MARGIN = 1.5
+
+
+def _shapes(cell, layout, layer):
+    index = layout.find_layer(*layer)
+    boxes = []
+    if index is None:
+        return boxes
+    for shape in cell.begin_shapes_rec(index).each():
+        if shape.shape().is_box() or shape.shape().is_polygon():
+            boxes.append(shape.shape().bbox().transformed(shape.trans()))
+    return sorted(boxes, key=lambda box: (box.left, box.bottom))
+
+
+def _mos(canvas, name, x, y, finger, fingers, length):
+    cell = canvas.pcell(name, x, y, w=f"{finger * fingers:.4f}u", ng=fingers, l=f"{length:.4f}u")
+    dbu = canvas.layout.dbu
+    strips = _shapes(cell, canvas.layout, (6, 0))
+    gates = [box for box in _shapes(cell, canvas.layout, (5, 0)) if box.height() * dbu > finger]
+    if len(gates) != fingers:
+        raise KitError(f"{name}: expected {fingers} gate fingers in the PCell, found {len(gates)}")
+    columns = sorted({box.left for box in strips})
+    lefts = []
+    for left in columns:
+        if not lefts or left - lefts[-1] > um(0.3):
+            lefts.append(left)
+    if len(lefts) != fingers + 1:
+        raise KitError(f"{name}: expected {fingers + 1} diffusion strips, found {len(lefts)}")
+    diffusion = [left * dbu - 0.07 + x for left in lefts]
+    gate_x = [(box.left * dbu + x, box.right * dbu + x) for box in gates]
+    return diffusion, gate_x
+
+
+def _strips(canvas, lefts, y0, height):
+    for left in lefts:
+        canvas.rect("Metal1", left, y0, left + STRIP, y0 + height)
+
+
+def _bus(canvas, lefts, y0, y1, x0, x1):
+    canvas.rect("Metal2", x0, y0, x1, y1)
+    for left in lefts:
+        canvas.cuts("Via1", left + (STRIP - VIA_SIZE) / 2, y0 + 0.05, left + (STRIP + VIA_SIZE) / 2, y1 - 0.05,
+                    VIA_SIZE, VIA_SPACE)
+
+
+def _gate_bar(canvas, gates, edge, direction):
+    near = edge + direction * BAR_GAP
+    far = near + direction * BAR
+    for left, right in gates:
+        canvas.rect("GatPoly", left, edge, right, far)
+        centre = (left + right) / 2
+        canvas.cuts("Cont", centre - CONT_SIZE / 2, min(near, far), centre + CONT_SIZE / 2, max(near, far),
+                    CONT_SIZE, CONT_SPACE)
+    canvas.rect("GatPoly", gates[0][0], near, gates[-1][1], far)
+    return min(near, far), max(near, far)
+
+
+def build(sizes):
+    canvas = Canvas("xo_amp")
+    finger_n = sizes.nmos_finger_um
+    finger_p = sizes.pmos_finger_um
+    for device, finger in (("nmos", finger_n), ("pmos", finger_p)):
+        if finger < 2 * BUS_HEIGHT + 3 * BUS_MARGIN:
+            raise KitError(f"{device} fingers of {finger} um leave no room for the two buses of the layout")
+
+    x_dev = RING + RING_GAP
+    y_n = RING + RING_GAP
+    y_p = y_n + finger_n + CHANNEL
+
+    # transistors
+    n_lefts, n_gates = _mos(canvas, "nmosHV", x_dev, y_n, finger_n, sizes.nmos_fingers, sizes.length_um)
+    p_lefts, p_gates = _mos(canvas, "pmosHV", x_dev, y_p, finger_p, sizes.pmos_fingers, sizes.length_um)
+    right = max(n_lefts[-1], p_lefts[-1]) + STRIP
+    _strips(canvas, n_lefts, y_n, finger_n)
+    _strips(canvas, p_lefts, y_p, finger_p)
+
+    # thick oxide over both rows and the gate bars
+    canvas.rect("ThickGateOx", x_dev - 1.0, y_n - 1.0, right + 1.0, y_p + finger_p + 1.0)
+
+    # gates joined in the channel
+    n_bar = _gate_bar(canvas, n_gates, y_n + finger_n + 0.18, +1)
+    p_bar = _gate_bar(canvas, p_gates, y_p - 0.18, -1)
+    gate_y0 = n_bar[0] + 0.05
+    gate_y1 = p_bar[1] - 0.05
+    canvas.rect("Metal1", x_dev, gate_y0, right, gate_y1)
+
+    # source and drain buses
+    bot = (y_n + BUS_MARGIN, y_n + BUS_MARGIN + BUS_HEIGHT)
+    n_out = (y_n + finger_n - BUS_MARGIN - BUS_HEIGHT, y_n + finger_n - BUS_MARGIN)
+    p_out = (y_p + BUS_MARGIN, y_p + BUS_MARGIN + BUS_HEIGHT)
+    top = (y_p + finger_p - BUS_MARGIN - BUS_HEIGHT, y_p + finger_p - BUS_MARGIN)
+    _bus(canvas, n_lefts[0::2], *bot, x_dev, right)
+    _bus(canvas, n_lefts[1::2], *n_out, x_dev, right)
+    _bus(canvas, p_lefts[1::2], *p_out, x_dev, right)
+    _bus(canvas, p_lefts[0::2], *top, x_dev, right)
+    canvas.rect("Metal2", x_dev, n_out[0], right, p_out[1])
+
+    # feedback resistor chain, both ends at the bottom
+    x_res = right + RES_GAP
+    y_res = RING + RING_GAP
+    length = sizes.feedback_length_um
+    pads = []
+    for segment in range(sizes.feedback_segments):
+        x = x_res + segment * RES_PITCH
+        canvas.pcell("rhigh", x, y_res, w=f"{sizes.feedback_width_um:.4f}u", l=f"{length:.4f}u", b=0)
+        pads.append((x + 0.02, x + sizes.feedback_width_um - 0.02))
+    pad_low = (y_res - 0.41, y_res - 0.15)
+    pad_high = (y_res + length + 0.15, y_res + length + 0.41)
+    for segment in range(sizes.feedback_segments - 1):
+        rows = pad_high if segment % 2 == 0 else pad_low
+        canvas.rect("Metal1", pads[segment][0], rows[0], pads[segment + 1][1], rows[1])
+
+    # IN down to the first segment
+    x_in = right + 1.5
+    canvas.rect("Metal1", right, gate_y0, x_in + 0.5, gate_y1)
+    canvas.rect("Metal1", x_in, pad_low[0], x_in + 0.5, gate_y1)
+    canvas.rect("Metal1", x_in, pad_low[0], pads[0][1], pad_low[1])
+
+    # OUT over the chain to the last segment
+    last = pads[-1]
+    out_y0 = n_out[0]
+    canvas.rect("Metal2", right, out_y0, last[1] + 0.05, out_y0 + 1.0)
+    canvas.rect("Metal2", last[0] - 0.05, pad_low[0], last[1] + 0.05, out_y0 + 1.0)
+    centre = (last[0] + last[1]) / 2
+    canvas.rect("Via1", centre - VIA_SIZE / 2, pad_low[0] + 0.035, centre + VIA_SIZE / 2, pad_low[0] + 0.035 + VIA_SIZE)
+
+    # well tie and well
+    tap_y = y_p + finger_p + WELL_MARGIN
+    canvas.pcell("ntap1", x_dev - 1.0, tap_y, w=f"{right - x_dev + 2.0:.4f}u", l=f"{TAP:.4f}u")
+    canvas.rect("Metal1", x_dev - 1.0 + 0.08, tap_y + 0.16, right + 1.0 - 0.08, tap_y + TAP - 0.16)
+    canvas.rect("NWell", x_dev - WELL_MARGIN, y_p - WELL_MARGIN, right + WELL_MARGIN, tap_y + TAP + 0.5)
+
+    # substrate ring
+    width = x_res + (sizes.feedback_segments - 1) * RES_PITCH + sizes.feedback_width_um + RING_GAP
+    height = max(tap_y + TAP + 0.5, y_res + length + 0.61) + RING_GAP
+    outer_x = width + RING
+    outer_y = height + RING
+    canvas.pcell("ptap1", 0, 0, w=f"{outer_x:.4f}u", l=f"{RING:.4f}u")
+    canvas.pcell("ptap1", 0, height, w=f"{outer_x:.4f}u", l=f"{RING:.4f}u")
+    canvas.pcell("ptap1", 0, RING, w=f"{RING:.4f}u", l=f"{height - RING:.4f}u")
+    canvas.pcell("ptap1", width, RING, w=f"{RING:.4f}u", l=f"{height - RING:.4f}u")
+    inset = 0.14
+    canvas.rect("Metal1", inset, inset, outer_x - inset, RING - inset)
+    canvas.rect("Metal1", inset, height + inset, outer_x - inset, outer_y - inset)
+    canvas.rect("Metal1", inset, inset, RING - inset, outer_y - inset)
+    canvas.rect("Metal1", width + inset, inset, outer_x - inset, outer_y - inset)
+    canvas.rect("prBoundary", 0, 0, outer_x, outer_y)
+
+    # ports
+    canvas.pin("Metal1", "IN", x_dev, gate_y0, x_dev + 2.0, gate_y1)
+    canvas.pin("Metal2", "OUT", x_dev, n_out[1], x_dev + 2.0, p_out[0])
+    canvas.pin("Metal2", "TOP", x_dev, top[0], x_dev + 2.0, top[1])
+    canvas.pin("Metal2", "BOT", x_dev, bot[0], x_dev + 2.0, bot[1])
+    canvas.pin("Metal1", "NWELL", x_dev, tap_y + 0.16, x_dev + 2.0, tap_y + TAP - 0.16)
+    canvas.pin("Metal1", "VSS", inset, inset, RING - inset, RING - inset + 2.0)
+    return canvas
+
+
+def write(sizes_path, gds_path):
+    return build(load_stage(sizes_path)).write(gds_path)

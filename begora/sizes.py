@@ -1,0 +1,108 @@
+import math
+import tomllib
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+GRID_UM = 0.005
+FINGER_MIN_UM = 0.3
+LENGTH_MIN_UM = 0.45
+RHIGH_WIDTH_MIN_UM = 0.5
+RHIGH_LENGTH_MIN_UM = 0.96
+
+
+class SizesError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class StageSizes:
+    length_um: float
+    nmos_width_um: float
+    nmos_fingers: int
+    pmos_width_um: float
+    pmos_fingers: int
+    feedback_width_um: float
+    feedback_length_um: float
+    feedback_segments: int
+
+    @property
+    def nmos_finger_um(self):
+        return self.nmos_width_um / self.nmos_fingers
+
+    @property
+    def pmos_finger_um(self):
+        return self.pmos_width_um / self.pmos_fingers
+
+    @property
+    def feedback_ohm(self):
+        return self.feedback_segments * rhigh_ohm(self.feedback_width_um, self.feedback_length_um)
+
+
+def rhigh_ohm(width_um, length_um):
+    # the kit's xschem symbol value for an unbent rhigh
+    w = width_um * 1e-6
+    return 1.6e-4 / w + 1360.0 * length_um * 1e-6 / (w - 0.04e-6)
+
+
+def _on_grid(value):
+    return math.isclose(value / GRID_UM, round(value / GRID_UM), abs_tol=1e-6)
+
+
+def _number(table, key, path, section, kind):
+    where = f"{path}: [{section}] {key}"
+    if key not in table:
+        raise SizesError(f"{where} is missing")
+    value = table[key]
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise SizesError(f"{where} must be a whole number, not {value!r}")
+        if value < 1:
+            raise SizesError(f"{where} must be at least 1, not {value}")
+        return value
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizesError(f"{where} must be a number in um, not {value!r}")
+    if value <= 0:
+        raise SizesError(f"{where} must be positive, not {value}")
+    return float(value)
+
+
+def load_stage(path, section="xo_amp"):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizesError(f"{path}: no such sizes file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{path}: not readable as TOML ({error})") from None
+    if section not in data or not isinstance(data[section], dict):
+        raise SizesError(f"{path}: [{section}] is missing")
+    table = data[section]
+    known = {field.name: field.type for field in fields(StageSizes)}
+    for key in table:
+        if key not in known:
+            raise SizesError(f"{path}: [{section}] {key} is not a size of the stage")
+    values = {name: _number(table, name, path, section, int if kind in (int, "int") else float)
+              for name, kind in known.items()}
+    sizes = StageSizes(**values)
+
+    def fail(key, text):
+        raise SizesError(f"{path}: [{section}] {key} {text}")
+
+    if sizes.length_um < LENGTH_MIN_UM:
+        fail("length_um", f"is below the HV minimum of {LENGTH_MIN_UM} um")
+    for device in ("nmos", "pmos"):
+        finger = getattr(sizes, f"{device}_finger_um")
+        if finger < FINGER_MIN_UM:
+            fail(f"{device}_fingers", f"gives fingers of {finger:.4g} um, below {FINGER_MIN_UM} um")
+        if not _on_grid(finger):
+            fail(f"{device}_fingers", f"gives fingers of {finger:.6g} um, off the {GRID_UM} um grid")
+    for key in ("length_um", "feedback_width_um", "feedback_length_um"):
+        if not _on_grid(getattr(sizes, key)):
+            fail(key, f"is off the {GRID_UM} um grid")
+    if sizes.feedback_width_um < RHIGH_WIDTH_MIN_UM:
+        fail("feedback_width_um", f"is below the rhigh minimum of {RHIGH_WIDTH_MIN_UM} um")
+    if sizes.feedback_length_um < RHIGH_LENGTH_MIN_UM:
+        fail("feedback_length_um", f"is below the rhigh minimum of {RHIGH_LENGTH_MIN_UM} um")
+    if sizes.feedback_segments % 2:
+        fail("feedback_segments", "must be even, so that both ends of the chain lie at the bottom")
+    return sizes

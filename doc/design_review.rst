@@ -1,0 +1,109 @@
+Design review findings
+======================
+
+This table holds the fourteen findings of the design review of the plan. Each row gives the case that failed, how much it mattered, the fix that the project adopted in the architecture and the locked specification, and the test or run that covers it now. Where a finding is not covered yet, the row names the part of the architecture's order of work that will cover it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every oscillator bench began from an operating point with EN already high, although a constant-gm loop can rest at zero current and FAST had no driver. A core whose bias never starts passed every row.
+     - blocking
+     - A start-up branch in the bias. FAST is driven by the chip, and the core must still start with FAST low. The locked row ``enable_settle`` is measured from an EN-low state, and the fault ``no_bias_startup`` removes the start-up branch.
+     - not covered yet; the enable bench at every corner and the ``no_bias_startup`` fault, which come with the constant-gm bias cell
+   * - 2
+     - At ss, -30 °C and 2.97 V a two-stage stack of 1 µm devices leaves only 40 to 110 mV for the current source. The source falls into triode at the lowest supply, and the stack loses current and gm there.
+     - fails ``gm_margin`` and ``pushing``
+     - N = 2 at every corner with L near the minimum, rppd for the bias resistor, and the headroom held by the sizer as a hard constraint with at least 0.25 V for the source at the largest bias current. Signoff can neither compare nor extract an isolbox, so the upper NMOS body stays on the substrate and each PMOS well takes 0.3 to 0.4 V of forward bias instead.
+     - Partly covered by the stack bench on the drawn and extracted stage ``xo_amp`` (``benches/xo_amp_stack.sp``, rows ``stack_budget`` and ``well_current`` of ``signoff/xo39m25.toml``) in the run ``signoff run signoff/xo39m25.toml``. It measures two stacked stages at 30 and 40 µA at the seven locked corners, with each PMOS well on its own TOP and 0.3 V and 0.4 V below it. Not covered yet for the sizer's headroom constraint and for margin and pushing at ss_cold, which come with the N-stage model and sizer, the margin bench and the pushing bench.
+   * - 3
+     - A one-stage core needs about 60 µA for a margin of 3 at ss and 80 °C, and about 105 µA at ff_hot, before the bias current is counted.
+     - fails ``core_current``
+     - The sizer reports N = 1 as a miss of ``core_current`` and never chooses it silently.
+     - not covered yet; the sizer's output at every corner, which comes with the N-stage model and the sizer
+   * - 4
+     - Pushing taken from Im(Y)/ω of the core as a load capacitance reads 2.04 ppm where the true spread is 0.38 ppm. Taken from the series capacitance of the core alone it reads zero for a design that really moves 1.06 ppm.
+     - false fail or false pass of ``pushing``
+     - Ceff = −1/(ω · Im Z) across the crystal pins with C0, the board capacitors and the core, and f = fs (1 + Cm / Ceff)^½ at 0.9, 1.0 and 1.1 times the supply.
+     - not covered yet; a unit test of the pin network on an ideal transconductor (Ceff of 8.167 pF at gm = 0 and 8.061 pF at a margin of 3), which comes with the critical-gm equation, and the pushing bench at ff_cold and ss_cold, which comes with the whole core layout
+   * - 5
+     - The spread grows with the square of the margin, so the strongest corner caps the margin from above. With the paper's bias, whose RN moves by 3 % over the supply range, the spread reaches 1.3 ppm even when read correctly.
+     - fails ``pushing``
+     - A cascoded bias generator and a long-channel current source keep the gm change within 2 % from 2.97 to 3.63 V. The sizer bounds M_max² · δ at every corner, with the bound given under `Cases from the second review`_.
+     - not covered yet; the sizer's check at every corner, which comes with the N-stage model and the sizer, and the pushing bench, which comes with the whole core layout
+   * - 6
+     - Swing transients of 300 cycles ended before the self-bias loop had settled, so the bisection landed near twice or half the true amplitude.
+     - fails ``swing_out`` in either sense
+     - One slow ramp of the forced motional current after a settling phase, a settle test that fails the bench and prints the cycles used, and the DC loop's time constant bounded by the sizer to 500 cycles.
+     - not covered yet; the swing bench, which comes with the whole core layout, and a test in which the swing at tt agrees within 2 % with a fixed-amplitude run of 10,000 cycles
+   * - 7
+     - The first cycle counts of the benches came to about 52 CPU-minutes per oscillator design, and the 60,000-cycle noise run was still too short to resolve 1 kHz.
+     - exceeds the CI budget
+     - Start-up from σ of the margin bench and the enable bench, swing in one ramp of 4,000 cycles, noise in a CI form of 20,000 cycles at tt with a long form outside CI, seven corners, and the CI table set from the measured cost of one cycle.
+     - Partly covered by the cost of one simulated cycle of a stand-in core, given in *Simulation cost*. ``.ci/run`` prints the CI wall time of every run. Not covered yet for the bench budgets, which are set from that cost as each bench is built.
+   * - 8
+     - The independent bench took its pin capacitances from the case and missed the 5.4 to 5.8 pF that the stack adds on OUT. A correct tool already differed by 1.45 times, so no tolerance could also catch a factor of two.
+     - defeats the independent check
+     - The independent bench measures its own pin capacitances from Y11 and Y22 and compares within 20 %.
+     - not covered yet; copies of the tool patched to report twice and half the margin, which must fail against the independent bench when it is written
+   * - 9
+     - On a 10 µs supply ramp the divider tap follows VDD within 1 µs while a sub-µA reference needs about 12 µs, so GOOD rises near 2.8 V on a reference that is not yet valid.
+     - fails ``enable_early``
+     - A pull-down holds GOOD low until a delay longer than the reference's settling time at ss and -30 °C has expired. The row takes the worse of 10 µs and 10 ms ramps from all nodes at 0 V.
+     - not covered yet; the ramp bench at every monitor corner, which comes with the brown-out sizer, schematic and benches
+   * - 10
+     - At 2.97 V the monitor sits inside its hysteresis band, so the operating point can land in either state or leave the comparator output half-way, at 0.82 V with 2.87 µA drawn. Resistor-set currents at ff_hot are 1.7 times those at tt.
+     - fails ``monitor_current``
+     - The operating point is found in both output states by .nodeset and the larger current is reported. The output stage is starved, and the budget is set at ff_hot, which gives about 1.1 µA at tt.
+     - not covered yet; the monitor bench at ss_hot on a copy that trips at exactly 2.97 V, which comes with the brown-out benches
+   * - 11
+     - A falling trip anywhere in its window of 2.82 to 3.12 V may hold EN high down to 2.82 V, below every oscillator corner.
+     - gap between the two blocks
+     - The locked row ``gm_margin_low`` asks for a margin of at least 1.5 at 2.82 V at ss_cold, ss_hot and sf_cold, and the sizer centres the trip in its window.
+     - not covered yet; the margin bench at 2.82 V, which comes with the core schematic, and the system bench
+   * - 12
+     - The gm/ID tables swept VSB from 0 to 1.5 V and VDS near mid-range only. Forward body bias, a substrate body above 1.5 V and a current source at 70 to 400 mV all lay outside them, and a clamped lookup read the edge without warning.
+     - misranks the design options
+     - VSB from −0.5 to 2.5 V, VDS from 50 mV, and a lookup outside a table raises an error.
+     - not covered yet; unit tests just past each table edge and one lookup within 2 % of a direct ngspice .op, which come with the gm/ID tables
+   * - 13
+     - A crystal check that reads frequency_hz as the series frequency needs more than 210 ppm of tolerance and then accepts an Lm mistyped in its sixth digit.
+     - admits a garbled record
+     - The load frequency from Lm, Cm, C0 and CL must equal the record's frequency within 1 ppm.
+     - not covered yet; the locked records passing and a copy with one digit changed failing, which come with the case and crystal model
+   * - 14
+     - Halving the width of one stacked device moves the margin by only 1.7 to 1.9 %, because the source fixes the stack current. The ``gm_margin`` row then fails only if the worst margin lies within 2 % of 3.
+     - the required fault is likely missed
+     - The sizer predicts the patched margin at every corner, and the device whose halving costs most is the one patched. A fault that is not caught is listed as a miss with those figures. The margin target is never lowered.
+     - not covered yet; the ``halved_input_width`` fault run, which comes with the faults on the whole core
+
+Cases from the second review
+----------------------------
+
+Two cases were filed in the project's issue tracker after a second reading of the plan. Nothing was simulated for either. Both held for the plan, and the project adopts the rule given with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - Case
+     - Failing case
+     - Rule
+     - State
+   * - 1
+     - VDD stays at 3.3 V long enough for the monitor's start-up delay to expire, falls to 1 V for 20 µs, which collapses the reference, and returns to 2.6 V within 1 µs. Nothing re-arms the delay, and its sub-µA timing node keeps its charge through the dip. The comparator can then raise GOOD at 2.6 V before the reference has recovered and enable the oscillator below its lowest supply.
+     - The delay is reset quickly whenever VDD falls below the trip or the reference collapses, and then runs again in full. The system bench adds fast dips to 0.5, 1 and 2 V that return to 2.6 V.
+     - Held for the plan as read. Not covered yet, since the brown-out monitor and the system bench are not built.
+   * - 2
+     - The architecture's pushing bound M_max² · δ ≤ 0.7 is 100 times too tight for δ in percent. Its own figure of 0.043 ppm × M² per 3 % of gm change and the 1.0 ppm limit give M² · δ ≤ 3 / 0.043, about 70, with δ in percent. At M = 3 the stated bound would demand δ ≤ 0.08 %, and it would reject a design with M = 4 and δ = 2 %, which moves about 0.46 ppm (0.043 × 16 × 2 / 3) and meets the row.
+     - The sizer holds M_max² · δ ≤ 3 / 0.043, about 70, with δ in percent. A test puts one case just below and one just above 1.0 ppm.
+     - Held for the plan. Not covered yet, since the N-stage model and the sizer are not built.

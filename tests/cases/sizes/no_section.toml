@@ -1,0 +1,3 @@
+# stage sizes under the wrong section name
+[xo_stage]
+length_um = 0.45

@@ -1,0 +1,53 @@
+import klayout.db as db
+import pytest
+
+from begora.layout import KitError, xo_amp
+from begora.sizes import SizesError, load_stage
+from conftest import SIZES
+
+PORTS = {"IN", "OUT", "TOP", "BOT", "NWELL", "VSS"}
+PIN_LAYERS = {(8, 2), (10, 2)}
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("layout")
+    first = xo_amp.write(SIZES, folder / "first.gds")
+    second = xo_amp.write(SIZES, folder / "second.gds")
+    return first, second
+
+
+def test_rerun_gives_same_bytes(drawn):
+    first, second = drawn
+    assert first.read_bytes() == second.read_bytes()
+
+
+def test_ports_labelled_on_metal_in_top_cell(drawn):
+    layout = db.Layout()
+    layout.read(str(drawn[0]))
+    top = layout.top_cell()
+    assert top.name == "xo_amp"
+    labels = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) not in PIN_LAYERS:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels[shape.text_string] = (info.layer, info.datatype)
+    assert set(labels) == PORTS
+
+
+def test_finger_too_short_for_two_buses(edit_sizes):
+    # 80 fingers of 3.25 um leave no room for the source and drain buses, 3.3 um do
+    with pytest.raises(KitError, match="nmos fingers of 3.25 um"):
+        xo_amp.build(load_stage(edit_sizes("nmos_width_um", 260.0)))
+    xo_amp.build(load_stage(edit_sizes("nmos_width_um", 264.0)))
+
+
+def test_missing_size_stops_the_generator(tmp_path, sizes_text):
+    path = tmp_path / "sizes.toml"
+    path.write_text(sizes_text.replace("pmos_fingers = 80\n", ""))
+    with pytest.raises(SizesError, match="pmos_fingers is missing"):
+        xo_amp.write(path, tmp_path / "xo_amp.gds")
+    assert not (tmp_path / "xo_amp.gds").exists()

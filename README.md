@@ -1,0 +1,43 @@
+# Begora
+
+Begora turns a crystal record and a 3.3 V supply into a sized, simulated, laid-out and signed-off block on IHP SG13G2. The oscillator is a Pierce crystal oscillator whose amplifier is a stack of CMOS inverter stages, after the paper A Low-Power CMOS Crystal Oscillator Using a Stacked-Amplifier Architecture. A brown-out monitor holds the oscillator's enable low until the supply is good.
+
+The first drawn cell is the amplifier stage xo_amp. The rest of the oscillator and the monitor are not built yet, and signoff/pending lists every part and figure that is still open.
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `make` | the main job for the default design, xo39m25: schematic and netlist, layout, then `signoff run signoff/xo39m25.toml` |
+| `make test` | everything that CI runs: the same build, the unit tests, and the whole signoff run |
+
+Both commands set up a virtual environment in `.venv` with the Python packages that Begora imports, so they run on a fresh machine that has the tools below. `.ci/run` installs any missing tool from Debian's packages, makes an empty HOME with a `.xschem` folder, calls `make test` and prints signoff/pending.
+
+`make cycle-cost` measures the simulation cost of a stand-in core, as described in the reference manual under Simulation cost.
+
+## Tools
+
+| tool | use |
+| --- | --- |
+| Python 3.11 with venv | the tool, its tests and KLayout's Python module |
+| IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | models, xschem symbols and the SG13_dev PCells |
+| xschem | netlists the generated schematics |
+| ngspice | every simulation |
+| KLayout, Magic and Netgen | used by signoff for DRC, extraction and LVS |
+| `signoff` | the project's sign-off |
+
+`signoff` runs the kit's KLayout DRC deck, LVS by Magic's extraction and Netgen, Magic's RC extraction, and every row of the specification on the extracted netlists at every corner. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, so the block is not signed off. Signoff's LVS by Magic and Netgen is the sign-off. The kit's KLayout LVS deck is not run, so no second LVS stands beside it.
+
+## Layout of the repository
+
+| path | contents |
+| --- | --- |
+| `begora/` | the tool |
+| `designs/xo39m25/` | the sizes of the 39.25 MHz design and its generated schematic |
+| `benches/` | ngspice benches that signoff runs |
+| `signoff/` | one configuration per design, the locked limits files and the pending list |
+| `tests/` | unit tests, their input cases and fixtures |
+| `studies/` | measurements outside signoff |
+| `doc/` | the reference manual |
+
+The specification under `signoff/*.limits.toml` and `tests/cases/xtal_*.toml` is a locked copy and is never edited here.
