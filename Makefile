@@ -40,8 +40,8 @@ test: views layout
 cycle-cost: views layout
 	$(SIGNOFF) run signoff/$(DESIGN).toml --only pex
 	mkdir -p build/cycle_cost
-	cp build/signoff/$(DESIGN)/netlists/xo_amp.spice build/cycle_cost/xo_amp_extracted.spice
-	python3 studies/cycle_cost/run.py --schematic build/netlist/xo_amp.spice --extracted build/cycle_cost/xo_amp_extracted.spice
+	cp build/signoff/$(DESIGN)/netlists/xo_amp.spice build/cycle_cost/xo_amp.extracted.spice
+	python3 studies/cycle_cost/run.py --schematic build/netlist/xo_amp.spice --extracted build/cycle_cost/xo_amp.extracted.spice
 
 clean:
 	rm -rf build

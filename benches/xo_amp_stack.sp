@@ -41,9 +41,11 @@ echo "stack_30u_own_v = $&stack"
 alter istack dc = 40u
 op
 let stack = v(top2)
-let well = -1e6*(i(vw1) + i(vw2))
+let well1 = -1e6*i(vw1)
+let well2 = -1e6*i(vw2)
 echo "stack_40u_own_v = $&stack"
-echo "well_40u_own_ua = $&well"
+echo "well_bottom_40u_own_ua = $&well1"
+echo "well_upper_40u_own_ua = $&well2"
 ac lin 1 39.25meg 39.25meg
 let gm1 = -1e3*real(i(vsh1))
 let gm2 = -1e3*real(i(vsh2))
@@ -60,9 +62,11 @@ echo "stack_30u_fb300_v = $&stack"
 alter istack dc = 40u
 op
 let stack = v(top2)
-let well = -1e6*(i(vw1) + i(vw2))
+let well1 = -1e6*i(vw1)
+let well2 = -1e6*i(vw2)
 echo "stack_40u_fb300_v = $&stack"
-echo "well_40u_fb300_ua = $&well"
+echo "well_bottom_40u_fb300_ua = $&well1"
+echo "well_upper_40u_fb300_ua = $&well2"
 ac lin 1 39.25meg 39.25meg
 let gm1 = -1e3*real(i(vsh1))
 let gm2 = -1e3*real(i(vsh2))
@@ -79,9 +83,11 @@ echo "stack_30u_fb400_v = $&stack"
 alter istack dc = 40u
 op
 let stack = v(top2)
-let well = -1e6*(i(vw1) + i(vw2))
+let well1 = -1e6*i(vw1)
+let well2 = -1e6*i(vw2)
 echo "stack_40u_fb400_v = $&stack"
-echo "well_40u_fb400_ua = $&well"
+echo "well_bottom_40u_fb400_ua = $&well1"
+echo "well_upper_40u_fb400_ua = $&well2"
 ac lin 1 39.25meg 39.25meg
 let gm1 = -1e3*real(i(vsh1))
 let gm2 = -1e3*real(i(vsh2))

@@ -24,7 +24,7 @@ Findings
      - At ss, -30 °C and 2.97 V a two-stage stack of 1 µm devices leaves only 40 to 110 mV for the current source. The source falls into triode at the lowest supply, and the stack loses current and gm there.
      - fails ``gm_margin`` and ``pushing``
      - N = 2 at every corner with L near the minimum, rppd for the bias resistor, and the headroom held by the sizer as a hard constraint with at least 0.25 V for the source at the largest bias current. Signoff can neither compare nor extract an isolbox, so the upper NMOS body stays on the substrate and each PMOS well takes 0.3 to 0.4 V of forward bias instead.
-     - Partly covered by the stack bench on the drawn and extracted stage ``xo_amp`` (``benches/xo_amp_stack.sp``, rows ``stack_budget`` and ``well_current`` of ``signoff/xo39m25.toml``) in the run ``signoff run signoff/xo39m25.toml``. It measures two stacked stages at 30 and 40 µA at the seven locked corners, with each PMOS well on its own TOP and 0.3 V and 0.4 V below it. Not covered yet for the sizer's headroom constraint and for margin and pushing at ss_cold, which come with the N-stage model and sizer, the margin bench and the pushing bench.
+     - Partly covered by the stack bench on the drawn and extracted stage ``xo_amp`` (``benches/xo_amp_stack.sp``, rows ``stack_budget``, ``well_current_bottom`` and ``well_current_upper`` of ``signoff/xo39m25.toml``) in the run ``signoff run signoff/xo39m25.toml``. It measures two stacked stages at 30 and 40 µA at the seven locked corners, with each PMOS well on its own TOP and 0.3 V and 0.4 V below it. Not covered yet for the sizer's headroom constraint and for margin and pushing at ss_cold, which come with the N-stage model and sizer, the margin bench and the pushing bench.
    * - 3
      - A one-stage core needs about 60 µA for a margin of 3 at ss and 80 °C, and about 105 µA at ff_hot, before the bias current is counted.
      - fails ``core_current``

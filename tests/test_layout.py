@@ -39,15 +39,16 @@ def test_ports_labelled_on_metal_in_top_cell(drawn):
 
 
 def test_finger_too_short_for_two_buses(edit_sizes):
-    # 80 fingers of 3.25 um leave no room for the source and drain buses, 3.3 um do
+    # 16 fingers of 3.25 um leave no room for the source and drain buses, 3.3 um do
     with pytest.raises(KitError, match="nmos fingers of 3.25 um"):
-        xo_amp.build(load_stage(edit_sizes("nmos_width_um", 260.0)))
-    xo_amp.build(load_stage(edit_sizes("nmos_width_um", 264.0)))
+        xo_amp.build(load_stage(edit_sizes("nmos_width_um", 52.0)))
+    xo_amp.build(load_stage(edit_sizes("nmos_width_um", 52.8)))
 
 
 def test_missing_size_stops_the_generator(tmp_path, sizes_text):
     path = tmp_path / "sizes.toml"
-    path.write_text(sizes_text.replace("pmos_fingers = 80\n", ""))
+    path.write_text("".join(line for line in sizes_text.splitlines(keepends=True)
+                            if not line.startswith("pmos_fingers")))
     with pytest.raises(SizesError, match="pmos_fingers is missing"):
         xo_amp.write(path, tmp_path / "xo_amp.gds")
     assert not (tmp_path / "xo_amp.gds").exists()

@@ -6,13 +6,13 @@ from conftest import CASES, SIZES
 
 def test_committed_sizes_load():
     sizes = load_stage(SIZES)
-    assert sizes.nmos_finger_um == pytest.approx(5.0)
-    assert sizes.pmos_finger_um == pytest.approx(10.0)
+    assert sizes.nmos_finger_um == pytest.approx(25.0)
+    assert sizes.pmos_finger_um == pytest.approx(50.0)
 
 
 def test_feedback_resistance_against_sheet_value():
-    # 4 x (320 ohm of heads + 1360 ohm/sq x 25.3 / 0.46 squares) from the kit's rhigh formula
-    assert load_stage(SIZES).feedback_ohm == pytest.approx(4 * (320 + 1360 * 25.3 / 0.46), rel=1e-9)
+    # 2 x (320 ohm of heads + 1360 ohm/sq x 50.6 um / 0.46 um) from the kit's rhigh formula
+    assert load_stage(SIZES).feedback_ohm == pytest.approx(2 * (320 + 1360 * 50.6 / 0.46), rel=1e-9)
 
 
 @pytest.mark.parametrize("case, field", [
@@ -38,7 +38,7 @@ def test_missing_file(tmp_path):
 
 @pytest.mark.parametrize("key, bad, good", [
     ("length_um", 0.445, 0.45),
-    ("nmos_width_um", 23.9, 24.0),
+    ("nmos_width_um", 4.72, 4.8),
     ("feedback_width_um", 0.495, 0.5),
     ("feedback_length_um", 0.955, 0.96),
     ("feedback_segments", 3, 2),

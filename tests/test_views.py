@@ -20,10 +20,10 @@ def test_netlist_ports_and_devices(tmp_path):
     spice = xschem.netlist(sch, tmp_path / "xo_amp.spice", _rcfile()).read_text().splitlines()
     assert ".subckt xo_amp IN OUT TOP BOT NWELL VSS" in spice
     devices = [line for line in spice if line.startswith("X")]
-    assert "XMP OUT IN TOP NWELL sg13_hv_pmos w=800u l=0.45u ng=80 m=1" in devices
-    assert "XMN OUT IN BOT VSS sg13_hv_nmos w=400u l=0.45u ng=80 m=1" in devices
+    assert "XMP OUT IN TOP NWELL sg13_hv_pmos w=800u l=0.45u ng=16 m=1" in devices
+    assert "XMN OUT IN BOT VSS sg13_hv_nmos w=400u l=0.45u ng=16 m=1" in devices
     chain = [line.split()[1:4] for line in devices if line.startswith("XRF")]
-    assert chain == [["IN", "fb1", "VSS"], ["fb1", "fb2", "VSS"], ["fb2", "fb3", "VSS"], ["fb3", "OUT", "VSS"]]
+    assert chain == [["IN", "fb1", "VSS"], ["fb1", "OUT", "VSS"]]
     assert not any(str(tmp_path) in line or "/work/" in line for line in spice)
 
 

@@ -15,15 +15,11 @@ LAYERS = {
     "Metal2.pin": (10, 2),
     "pSD": (14, 0),
     "Via1": (19, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
     "prBoundary": (189, 4),
 }
 
-VIA = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
 VIA_SIZE = 0.19
 VIA_SPACE = 0.22
 CONT_SIZE = 0.16
@@ -90,12 +86,6 @@ class Canvas:
                 cx = round((left + column * pitch) / 0.005) * 0.005
                 cy = round((bottom + row * pitch) / 0.005) * 0.005
                 self.rect(layer, cx, cy, cx + size, cy + size)
-
-    def via(self, name, x0, y0, x1, y1):
-        lower, upper = VIA[name]
-        self.rect(lower, x0, y0, x1, y1)
-        self.rect(upper, x0, y0, x1, y1)
-        self.cuts(name, x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05, VIA_SIZE, VIA_SPACE)
 
     def pin(self, layer, net, x0, y0, x1, y1):
         self.rect(layer, x0, y0, x1, y1)

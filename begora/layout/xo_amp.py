@@ -1,7 +1,3 @@
-from pathlib import Path
-
-import klayout.db as db
-
 from begora.layout import CONT_SIZE, CONT_SPACE, VIA_SIZE, VIA_SPACE, Canvas, KitError, um
 from begora.sizes import load_stage
 
@@ -14,9 +10,11 @@ STRIP = 0.3
 BAR_GAP = 0.3
 BAR = 0.4
 RES_PITCH = 2.0
-RES_GAP = 4.0
+RES_GAP = 6.0
 TAP = 1.0
 WELL_MARGIN = 1.5
+TAP_GAP = 1.0
+WELL_EDGE = 0.5
 
 
 def _shapes(cell, layout, layer):
@@ -33,11 +31,13 @@ def _shapes(cell, layout, layer):
 def _mos(canvas, name, x, y, finger, fingers, length):
     cell = canvas.pcell(name, x, y, w=f"{finger * fingers:.4f}u", ng=fingers, l=f"{length:.4f}u")
     dbu = canvas.layout.dbu
-    strips = _shapes(cell, canvas.layout, (6, 0))
+    contacts = _shapes(cell, canvas.layout, (6, 0))
     gates = [box for box in _shapes(cell, canvas.layout, (5, 0)) if box.height() * dbu > finger]
     if len(gates) != fingers:
         raise KitError(f"{name}: expected {fingers} gate fingers in the PCell, found {len(gates)}")
-    columns = sorted({box.left for box in strips})
+
+    # diffusion strips from the contact columns, which the PCell sets 0.07 um inside each strip
+    columns = sorted({box.left for box in contacts})
     lefts = []
     for left in columns:
         if not lefts or left - lefts[-1] > um(0.3):
@@ -81,7 +81,7 @@ def build(sizes):
         if finger < 2 * BUS_HEIGHT + 3 * BUS_MARGIN:
             raise KitError(f"{device} fingers of {finger} um leave no room for the two buses of the layout")
 
-    x_dev = RING + RING_GAP
+    x_dev = RING + RING_GAP + TAP_GAP + TAP + WELL_EDGE + 1.0
     y_n = RING + RING_GAP
     y_p = y_n + finger_n + CHANNEL
 
@@ -142,15 +142,20 @@ def build(sizes):
     centre = (last[0] + last[1]) / 2
     canvas.rect("Via1", centre - VIA_SIZE / 2, pad_low[0] + 0.035, centre + VIA_SIZE / 2, pad_low[0] + 0.035 + VIA_SIZE)
 
-    # well tie and well
+    # well ties above and beside the PMOS row, so that no P+ lies over 20 um from one (LU.a)
     tap_y = y_p + finger_p + WELL_MARGIN
-    canvas.pcell("ntap1", x_dev - 1.0, tap_y, w=f"{right - x_dev + 2.0:.4f}u", l=f"{TAP:.4f}u")
-    canvas.rect("Metal1", x_dev - 1.0 + 0.08, tap_y + 0.16, right + 1.0 - 0.08, tap_y + TAP - 0.16)
-    canvas.rect("NWell", x_dev - WELL_MARGIN, y_p - WELL_MARGIN, right + WELL_MARGIN, tap_y + TAP + 0.5)
+    tap_left = x_dev - 1.0 - TAP_GAP - TAP
+    tap_right = right + 1.0 + TAP_GAP
+    canvas.pcell("ntap1", tap_left, tap_y, w=f"{tap_right + TAP - tap_left:.4f}u", l=f"{TAP:.4f}u")
+    for x in (tap_left, tap_right):
+        canvas.pcell("ntap1", x, y_p, w=f"{TAP:.4f}u", l=f"{tap_y - y_p:.4f}u")
+        canvas.rect("Metal1", x + 0.08, y_p + 0.16, x + TAP - 0.08, tap_y + TAP - 0.16)
+    canvas.rect("Metal1", tap_left + 0.08, tap_y + 0.16, tap_right + TAP - 0.08, tap_y + TAP - 0.16)
+    canvas.rect("NWell", tap_left - WELL_EDGE, y_p - WELL_MARGIN, tap_right + TAP + WELL_EDGE, tap_y + TAP + WELL_EDGE)
 
     # substrate ring
     width = x_res + (sizes.feedback_segments - 1) * RES_PITCH + sizes.feedback_width_um + RING_GAP
-    height = max(tap_y + TAP + 0.5, y_res + length + 0.61) + RING_GAP
+    height = max(tap_y + TAP + WELL_EDGE, y_res + length + 0.61) + RING_GAP
     outer_x = width + RING
     outer_y = height + RING
     canvas.pcell("ptap1", 0, 0, w=f"{outer_x:.4f}u", l=f"{RING:.4f}u")

@@ -1,0 +1,49 @@
+Simulation cost of an oscillation cycle
+=======================================
+
+The transient benches are limited by counts of cycles, so their cost follows from the CPU time of one simulated cycle. This page gives that time for a stand-in core built from the drawn amplifier stage xo_amp, once with the schematic netlist and once with the extracted netlist that signoff simulates.
+
+Stand-in core
+-------------
+
+The stand-in is a two-stage Pierce core made of two copies of xo_amp. The lower stage takes its input from the crystal pin OUT and drives the pin DRIVE, with its source on VSS. The upper stage sits between a middle node and the stack top, which an ideal 40 µA source from 3.3 V feeds. Its input is coupled to OUT and its output to DRIVE through ideal 20 pF capacitors, large against the stage's input capacitance. Ideal 100 pF capacitors hold the middle node and the stack top to VSS, and each stage's well sits 0.4 V below its own TOP through an ideal source. The crystal of the 39.25 MHz case is the Butterworth-Van Dyke arm with C0 between OUT and DRIVE, with the board's 12 pF on OUT and 15 pF on DRIVE. The stand-in is a measurement fixture and is not signed off.
+
+The deck is ``studies/cycle_cost/standin.sp`` and its runner is ``studies/cycle_cost/run.py``.
+
+Method
+------
+
+Both netlists run at tt (mos_tt, res_typ, cap_typ, 27 °C) in ngspice-45 with its default solver and one thread. The operating point is solved with 1.2 mA forced through Lm by a current source across it, which steps to zero in the first 10 ps. The arm thus starts at the peak of its current with Cm empty, close to the steady amplitude, so the oscillation runs from the first cycle. The maximum time step is one hundredth of the period, 254.8 ps, and it set the step throughout, with about 100 time points per cycle and 3 iterations per point.
+
+Each run simulates a record of 100 cycles and then, on the reloaded circuit, a record of 1,100 cycles. The cost per cycle is the difference of their CPU times divided by 1,000, so set-up, operating point and warm-up cancel. The CPU time is the user and system time of the ngspice process, read from ``/proc`` by the control block before and after each record, because ``rusage`` in this ngspice build reports elapsed time.
+
+Results
+-------
+
+=========  =============  ===============  =============  ===========================
+netlist    CPU per cycle  measured cycles  maximum step   OUT peak-to-peak at the end
+=========  =============  ===============  =============  ===========================
+schematic  19.9 ms        1,000            period / 100   0.544 V
+extracted  250.8 ms       1,000            period / 100   0.568 V
+=========  =============  ===============  =============  ===========================
+
+The swing is taken over the last 10 cycles of the long record.
+
+The extracted stage holds one device per finger, 32 in each stage, where the schematic holds two devices of 16 fingers, and it carries the extracted wiring. The extracted core therefore takes about 13 times as long per cycle as the schematic core. An earlier layout of the same widths in 80 fingers per device, 160 devices per extracted stage, took 1,558 ms per cycle against 21.2 ms for its schematic in a run of the same runner on the same day, which is why the stage now has 16 fingers per device.
+
+CPU time on this machine varies from run to run. Three more runs of the 80-finger schematic, made while another simulation ran beside them, gave 15.9 to 17.8 ms per cycle against the 21.2 ms above.
+
+At the measured extracted cost, the swing bench's 4,000 cycles at each of the seven corners take 1.95 CPU-hours and the noise bench's 20,000 cycles at tt take 1.39 CPU-hours. Together they exceed the whole CI budget of the architecture, 60 minutes on two cores, so the cycle counts or the netlist that those benches simulate must be settled when the benches are built.
+
+Run
+---
+
+The figures in the table come from one run of ``make cycle-cost`` on 2026-12-24 in a development session on an 8-core machine (AMD EPYC, virtual), with one ngspice thread per netlist and the two netlists run one after the other. The target runs these commands.
+
+.. code-block:: sh
+
+   signoff run signoff/xo39m25.toml --only pex
+   python3 studies/cycle_cost/run.py --schematic build/netlist/xo_amp.spice \
+       --extracted build/cycle_cost/xo_amp.extracted.spice
+
+The extracted netlist is the copy of ``build/signoff/xo39m25/netlists/xo_amp.spice`` that the target makes straight after the pex run, which reported 212.1 fF and 123 resistors of wiring.
