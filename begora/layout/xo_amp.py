@@ -15,6 +15,7 @@ TAP = 1.0
 WELL_MARGIN = 1.5
 TAP_GAP = 1.0
 WELL_EDGE = 0.5
+OXIDE_MARGIN = 1.0
 
 
 def _shapes(cell, layout, layer):
@@ -81,7 +82,7 @@ def build(sizes):
         if finger < 2 * BUS_HEIGHT + 3 * BUS_MARGIN:
             raise KitError(f"{device} fingers of {finger} um leave no room for the two buses of the layout")
 
-    x_dev = RING + RING_GAP + TAP_GAP + TAP + WELL_EDGE + 1.0
+    x_dev = RING + RING_GAP + WELL_EDGE + TAP + TAP_GAP + OXIDE_MARGIN
     y_n = RING + RING_GAP
     y_p = y_n + finger_n + CHANNEL
 
@@ -93,7 +94,8 @@ def build(sizes):
     _strips(canvas, p_lefts, y_p, finger_p)
 
     # thick oxide over both rows and the gate bars
-    canvas.rect("ThickGateOx", x_dev - 1.0, y_n - 1.0, right + 1.0, y_p + finger_p + 1.0)
+    canvas.rect("ThickGateOx", x_dev - OXIDE_MARGIN, y_n - OXIDE_MARGIN, right + OXIDE_MARGIN,
+                y_p + finger_p + OXIDE_MARGIN)
 
     # gates joined in the channel
     n_bar = _gate_bar(canvas, n_gates, y_n + finger_n + 0.18, +1)
@@ -144,8 +146,8 @@ def build(sizes):
 
     # well ties above and beside the PMOS row, so that no P+ lies over 20 um from one (LU.a)
     tap_y = y_p + finger_p + WELL_MARGIN
-    tap_left = x_dev - 1.0 - TAP_GAP - TAP
-    tap_right = right + 1.0 + TAP_GAP
+    tap_left = x_dev - OXIDE_MARGIN - TAP_GAP - TAP
+    tap_right = right + OXIDE_MARGIN + TAP_GAP
     canvas.pcell("ntap1", tap_left, tap_y, w=f"{tap_right + TAP - tap_left:.4f}u", l=f"{TAP:.4f}u")
     for x in (tap_left, tap_right):
         canvas.pcell("ntap1", x, y_p, w=f"{TAP:.4f}u", l=f"{tap_y - y_p:.4f}u")
