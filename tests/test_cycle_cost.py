@@ -27,6 +27,11 @@ def test_records_in_the_wrong_order_fail():
         cycle_cost.cost_ms(0.0, 12.0, 12.0, 14.0, 1000, "run.log")
 
 
+def test_no_cycles_fail():
+    with pytest.raises(SystemExit, match="measures 0 cycles"):
+        cycle_cost.cost_ms(0.0, 2.0, 2.0, 14.0, 0, "run.log")
+
+
 def test_three_marks_fail():
     log = "\n".join([mark(10, 0), mark(200, 10), mark(210, 10)]) + "\n"
     with pytest.raises(SystemExit, match="3 CPU marks"):

@@ -39,8 +39,10 @@ def cpu_seconds(log, path):
 
 
 def cost_ms(short_start, short_end, long_start, long_end, cycles, path):
+    if cycles <= 0:
+        fail(f"{path} measures {cycles:g} cycles")
     cost = ((long_end - long_start) - (short_end - short_start)) / cycles * 1e3
-    if cycles <= 0 or cost <= 0:
+    if cost <= 0:
         fail(f"{path} gives no positive cost per cycle ({cost:.3g} ms over {cycles:g} cycles)")
     return cost
 
