@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all views layout signoff test update-views cycle-cost clean
+.PHONY: all tables views layout signoff test update-views cycle-cost gmid-accuracy clean
 
-all: signoff
+all: tables signoff
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -16,11 +16,15 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-build/views/xo_amp.sch build/netlist/xo_amp.spice &: $(SIZES) begora/xschem.py begora/sizes.py $(VENV)/installed
+build/views/xo_amp.sch build/netlist/xo_amp.spice &: $(SIZES) begora/xschem.py begora/sizes.py begora/files.py $(VENV)/installed
 	$(PYTHON) -m begora views $(SIZES)
 
-build/gds/xo_amp.gds: $(SIZES) begora/layout/__init__.py begora/layout/xo_amp.py begora/sizes.py $(VENV)/installed
+build/gds/xo_amp.gds: $(SIZES) begora/layout/__init__.py begora/layout/xo_amp.py begora/sizes.py begora/files.py $(VENV)/installed
 	$(PYTHON) -m begora layout $(SIZES) $@
+
+# begora tables sweeps again only the tables whose models or sweep have changed
+tables: $(VENV)/installed
+	$(PYTHON) -m begora tables signoff/$(DESIGN).limits.toml
 
 views: build/views/xo_amp.sch build/netlist/xo_amp.spice
 
@@ -33,7 +37,7 @@ update-views: views
 signoff: views layout
 	$(SIGNOFF) run signoff/$(DESIGN).toml
 
-test: views layout
+test: tables views layout
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run signoff/$(DESIGN).toml
 
@@ -42,6 +46,9 @@ cycle-cost: views layout
 	mkdir -p build/cycle_cost
 	cp build/signoff/$(DESIGN)/netlists/xo_amp.spice build/cycle_cost/xo_amp.extracted.spice
 	python3 studies/cycle_cost/run.py --schematic build/netlist/xo_amp.spice --extracted build/cycle_cost/xo_amp.extracted.spice
+
+gmid-accuracy: tables
+	$(PYTHON) studies/gmid_accuracy/run.py
 
 clean:
 	rm -rf build

@@ -3,14 +3,29 @@ import os
 import sys
 from pathlib import Path
 
+from begora.case import CaseError
+from begora.gmid import GmidError
 from begora.layout import KitError
+from begora.limits import LimitsError
 from begora.sizes import SizesError
+from begora.spice import SpiceError
 from begora.xschem import NetlistError
 
 
 def _rcfile():
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     return Path(root) / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
+
+
+def case(args):
+    from begora.case import load_case, summary
+    print(summary(load_case(args.case)))
+
+
+def tables(args):
+    from begora import gmid
+    for path, swept in gmid.build(args.limits, args.folder, args.jobs):
+        print(f"{'swept' if swept else 'up to date'}: {path}")
 
 
 def views(args):
@@ -31,6 +46,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="begora")
     commands = parser.add_subparsers(dest="command", required=True)
 
+    command = commands.add_parser("case", help="read a case and print the crystal's derived figures")
+    command.add_argument("case")
+    command.set_defaults(run=case)
+
+    command = commands.add_parser("tables", help="sweep the gm/ID tables at the corners of limits files")
+    command.add_argument("limits", nargs="+")
+    command.add_argument("--folder", default="build/tables")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once; all cores by default")
+    command.set_defaults(run=tables)
+
     command = commands.add_parser("views", help="write the stage schematic and netlist it with xschem")
     command.add_argument("sizes")
     command.add_argument("--views", default="build/views")
@@ -45,7 +70,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (SizesError, KitError, NetlistError) as error:
+    except (CaseError, GmidError, KitError, LimitsError, NetlistError, SizesError, SpiceError) as error:
         print(f"begora: {error}", file=sys.stderr)
         return 1
     return 0

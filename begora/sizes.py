@@ -1,7 +1,8 @@
 import math
-import tomllib
 from dataclasses import dataclass, fields
 from pathlib import Path
+
+from begora.files import read_toml
 
 GRID_UM = 0.005
 FINGER_MIN_UM = 0.3
@@ -68,12 +69,7 @@ def _number(table, key, path, section, kind):
 
 def load_stage(path, section="xo_amp"):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizesError(f"{path}: no such sizes file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: not readable as TOML ({error})") from None
+    data = read_toml(path, SizesError, "sizes file")
     if section not in data or not isinstance(data[section], dict):
         raise SizesError(f"{path}: [{section}] is missing")
     table = data[section]

@@ -34,7 +34,7 @@ Findings
      - Pushing taken from Im(Y)/ω of the core as a load capacitance reads 2.04 ppm where the true spread is 0.38 ppm. Taken from the series capacitance of the core alone it reads zero for a design that really moves 1.06 ppm.
      - false fail or false pass of ``pushing``
      - Ceff = −1/(ω · Im Z) across the crystal pins with C0, the board capacitors and the core, and f = fs (1 + Cm / Ceff)^½ at 0.9, 1.0 and 1.1 times the supply.
-     - not covered yet; a unit test of the pin network on an ideal transconductor (Ceff of 8.167 pF at gm = 0 and 8.061 pF at a margin of 3), which comes with the critical-gm equation, and the pushing bench at ff_cold and ss_cold, which comes with the whole core layout
+     - Partly covered by the unit tests of ``begora/pierce.py`` in ``tests/test_pierce.py``. They hold Ceff of the pin network with an ideal transconductor at 8.167 pF at gm = 0 and 8.061 pF at a margin of 3, the spread of 0.384 ppm for ±3 % of gm at a margin of 3, the 2.04 ppm that Im(Y)/ω of the core reads, and the zero spread that the series capacitance of the core alone reads. Not covered yet for the pushing bench at ff_cold and ss_cold, which comes with the whole core layout.
    * - 5
      - The spread grows with the square of the margin, so the strongest corner caps the margin from above. With the paper's bias, whose RN moves by 3 % over the supply range, the spread reaches 1.3 ppm even when read correctly.
      - fails ``pushing``
@@ -74,12 +74,12 @@ Findings
      - The gm/ID tables swept VSB from 0 to 1.5 V and VDS near mid-range only. Forward body bias, a substrate body above 1.5 V and a current source at 70 to 400 mV all lay outside them, and a clamped lookup read the edge without warning.
      - misranks the design options
      - VSB from −0.5 to 2.5 V, VDS from 50 mV, and a lookup outside a table raises an error.
-     - not covered yet; unit tests just past each table edge and one lookup within 2 % of a direct ngspice .op, which come with the gm/ID tables
+     - Covered by the unit tests of ``begora/gmid.py`` in ``tests/test_gmid.py``, run by ``make test`` on the tables that ``make tables`` sweeps. The tables span VSB from −0.5 to 2.5 V and VDS from 50 mV to 3.3 V, a lookup just past each edge of each axis fails, and lookups at one NMOS and one PMOS point off the grid agree with a direct ngspice .op within 2 %.
    * - 13
      - A crystal check that reads frequency_hz as the series frequency needs more than 210 ppm of tolerance and then accepts an Lm mistyped in its sixth digit.
      - admits a garbled record
      - The load frequency from Lm, Cm, C0 and CL must equal the record's frequency within 1 ppm.
-     - not covered yet; the locked records passing and a copy with one digit changed failing, which come with the case and crystal model
+     - Covered by the unit tests of ``begora/case.py`` in ``tests/test_case.py``. Both locked records pass, the 39.25 MHz record with Lm mistyped in its sixth digit (tests/cases/case/mistyped_inductance.toml) fails at 1.14 ppm, and the 24 MHz record with its sixth digit changed fails too.
    * - 14
      - Halving the width of one stacked device moves the margin by only 1.7 to 1.9 %, because the source fixes the stack current. The ``gm_margin`` row then fails only if the worst margin lies within 2 % of 3.
      - the required fault is likely missed
