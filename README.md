@@ -11,7 +11,7 @@ The first drawn cell is the amplifier stage xo_amp. The tool reads a case and it
 | `make` | the main job for the default design, xo39m25: gm/ID tables, schematic and netlist, layout, then `signoff run signoff/xo39m25.toml` |
 | `make test` | everything that CI runs: the same build, the unit tests, and the whole signoff run |
 
-Both commands set up a virtual environment in `.venv` with the Python packages that Begora imports, so they run on a fresh machine that has the tools below. `.ci/run` installs any missing tool from Debian's packages, makes an empty HOME with a `.xschem` folder, calls `make test` and prints signoff/pending.
+Both commands set up a virtual environment in `.venv` with the Python packages that Begora imports, so they run on a fresh machine that has the tools below. `.ci/run` installs any missing tool from Debian's packages, makes an empty HOME with a `.xschem` folder, builds the set-up targets one by one, calls `make test`, and prints signoff/pending and the wall time of each step.
 
 `make tables` sweeps the gm/ID tables alone, and sweeps again only those whose models or sweep have changed. `python -m begora case tests/cases/xtal_39m25.toml` reads a case and prints the crystal's derived figures.
 
