@@ -8,12 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+from begora import gmid
+from begora.limits import load_corners
+
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
-
-from begora import gmid  # noqa: E402
-from begora.limits import load_corners  # noqa: E402
-
 LIMITS = ROOT / "signoff" / "xo39m25.limits.toml"
 RUNS = ROOT / "build" / "gmid_accuracy"
 
@@ -37,6 +35,14 @@ def direct(number, point, corners):
     device, corner, *values = point
     return gmid.operating_point(device, corners[corner].process, corners[corner].temp, *values,
                                 RUNS / f"{number:03d}")
+
+
+def summary(errors, quantity):
+    if not errors:
+        sys.exit(f"gmid_accuracy: every lookup of {quantity} fell in the off state")
+    sizes = np.array([error for error, _ in errors])
+    worst = errors[int(np.argmax(sizes))][1]
+    return sizes.max(), np.percentile(sizes, 90), np.median(sizes), worst
 
 
 def main():
@@ -64,11 +70,8 @@ def main():
                 errors.append((abs(tables.lookup(*point[:2], quantity, *point[2:]) / values[quantity] - 1), point))
             except gmid.RangeError:
                 off += 1
-        if not errors:
-            sys.exit(f"gmid_accuracy: every lookup of {quantity} fell in the off state")
-        sizes = np.array([error for error, _ in errors])
-        worst = max(errors)[1]
-        print(f"{quantity:<10} {sizes.max():8.2%} {np.percentile(sizes, 90):8.2%} {np.median(sizes):8.2%}  "
+        largest, ninety, median, worst = summary(errors, quantity)
+        print(f"{quantity:<10} {largest:8.2%} {ninety:8.2%} {median:8.2%}  "
               f"{off:9d}  {' '.join(str(value) for value in worst)}")
 
 
