@@ -21,10 +21,6 @@ def kit_folder():
     return folder
 
 
-def model_folder():
-    return kit_folder() / "libs.tech" / "ngspice" / "models"
-
-
 def mos_header(process, temp):
     if process not in PROCESSES:
         raise SpiceError(f"{process!r} is not a MOS corner of the kit ({', '.join(PROCESSES)})")
