@@ -6,9 +6,14 @@ SIGNOFF ?= signoff
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tables views layout signoff test update-views cycle-cost gmid-accuracy clean
+DESIGNS := xo39m25 xo24m
+SIZER := begora/sizer.py begora/stack.py begora/gmid.py begora/pierce.py begora/spice.py begora/limits.py \
+	begora/case.py begora/crystal.py begora/sizes.py begora/files.py
 
-all: tables signoff
+.PHONY: all tables sizes views layout signoff test update-sizes update-views doc-figures stack-bench cycle-cost \
+	gmid-accuracy clean
+
+all: tables sizes signoff
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -26,6 +31,15 @@ build/gds/xo_amp.gds: $(SIZES) begora/layout/__init__.py begora/layout/xo_amp.py
 tables: $(VENV)/installed
 	$(PYTHON) -m begora tables signoff/$(DESIGN).limits.toml
 
+# each design's sizes from its locked case and limits; the committed copy is the one that the views read
+build/sizes/%.toml: $(SIZER) signoff/%.limits.toml $(VENV)/installed | tables
+	$(PYTHON) -m begora size tests/cases/xtal_$(patsubst xo%,%,$*).toml signoff/$*.limits.toml --out $@ --runs build/sizer/$*
+
+sizes: $(DESIGNS:%=build/sizes/%.toml)
+
+update-sizes: sizes
+	for design in $(DESIGNS); do mkdir -p designs/$$design && cp build/sizes/$$design.toml designs/$$design/sizes.toml; done
+
 views: build/views/xo_amp.sch build/netlist/xo_amp.spice
 
 layout: build/gds/xo_amp.gds
@@ -34,12 +48,21 @@ layout: build/gds/xo_amp.gds
 update-views: views
 	cp build/views/xo_amp.sch designs/$(DESIGN)/xo_amp.sch
 
-signoff: views layout
+signoff: sizes views layout
 	$(SIGNOFF) run signoff/$(DESIGN).toml
 
-test: tables views layout
+test: tables sizes views layout
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run signoff/$(DESIGN).toml
+
+# the generated tables and plot of the reference manual
+doc-figures: tables
+	$(PYTHON) -m begora power designs/xo39m25/sizes.toml doc/generated/xo39m25_power.rst doc/generated/xo39m25_power.png
+	$(PYTHON) studies/stack_model/compare.py
+
+# the extracted stack bench's figures of the last signoff run, for the model's test
+stack-bench:
+	$(PYTHON) studies/stack_model/collect.py
 
 cycle-cost: views layout
 	$(SIGNOFF) run signoff/$(DESIGN).toml --only pex

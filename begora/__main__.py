@@ -7,6 +7,7 @@ from begora.case import CaseError
 from begora.gmid import GmidError
 from begora.layout import KitError
 from begora.limits import LimitsError
+from begora.sizer import SizerError
 from begora.sizes import SizesError
 from begora.spice import SpiceError
 from begora.xschem import NetlistError
@@ -26,6 +27,21 @@ def tables(args):
     from begora import gmid
     for path, swept in gmid.build(args.limits, args.folder, args.jobs):
         print(f"{'swept' if swept else 'up to date'}: {path}")
+
+
+def size(args):
+    from begora import sizer
+    out = args.out or Path("designs") / Path(args.limits).name.split(".")[0] / "sizes.toml"
+    path, design = sizer.write(args.case, args.limits, out, args.tables, args.runs)
+    print(f"wrote {path}: N = {design.count}, {design.current * 1e6:.2f} uA")
+
+
+def power(args):
+    from begora import power
+    Path(args.table).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.table).write_text(power.table(args.sizes, args.limit_ua))
+    print(f"wrote {args.table}")
+    print(f"wrote {power.plot(args.sizes, args.plot)}")
 
 
 def views(args):
@@ -56,6 +72,21 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, help="ngspice runs at once; all cores by default")
     command.set_defaults(run=tables)
 
+    command = commands.add_parser("size", help="size the oscillator core for a case and its limits")
+    command.add_argument("case")
+    command.add_argument("limits")
+    command.add_argument("--out", help="the sizes file; designs/NAME/sizes.toml by default")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--runs", default="build/sizer", help="folder for the sizer's ngspice runs")
+    command.set_defaults(run=size)
+
+    command = commands.add_parser("power", help="the power analysis of a sizes file as a table and a plot")
+    command.add_argument("sizes")
+    command.add_argument("table")
+    command.add_argument("plot")
+    command.add_argument("--limit-ua", type=float, default=100.0, help="the core_current limit")
+    command.set_defaults(run=power)
+
     command = commands.add_parser("views", help="write the stage schematic and netlist it with xschem")
     command.add_argument("sizes")
     command.add_argument("--views", default="build/views")
@@ -70,7 +101,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (CaseError, GmidError, KitError, LimitsError, NetlistError, SizesError, SpiceError) as error:
+    except (CaseError, GmidError, KitError, LimitsError, NetlistError, SizerError, SizesError,
+            SpiceError) as error:
         print(f"begora: {error}", file=sys.stderr)
         return 1
     return 0

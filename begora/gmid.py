@@ -1,6 +1,7 @@
 import concurrent.futures
 import hashlib
 import json
+import math
 import os
 import re
 from pathlib import Path
@@ -19,20 +20,27 @@ DEVICES = {"sg13_hv_nmos": 1, "sg13_hv_pmos": -1}
 WIDTH_UM = 10.0
 FINGERS = 1
 LENGTHS_UM = (0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0)
-VSB_V = tuple(round(-0.5 + 0.25 * index, 3) for index in range(13))
+# Forward bias moves the current by a factor of about 20 over 0.25 V, so that side is swept in 0.1 V steps.
+VSB_V = tuple(round(-0.5 + 0.1 * index, 3) for index in range(5)) + tuple(round(0.25 * index, 3) for index in range(15))
 VDS_V = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.7, 0.9, 1.2, 1.65, 2.2, 2.75, 3.3)
 VGS_STEP_V = 0.025
 VGS_V = tuple(round(VGS_STEP_V * index, 4) for index in range(133))
 AXES = ("l_um", "vsb_v", "vds_v", "vgs_v")
 
-QUANTITIES = ("id_per_w", "gm_id", "gds_id", "cgg_per_w")
-UNITS = {"id_per_w": "A/um", "gm_id": "1/V", "gds_id": "1/V", "cgg_per_w": "F/um"}
-OPERATING = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol")
+QUANTITIES = ("id_per_w", "gm_id", "gds_id", "cgg_per_w", "cgd_per_w", "cdd_per_w")
+UNITS = {"id_per_w": "A/um", "gm_id": "1/V", "gds_id": "1/V", "cgg_per_w": "F/um", "cgd_per_w": "F/um",
+         "cdd_per_w": "F/um"}
+OPERATING = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "cdd", "cjd")
 LOGARITHMIC = ("id_per_w", "gds_id")
 
 # files that decide the HV MOS models, in the kit's ngspice folder
 MODEL_FILES = ("models/cornerMOShv.lib", "models/sg13g2_moshv_mod.lib", "models/sg13g2_moshv_parm.lib",
                "models/sg13g2_svaricaphv_mod.lib", "osdi/psp103.osdi", ".spiceinit")
+
+# finger widths and current densities of the width table, whose VGS shifts are read against WIDTH_UM
+FINGER_WIDTHS_UM = (1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0, 200.0, 500.0)
+DENSITIES_A_PER_UM = (1e-9, 3e-9, 1e-8, 3e-8, 1e-7, 3e-7, 1e-6, 3e-6)
+WIDTH_FORMAT = "begora finger-width table 1"
 
 EDGE_TOLERANCE = 1e-9
 BOLTZMANN_OVER_Q = 8.617333e-5
@@ -146,6 +154,9 @@ def assemble(device, temp, plots):
         "gds_id": np.where(off, np.nan, gds_id),
         # PSP's cgg leaves out the gate overlaps, which the pins see too
         "cgg_per_w": (raw["cgg"] + raw["cgsol"] + raw["cgdol"]) / WIDTH_UM,
+        "cgd_per_w": (raw["cgd"] + raw["cgdol"]) / WIDTH_UM,
+        # the drain's own capacitance with gate, source and body held, its junction included
+        "cdd_per_w": (raw["cdd"] + raw["cgdol"] + raw["cjd"]) / WIDTH_UM,
     }
     for name, array in arrays.items():
         if not np.all(np.isfinite(array[~off])):
@@ -198,23 +209,133 @@ def sweep(device, process, temp, folder):
     return path, True
 
 
+def width_name(device, process, temp):
+    return table_name(device, process, temp).replace(".tbl", ".wid")
+
+
+def width_deck(device, process, temp):
+    # every instance is diode-connected on its own current source, so one .op gives each VGS
+    sign = DEVICES[device]
+    lines = [f"* finger-width table of {device} at {process}, {temp:g} C", *spice.mos_header(process, temp)]
+    nodes = []
+    for index, length in enumerate(LENGTHS_UM):
+        for finger in FINGER_WIDTHS_UM:
+            for density in DENSITIES_A_PER_UM:
+                node = f"n{len(nodes)}"
+                nodes.append(node)
+                ends = f"0 {node}" if sign > 0 else f"{node} 0"
+                lines.append(f"i{node} {ends} dc {density * finger:g}")
+                lines.append(f"x{node} {node} {node} 0 0 {device} w={finger:g}u l={length:g}u ng=1")
+    lines += [".control", "op"]
+    for start in range(0, len(nodes), 40):
+        lines.append("print " + " ".join(f"v({node})" for node in nodes[start:start + 40]))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", nodes
+
+
+def width_sweep(device, process, temp, folder):
+    deck, nodes = width_deck(device, process, temp)
+    key = model_key(deck)
+    path = Path(folder) / width_name(device, process, temp)
+    if path.is_file():
+        try:
+            if WidthTable(path).header["key"] == key:
+                return path, False
+        except GmidError:
+            pass
+    run = Path(folder) / "runs" / f"{path.stem}_widths"
+    log = spice.run(deck, run, "widths")
+    found = spice.figures(log, [f"v({node})" for node in nodes], run / "widths.log")
+    shape = (len(LENGTHS_UM), len(FINGER_WIDTHS_UM), len(DENSITIES_A_PER_UM))
+    vgs = np.abs(np.array([found[f"v({node})"] for node in nodes])).reshape(shape)
+    header = {"format": WIDTH_FORMAT, "generator": GENERATOR, "device": device, "process": process, "temp_c": temp,
+              "reference_um": WIDTH_UM, "l_um": list(LENGTHS_UM), "finger_um": list(FINGER_WIDTHS_UM),
+              "density_a_per_um": list(DENSITIES_A_PER_UM), "key": key, "vgs_v": np.round(vgs, 7).tolist()}
+    part = path.with_suffix(".part")
+    part.write_text(json.dumps(header, sort_keys=True, separators=(",", ":")) + "\n")
+    part.replace(path)
+    return path, True
+
+
+class WidthTable:
+    def __init__(self, path, corner=None):
+        path = Path(path)
+        try:
+            header = json.loads(path.read_text())
+        except FileNotFoundError:
+            raise GmidError(f"{path}: no such finger-width table; make tables builds it") from None
+        except (json.JSONDecodeError, UnicodeDecodeError):
+            raise GmidError(f"{path}: not a finger-width table, it is unreadable") from None
+        if not isinstance(header, dict) or header.get("format") != WIDTH_FORMAT:
+            raise GmidError(f"{path}: not a finger-width table of format {WIDTH_FORMAT!r}")
+        try:
+            self.axes = {"l_um": np.array(header["l_um"], dtype=float),
+                         "finger_um": np.log(np.array(header["finger_um"], dtype=float)),
+                         "density": np.log(np.array(header["density_a_per_um"], dtype=float))}
+            vgs = np.array(header["vgs_v"], dtype=float)
+            reference = list(header["finger_um"]).index(header["reference_um"])
+        except (KeyError, TypeError, ValueError):
+            raise GmidError(f"{path}: the finger-width table lacks its axes, its VGS or its reference width") from None
+        if vgs.shape != tuple(len(axis) for axis in self.axes.values()) or not np.all(np.isfinite(vgs)):
+            raise GmidError(f"{path}: the VGS array does not fit the axes")
+        self.shift = vgs - vgs[:, reference:reference + 1, :]
+        self.header = header
+        self.path = path
+        self.device = header.get("device")
+        self.corner = corner or f"{header.get('process')}, {header.get('temp_c')} C"
+
+    def value(self, l_um, finger_um, density):
+        # linear in L, in the logarithm of the finger width and in the logarithm of the current density
+        points = np.broadcast_arrays(np.asarray(l_um, dtype=float), np.log(np.asarray(finger_um, dtype=float)),
+                                     np.log(np.asarray(density, dtype=float)))
+        located = []
+        for (name, axis), values in zip(self.axes.items(), points):
+            values = values.ravel()
+            inside = (values >= axis[0] - EDGE_TOLERANCE) & (values <= axis[-1] + EDGE_TOLERANCE)
+            if not np.all(inside):
+                value = values[np.argmin(inside)]
+                shown = value if name == "l_um" else math.exp(value)
+                raise RangeError(f"{self.device} at {self.corner}: {name} = {shown:g} lies outside the finger-width "
+                                 f"table")
+            index = np.clip(np.searchsorted(axis, values, side="right") - 1, 0, len(axis) - 2)
+            share = (values - axis[index]) / (axis[index + 1] - axis[index])
+            located.append((index, share))
+        result = 0.0
+        for corner in range(8):
+            weight = 1.0
+            index = []
+            for axis, (start, share) in enumerate(located):
+                step = (corner >> axis) & 1
+                index.append(start + step)
+                weight = weight * (share if step else 1 - share)
+            result = result + weight * self.shift[tuple(index)]
+        return np.reshape(result, points[0].shape)
+
+
 def operating_point(device, process, temp, l_um, vsb_v, vds_v, vgs_v, folder):
-    # one device alone by .op, with its gate capacitance from an .ac of the gate rather than from PSP
+    # one device alone by .op, with its capacitances from an .ac of the gate and of the drain rather than from PSP
     sign = DEVICES[device]
     probe = f"@n.xm.n{device}"
     deck = "\n".join([
         f"* {device} at one point", *spice.mos_header(process, temp),
-        f"vg g 0 dc {sign * vgs_v:g} ac 1", f"vd d 0 {sign * vds_v:g}", f"vb b 0 {-sign * vsb_v:g}",
+        f"vg g 0 dc {sign * vgs_v:g} ac 1", f"vd d 0 dc {sign * vds_v:g} ac 0", f"vb b 0 {-sign * vsb_v:g}",
         f"xm d g 0 b {device} w={WIDTH_UM:g}u l={l_um:g}u ng={FINGERS}",
         ".control", "op",
         f"let id = abs({probe}[ids])", f"let gm = {probe}[gm]", f"let gds = {probe}[gds]",
         "print id gm gds",
         "ac lin 1 1meg 1meg",
         "let cgg = abs(imag(i(vg))) / (2 * pi * 1e6)",
-        "print cgg", ".endc", ".end"]) + "\n"
-    found = spice.figures(spice.run(deck, folder, "op"), ("id", "gm", "gds", "cgg"), Path(folder) / "op.log")
+        "print cgg",
+        "alter vg ac = 0", "alter vd ac = 1",
+        "ac lin 1 1meg 1meg",
+        "let cgd = abs(imag(i(vg))) / (2 * pi * 1e6)",
+        "let cdd = abs(imag(i(vd))) / (2 * pi * 1e6)",
+        "print cgd cdd", ".endc", ".end"]) + "\n"
+    names = ("id", "gm", "gds", "cgg", "cgd", "cdd")
+    found = spice.figures(spice.run(deck, folder, "op"), names, Path(folder) / "op.log")
     return {"id_per_w": found["id"] / WIDTH_UM, "gm_id": found["gm"] / found["id"],
-            "gds_id": found["gds"] / found["id"], "cgg_per_w": found["cgg"] / WIDTH_UM}
+            "gds_id": found["gds"] / found["id"], "cgg_per_w": found["cgg"] / WIDTH_UM,
+            "cgd_per_w": found["cgd"] / WIDTH_UM, "cdd_per_w": found["cdd"] / WIDTH_UM}
 
 
 def points(limits_paths):
@@ -233,8 +354,9 @@ def build(limits_paths, folder, jobs=None):
     folder.mkdir(parents=True, exist_ok=True)
     jobs = jobs or len(os.sched_getaffinity(0))
     wanted = points(limits_paths)
+    tasks = [(sweep, point) for point in wanted] + [(width_sweep, point) for point in wanted]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        done = list(pool.map(lambda point: sweep(*point, folder), wanted))
+        done = list(pool.map(lambda task: task[0](*task[1], folder), tasks))
     return done
 
 
@@ -286,51 +408,79 @@ class Table:
         self.path = path
         self.header = header
         self.axes = axes
+        # the four nodes of every cubic and the denominators of its Lagrange weights
+        self.lagrange = {}
+        for name, axis in axes.items():
+            nodes = np.lib.stride_tricks.sliding_window_view(axis, 4)
+            scale = np.stack([np.prod([nodes[:, j] - nodes[:, k] for k in range(4) if k != j], axis=0)
+                              for j in range(4)], axis=1)
+            self.lagrange[name] = (nodes, scale)
         self.device = header["device"]
         self.corner = corner or f"{header['process']}, {header['temp_c']:g} C"
 
-    def _locate(self, name, value):
+    def _locate(self, name, values):
         axis = self.axes[name]
         low, high = axis[0], axis[-1]
         tolerance = EDGE_TOLERANCE * max(1.0, abs(low), abs(high))
-        if not np.isfinite(value) or value < low - tolerance or value > high + tolerance:
+        inside = (values >= low - tolerance) & (values <= high + tolerance)
+        if not np.all(inside):
+            value = values[np.argmin(inside)]
             raise RangeError(f"{self.device} at {self.corner}: {name} = {value:g} lies outside the table's "
                              f"{low:g} to {high:g}")
         # cubic through the four nearest grid values, shifted inwards at the table's edges
-        index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
-        start = int(np.clip(index - 1, 0, len(axis) - 4))
-        nodes = axis[start:start + 4]
-        weights = np.ones(4)
-        for j in range(4):
-            for k in range(4):
-                if k != j:
-                    weights[j] *= (value - nodes[k]) / (nodes[j] - nodes[k])
-        return slice(start, start + 4), weights
+        start = np.clip(np.searchsorted(axis, values, side="right") - 2, 0, len(axis) - 4)
+        nodes, scale = self.lagrange[name]
+        offsets = values[:, None] - nodes[start]
+        d0, d1, d2, d3 = offsets.T
+        front, back = d0 * d1, d2 * d3
+        weights = np.stack((d1 * back, d0 * back, front * d3, front * d2), axis=1) / scale[start]
+        return start, weights
 
     def _interpolate(self, array, located):
-        block = array[tuple(place for place, _ in located)]
+        offsets = np.arange(4)
+        index = tuple(start[:, None] + offsets for start, _ in located)
+        # gather the 4 x 4 x ... block around every point, then contract one axis at a time
+        count = len(located)
+        grids = [index[axis].reshape((-1,) + (1,) * axis + (4,) + (1,) * (count - 1 - axis))
+                 for axis in range(count)]
+        block = array[tuple(grids)]
         for _, weights in located:
-            block = np.tensordot(weights, block, axes=(0, 0))
+            block = np.einsum("pi,pi...->p...", weights, block)
         return block
 
+    def sample(self, quantities, l_um, vsb_v, vds_v, vgs_v):
+        for quantity in quantities:
+            if quantity not in self.arrays:
+                raise GmidError(f"{self.path}: no quantity {quantity!r}; the table holds {', '.join(QUANTITIES)}")
+        points = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (l_um, vsb_v, vds_v, vgs_v)))
+        shape = points[0].shape
+        located = [self._locate(name, point.ravel()) for name, point in zip(AXES, points)]
+        found = {}
+        for quantity in quantities:
+            result = self._interpolate(self.interpolated[quantity], located)
+            if quantity in LOGARITHMIC:
+                result = np.exp(result)
+            bad = ~(np.isfinite(result) & (result > 0))
+            if np.any(bad):
+                where = int(np.argmax(bad))
+                l_um, vsb_v, vds_v, vgs_v = (point.ravel()[where] for point in points)
+                raise RangeError(f"{self.device} at {self.corner}: the model's off state lies next to "
+                                 f"l_um = {l_um:g}, vsb_v = {vsb_v:g}, vds_v = {vds_v:g}, vgs_v = {vgs_v:g}, "
+                                 f"where {quantity} is undefined")
+            found[quantity] = result.reshape(shape)
+        return found
+
+    def values(self, quantity, l_um, vsb_v, vds_v, vgs_v):
+        return self.sample((quantity,), l_um, vsb_v, vds_v, vgs_v)[quantity]
+
     def value(self, quantity, l_um, vsb_v, vds_v, vgs_v):
-        if quantity not in self.arrays:
-            raise GmidError(f"{self.path}: no quantity {quantity!r}; the table holds {', '.join(QUANTITIES)}")
-        located = [self._locate(name, float(value)) for name, value in zip(AXES, (l_um, vsb_v, vds_v, vgs_v))]
-        result = float(self._interpolate(self.interpolated[quantity], located))
-        if quantity in LOGARITHMIC:
-            result = float(np.exp(result))
-        if not np.isfinite(result) or result <= 0:
-            raise RangeError(f"{self.device} at {self.corner}: the model's off state lies next to "
-                             f"l_um = {l_um:g}, vsb_v = {vsb_v:g}, vds_v = {vds_v:g}, vgs_v = {vgs_v:g}, "
-                             f"where {quantity} is undefined")
-        return result
+        return float(self.values(quantity, l_um, vsb_v, vds_v, vgs_v))
 
     def vgs_at(self, id_per_w, l_um, vsb_v, vds_v):
         if not id_per_w > 0:
             raise RangeError(f"{self.device} at {self.corner}: id_per_w = {id_per_w:g} is not positive")
-        located = [self._locate(name, float(value)) for name, value in zip(AXES[:3], (l_um, vsb_v, vds_v))]
-        curve = self._interpolate(self.interpolated["id_per_w"], located)
+        located = [self._locate(name, np.array([float(value)])) for name, value in zip(AXES[:3], (l_um, vsb_v, vds_v))]
+        curve = self._interpolate(self.interpolated["id_per_w"], located)[0]
         target = np.log(id_per_w)
         below = np.nonzero(~(curve >= target))[0]
         if not curve[-1] >= target or len(below) == 0:
@@ -367,8 +517,25 @@ class Tables:
             self.loaded[device, corner] = table
         return self.loaded[device, corner]
 
+    def width_table(self, device, corner):
+        if ("width", device, corner) not in self.loaded:
+            self.table(device, corner)
+            point = self.corners[corner]
+            path = self.folder / width_name(device, point.process, point.temp)
+            table = WidthTable(path, corner)
+            if table.header["key"] != model_key(width_deck(device, point.process, point.temp)[0]):
+                raise GmidError(f"{path} was swept with other models or another sweep; make tables renews it")
+            self.loaded["width", device, corner] = table
+        return self.loaded["width", device, corner]
+
+    def width_shift(self, device, corner, l_um, finger_um, density):
+        return self.width_table(device, corner).value(l_um, finger_um, density)
+
     def lookup(self, device, corner, quantity, l_um, vsb_v, vds_v, vgs_v):
         return self.table(device, corner).value(quantity, l_um, vsb_v, vds_v, vgs_v)
 
     def vgs_at(self, device, corner, id_per_w, l_um, vsb_v, vds_v):
         return self.table(device, corner).vgs_at(id_per_w, l_um, vsb_v, vds_v)
+
+    def values(self, device, corner, quantity, l_um, vsb_v, vds_v, vgs_v):
+        return self.table(device, corner).values(quantity, l_um, vsb_v, vds_v, vgs_v)

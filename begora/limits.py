@@ -52,3 +52,47 @@ def load_corners(path):
         if names.count(name) > 1:
             raise LimitsError(f"{path}: corner {name} is given twice")
     return corners
+
+
+@dataclass(frozen=True)
+class Spec:
+    name: str
+    low: float | None
+    high: float | None
+    vdd: float | None
+    corners: tuple
+
+
+def load_specs(path):
+    path = Path(path)
+    data = read_toml(path, LimitsError, "limits file")
+    names = [corner.name for corner in load_corners(path)]
+    specs = {}
+    for entry in data.get("spec", []):
+        name = entry.get("name")
+        if not isinstance(name, str):
+            raise LimitsError(f"{path}: a [[spec]] has no name")
+        bounds = []
+        for key in ("min", "max"):
+            value = entry.get(key)
+            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
+                raise LimitsError(f"{path}: [[spec]] {name}: {key} must be a number, not {value!r}")
+            bounds.append(None if value is None else float(value))
+        if bounds == [None, None]:
+            raise LimitsError(f"{path}: [[spec]] {name} has neither min nor max")
+        at = entry.get("at", {})
+        vdd = at.get("vdd") if isinstance(at, dict) else None
+        if vdd is not None and (isinstance(vdd, bool) or not isinstance(vdd, (int, float))):
+            raise LimitsError(f"{path}: [[spec]] {name}: at.vdd must be a number, not {vdd!r}")
+        corners = entry.get("corners", names)
+        for corner in corners:
+            if corner not in names:
+                raise LimitsError(f"{path}: [[spec]] {name} names corner {corner!r}, which is not a [[corner]]")
+        specs[name] = Spec(name, bounds[0], bounds[1], None if vdd is None else float(vdd), tuple(corners))
+    return specs
+
+
+def spec(specs, name, path, bound):
+    if name not in specs or getattr(specs[name], bound) is None:
+        raise LimitsError(f"{path}: the sizer needs the {'min' if bound == 'low' else 'max'} of [[spec]] {name}")
+    return specs[name]

@@ -5,11 +5,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "designs" / "xo39m25" / "sizes.toml"
 CASES = ROOT / "tests" / "cases"
+FIRST_STAGE = CASES / "sizes" / "first_stage.toml"
 
 
 @pytest.fixture
 def sizes_text():
-    return SIZES.read_text()
+    return FIRST_STAGE.read_text()
 
 
 @pytest.fixture

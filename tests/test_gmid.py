@@ -12,7 +12,7 @@ LIMITS = ROOT / "signoff" / "xo39m25.limits.toml"
 BUILT = ROOT / "build" / "tables"
 CORNERS = {corner.name: corner for corner in load_corners(LIMITS)}
 INSIDE = {"l_um": 1.0, "vsb_v": 0.0, "vds_v": 1.0, "vgs_v": 1.0}
-EDGES = {"l_um": (0.45, 4.0), "vsb_v": (-0.5, 2.5), "vds_v": (0.05, 3.3), "vgs_v": (0.0, 3.3)}
+EDGES = {"l_um": (0.45, 4.0), "vsb_v": (-0.5, 3.5), "vds_v": (0.05, 3.3), "vgs_v": (0.0, 3.3)}
 
 
 @pytest.fixture(scope="module")
@@ -30,6 +30,8 @@ def small_table(path):
         "gm_id": 30 - 10 * vgs + vgs ** 3 + 0.2 * length * vds,
         "gds_id": np.exp(-2 - length + 0.1 * vds ** 2),
         "cgg_per_w": 1e-15 * (1 + length + 0.1 * vgs ** 2 - 0.01 * vsb),
+        "cgd_per_w": 1e-16 * (2 + vgs - 0.1 * vds),
+        "cdd_per_w": 1e-16 * (5 - 0.5 * vds + 0.1 * vsb),
     }
     header = dict(gmid.table_header("sg13_hv_nmos", "tt", 27.0, "test"), axes=axes)
     return gmid.write_table(path, header, arrays)
@@ -43,6 +45,19 @@ def test_cubic_polynomials_interpolate_exactly(tmp_path):
     assert table.value("gm_id", l, vsb, vds, vgs) == pytest.approx(30 - 10 * vgs + vgs ** 3 + 0.2 * l * vds, rel=1e-6)
     assert table.value("cgg_per_w", l, vsb, vds, vgs) == pytest.approx(
         1e-15 * (1 + l + 0.1 * vgs ** 2 - 0.01 * vsb), rel=1e-6)
+
+
+def test_many_points_at_once_match_one_at_a_time(tmp_path):
+    table = gmid.Table(small_table(tmp_path / "small.tbl"), "tt")
+    l = np.array([0.6, 1.7, 3.9])
+    vgs = np.array([[0.2], [0.61], [1.4]])
+    many = table.values("gds_id", l, 0.3, 0.77, vgs)
+    assert many.shape == (3, 3)
+    for row in range(3):
+        for column in range(3):
+            assert many[row, column] == table.value("gds_id", l[column], 0.3, 0.77, vgs[row, 0])
+    with pytest.raises(gmid.RangeError, match="vgs_v = 1.6"):
+        table.values("gm_id", l, 0.3, 0.77, np.array([0.5, 1.6, 0.7]))
 
 
 def test_vgs_at_inverts_the_current(tmp_path):
@@ -86,10 +101,12 @@ def test_unknown_corner_and_device_fail(tables):
         tables.lookup("sg13_lv_nmos", "tt", "gm_id", **INSIDE)
 
 
-# off the grid on every axis; the gate capacitance is read from an .ac of the gate, not from the model
+# Points off the grid on every axis, with the capacitances read from an .ac of the gate and of the drain. The
+# third is the stage's PMOS with 0.4 V on its well at ss_cold, where a VSB grid of 0.25 V steps read gm/ID 8.5 % high.
 @pytest.mark.parametrize("device, corner, point", [
     ("sg13_hv_nmos", "tt", (0.52, 0.3, 1.13, 0.8125)),
     ("sg13_hv_pmos", "ss_cold", (0.62, -0.35, 0.45, 1.0125)),
+    ("sg13_hv_pmos", "ss_cold", (0.45, -0.4, 0.5355, 0.5355)),
 ])
 def test_lookup_against_a_direct_op(tables, tmp_path, device, corner, point):
     direct = gmid.operating_point(device, CORNERS[corner].process, CORNERS[corner].temp, *point, tmp_path)
@@ -98,8 +115,8 @@ def test_lookup_against_a_direct_op(tables, tmp_path, device, corner, point):
 
 
 def test_rebuild_gives_the_same_bytes(tmp_path):
-    built = sorted(BUILT.glob("*.tbl"))
-    assert len(built) == 14, "make tables builds the 14 tables of the seven corners"
+    built = sorted(BUILT.glob("*.tbl")) + sorted(BUILT.glob("*.wid"))
+    assert len(built) == 28, "make tables builds the 14 tables and 14 finger-width tables of the seven corners"
     gmid.build([LIMITS], tmp_path)
     for path in built:
         assert (tmp_path / path.name).read_bytes() == path.read_bytes(), path.name

@@ -1,18 +1,23 @@
 import pytest
 
 from begora.sizes import SizesError, load_stage
-from conftest import CASES, SIZES
+from conftest import CASES, FIRST_STAGE, SIZES
 
 
-def test_committed_sizes_load():
-    sizes = load_stage(SIZES)
+def test_first_stage_loads():
+    sizes = load_stage(FIRST_STAGE)
     assert sizes.nmos_finger_um == pytest.approx(25.0)
     assert sizes.pmos_finger_um == pytest.approx(50.0)
 
 
+def test_committed_sizes_load():
+    sizes = load_stage(SIZES)
+    assert sizes.nmos_finger_um * sizes.nmos_fingers == pytest.approx(sizes.nmos_width_um)
+
+
 def test_feedback_resistance_against_sheet_value():
     # 2 x (320 ohm of heads + 1360 ohm/sq x 50.6 um / 0.46 um) from the kit's rhigh formula
-    assert load_stage(SIZES).feedback_ohm == pytest.approx(2 * (320 + 1360 * 50.6 / 0.46), rel=1e-9)
+    assert load_stage(FIRST_STAGE).feedback_ohm == pytest.approx(2 * (320 + 1360 * 50.6 / 0.46), rel=1e-9)
 
 
 @pytest.mark.parametrize("case, field", [

@@ -2,7 +2,7 @@ import pytest
 
 from begora import xschem
 from begora.__main__ import _rcfile
-from conftest import ROOT, SIZES
+from conftest import FIRST_STAGE, ROOT, SIZES
 
 
 def test_committed_schematic_is_current():
@@ -16,7 +16,7 @@ def test_first_line_names_generator():
 
 
 def test_netlist_ports_and_devices(tmp_path):
-    sch = xschem.write_stage(SIZES, tmp_path / "xo_amp.sch")
+    sch = xschem.write_stage(FIRST_STAGE, tmp_path / "xo_amp.sch")
     spice = xschem.netlist(sch, tmp_path / "xo_amp.spice", _rcfile()).read_text().splitlines()
     assert ".subckt xo_amp IN OUT TOP BOT NWELL VSS" in spice
     devices = [line for line in spice if line.startswith("X")]

@@ -14,6 +14,7 @@ RES_GAP = 6.0
 TAP = 1.0
 WELL_MARGIN = 1.5
 TAP_GAP = 1.0
+TAP_CLEAR = 2.2
 WELL_EDGE = 0.5
 OXIDE_MARGIN = 1.0
 
@@ -149,8 +150,10 @@ def build(sizes):
     tap_left = x_dev - OXIDE_MARGIN - TAP_GAP - TAP
     tap_right = right + OXIDE_MARGIN + TAP_GAP
     canvas.pcell("ntap1", tap_left, tap_y, w=f"{tap_right + TAP - tap_left:.4f}u", l=f"{TAP:.4f}u")
+    # The side strips stop short of the top strip, whose contacts would otherwise crowd theirs at the corner.
+    # The gap also keeps the nBuLay that each tap PCell draws 1.5 um from the next (NBL.b).
     for x in (tap_left, tap_right):
-        canvas.pcell("ntap1", x, y_p, w=f"{TAP:.4f}u", l=f"{tap_y - y_p:.4f}u")
+        canvas.pcell("ntap1", x, y_p, w=f"{TAP:.4f}u", l=f"{tap_y - y_p - TAP_CLEAR:.4f}u")
         canvas.rect("Metal1", x + 0.08, y_p + 0.16, x + TAP - 0.08, tap_y + TAP - 0.16)
     canvas.rect("Metal1", tap_left + 0.08, tap_y + 0.16, tap_right + TAP - 0.08, tap_y + TAP - 0.16)
     canvas.rect("NWell", tap_left - WELL_EDGE, y_p - WELL_MARGIN, tap_right + TAP + WELL_EDGE, tap_y + TAP + WELL_EDGE)

@@ -23,9 +23,9 @@ def draw(count, seed, corners):
     for _ in range(count):
         device = rng.choice(sorted(gmid.DEVICES))
         corner = rng.choice(sorted(corners))
-        length = round(math.exp(rng.uniform(math.log(0.45), math.log(4.0))), 3)
-        vsb = round(rng.uniform(-0.5, 2.5), 3)
-        vds = round(math.exp(rng.uniform(math.log(0.05), math.log(3.3))), 3)
+        length = round(math.exp(rng.uniform(math.log(gmid.LENGTHS_UM[0]), math.log(gmid.LENGTHS_UM[-1]))), 3)
+        vsb = round(rng.uniform(gmid.VSB_V[0], gmid.VSB_V[-1]), 3)
+        vds = round(math.exp(rng.uniform(math.log(gmid.VDS_V[0]), math.log(gmid.VDS_V[-1]))), 3)
         vgs = round(rng.uniform(0.5, 3.3), 4)
         points.append((device, corner, length, vsb, vds, vgs))
     return points

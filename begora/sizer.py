@@ -1,0 +1,786 @@
+import concurrent.futures
+import math
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from begora import gmid, pierce, spice, stack
+from begora.case import load_case
+from begora.limits import load_corners, load_specs, spec
+from begora.sizes import GRID_UM, RHIGH_WIDTH_MIN_UM, rhigh_ohm
+
+GENERATOR = "begora size"
+PMOS = stack.PMOS
+
+# candidates of the search
+STAGE_COUNTS = (1, 2, 3, 4)
+LENGTHS_UM = (0.45, 0.5)
+NMOS_WIDTHS_UM = (100.0, 150.0, 200.0, 250.0, 300.0, 400.0)
+WIDTH_RATIOS = (1.0, 1.5, 2.0, 2.5)
+CURRENT_FLOOR_A = 1e-6
+TYPICAL_GM_ID = 25.0
+SEARCH_STEPS = 13
+SEARCH_FRACTION = 0.8
+
+# rules of the plan (architecture, Headroom sets N, Sizing method and Benches)
+SOURCE_FLOOR_V = 0.25
+LOW_SOURCE_FLOOR_V = 0.15
+SOURCE_LOSS = 0.01
+SLOW_LOOP_CYCLES = 100.0
+FEEDBACK_LOSS_SHARE = 0.02
+HIGH_PASS_RATIO = 50.0
+DIVIDER_SHARE = 0.01
+WELL_SWING_SHARE = 0.2
+GATE_RESISTANCE_GM = 0.1
+JUNCTION_MAX_V = 0.45
+WELL_BIAS_COLD_V = 0.4
+WELL_BIAS_CORNER = "ss_cold"
+PUSHING_SUPPLIES = (0.9, 1.0, 1.1)
+
+# choices of this sizer within those rules
+FEEDBACK_LOSS_TARGET = 0.018
+DIVIDER_TARGET = 0.009
+COUPLING_RATIO = 19.0
+DECOUPLING_RATIO = 5.0
+WELL_SWING_TARGET = 0.15
+DIVIDER_SEGMENTS = 10
+SOURCE_LENGTH_UM = 4.0
+SOURCE_KNEE_V = 0.2
+SOURCE_FINGER_MAX_UM = 20.0
+CAPACITOR_STEP_F = 0.5e-12
+FILTER_STEP_F = 0.1e-12
+RESISTOR_STEP_UM = 0.1
+ROW_GAP_UM = 4.0
+RHIGH_REFERENCE_UM = 100.0
+CURRENT_STEP_A = 0.01e-6
+SETTLE_STEPS = 6
+CANDIDATES_TRIED = 5
+POWER_CORNERS = ("tt", "ss_hot")
+
+
+class SizerError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Source:
+    length_um: float
+    width_um: float
+    fingers: int
+
+
+@dataclass(frozen=True)
+class Design:
+    count: int
+    stage: stack.Stage
+    nmos_fingers: int
+    pmos_fingers: int
+    current: float
+    well: stack.WellBias
+    couplings: stack.Couplings
+    source: Source
+    feedback_segments: int
+    feedback_length_um: float
+    divider_tap: int
+    divider_length_um: float
+    filter_f: float
+
+
+def _round_up(value, step):
+    return math.ceil(value / step - 1e-9) * step
+
+
+def _on_grid(value):
+    return round(round(value / GRID_UM) * GRID_UM, 6)
+
+
+def resistor_scales(corners, folder):
+    # rhigh at each corner's resistor corner and temperature, against the kit's formula at typical
+    def measure(corner):
+        deck = "\n".join([
+            f"* rhigh at {corner.name}", ".lib cornerRES.lib res_" + corner.res, f".temp {corner.temp:g}",
+            "va a 0 1",
+            f"xr a 0 0 rhigh w={RHIGH_WIDTH_MIN_UM:g}u l={RHIGH_REFERENCE_UM:g}u",
+            ".control", "op", "let r = 1 / abs(i(va))", "print r", ".endc", ".end"]) + "\n"
+        where = Path(folder) / corner.name
+        found = spice.figures(spice.run(deck, where, "rhigh"), ("r",), where / "rhigh.log")
+        return found["r"] / rhigh_ohm(RHIGH_WIDTH_MIN_UM, RHIGH_REFERENCE_UM)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        return dict(zip((corner.name for corner in corners), pool.map(measure, corners)))
+
+
+class Sizer:
+    def __init__(self, case_path, limits_path, tables_folder, runs_folder):
+        self.case_path = Path(case_path)
+        self.limits_path = Path(limits_path)
+        self.case = load_case(case_path)
+        self.corners = load_corners(limits_path)
+        self.names = [corner.name for corner in self.corners]
+        self.by_name = {corner.name: corner for corner in self.corners}
+        specs = load_specs(limits_path)
+        self.margin_min = spec(specs, "gm_margin", limits_path, "low").low
+        self.current_max = spec(specs, "core_current", limits_path, "high").high * 1e-6
+        low = spec(specs, "gm_margin_low", limits_path, "low")
+        if low.vdd is None:
+            raise SizerError(f"{limits_path}: [[spec]] gm_margin_low names no supply in at.vdd")
+        self.low_margin_min, self.low_vdd, self.low_corners = low.low, low.vdd, low.corners
+        pushing = spec(specs, "pushing", limits_path, "high")
+        self.pushing_max = pushing.high
+        self.pushing_vdd = pushing.vdd if pushing.vdd is not None else self.case.vdd_v
+        if WELL_BIAS_CORNER not in self.by_name:
+            raise SizerError(f"{limits_path}: the well bias is set at corner {WELL_BIAS_CORNER}, which is missing")
+        self.tables = gmid.Tables(tables_folder, self.corners)
+        self.omega = 2 * math.pi * self.case.crystal.frequency_hz
+        self.cycle_s = 1.0 / self.case.crystal.frequency_hz
+        self.scales = resistor_scales(self.corners, Path(runs_folder) / "rhigh")
+
+    # stack and pins
+
+    def points(self, stage, count, current, well, strict=True, names=None):
+        return [stack.solve(self.tables, name, stage, count, current, well, strict) for name in names or self.names]
+
+    def rule_couplings(self, points, feedback_ohm, divider_ohm=math.inf):
+        # each capacitor passes the signal with an impedance a fixed ratio below what it feeds
+        upper = [point.stages[1:] for point in points]
+        if upper[0]:
+            gate = np.fmax.reduce([np.maximum.reduce([s.gate_f for s in stages]) for stages in upper], axis=0)
+            drain = np.fmax.reduce([np.maximum.reduce([s.drain_f for s in stages]) for stages in upper], axis=0)
+        else:
+            gate = drain = np.zeros(np.shape(points[0].current))
+        rails = []
+        for point in points:
+            rail = [stage.pmos.gm + stage.pmos.gds + (above.nmos.gm + above.nmos.gds)
+                    for stage, above in zip(point.stages, point.stages[1:])] + [point.stages[-1].pmos.gm]
+            rails.append(np.maximum.reduce(rail))
+        rail = np.fmax.reduce(rails, axis=0)
+        gate = np.maximum(COUPLING_RATIO * gate, self.high_pass_capacitance(points, feedback_ohm))
+        return stack.Couplings(gate_f=gate, drain_f=COUPLING_RATIO * drain,
+                               decoupling_f=DECOUPLING_RATIO * rail / self.omega, feedback_ohm=feedback_ohm,
+                               divider_ohm=divider_ohm)
+
+    def pin_capacitances(self, y):
+        pin = stack.pins(y, self.omega)
+        return self.case.c1_f + pin.c1_f, self.case.c2_f + pin.c2_f
+
+    def high_pass_capacitance(self, points, feedback_ohm):
+        # the upper gate sees its feedback resistor, Miller-reduced by the swing ratio of the pins
+        c1, c2 = self.case.c1_f, self.case.c2_f
+        resistance = feedback_ohm * min(self.scales.values()) / (1 + c1 / c2)
+        return HIGH_PASS_RATIO / (2 * math.pi * self.case.crystal.frequency_hz * resistance)
+
+    def margins(self, points, couplings, source_gds=0.0):
+        return np.array([stack.margin(self.case, stack.core_admittance(point, couplings, self.omega, source_gds),
+                                      self.omega) for point in points])
+
+    # search
+
+    def least_current(self, stage, count, well, feedback_ohm, names=None):
+        # bisection in the logarithm of the current; a point that the tables cannot hold counts as enough
+        shape = np.broadcast(stage.length_um, stage.nmos_width_um, stage.pmos_width_um).shape
+        low = np.full(shape, math.log(CURRENT_FLOOR_A))
+        high = np.full(shape, math.log(self.current_max))
+        gm = {"nmos": None, "pmos": None}
+        for _ in range(SEARCH_STEPS):
+            middle = 0.5 * (low + high)
+            points = self.points(self.fingered(stage, gm, np.exp(middle)), count, np.exp(middle), well, False, names)
+            gm = {device: self.most_gm(points, device) for device in gm}
+            worst = np.min(self.margins(points, self.rule_couplings(points, feedback_ohm)), axis=0)
+            enough = ~(worst < self.margin_min)
+            high = np.where(enough, middle, high)
+            low = np.where(enough, low, middle)
+        current = np.exp(high)
+        points = self.points(self.fingered(stage, gm, current), count, current, well, False, names)
+        worst = np.min(self.margins(points, self.rule_couplings(points, feedback_ohm)), axis=0)
+        return current, worst
+
+    def fingered(self, stage, gm, current):
+        # finger widths by the gate-resistance rule, from a transconductance found before or a typical gm/ID
+        widths = {}
+        for device in ("nmos", "pmos"):
+            width = np.asarray(getattr(stage, f"{device}_width_um"), dtype=float)
+            known = gm[device] if gm[device] is not None else TYPICAL_GM_ID * current
+            known = np.where(np.isfinite(known), known, TYPICAL_GM_ID * current)
+            fingers = np.ceil(np.sqrt(stack.GATE_SHEET_OHM * stack.GATE_SHARE_ONE_END * width / stage.length_um
+                                      * known / GATE_RESISTANCE_GM))
+            widths[device] = width / np.maximum(fingers, 1)
+        return replace(stage, nmos_finger_um=widths["nmos"], pmos_finger_um=widths["pmos"])
+
+    def feedback_ohm(self, count):
+        # the resistors of all stages lie across the pins; their loss is held at its target at the lowest rhigh
+        target = FEEDBACK_LOSS_TARGET * self.case.crystal.rm_ohm
+        low, high = 1e-9, 1e-3
+        for _ in range(80):
+            middle = math.sqrt(low * high)
+            if stack.feedback_loss_ohm(self.case, self.omega, middle) > target:
+                high = middle
+            else:
+                low = middle
+        return count / low / min(self.scales.values())
+
+    def search(self, count):
+        grid = np.array([(length, width, ratio) for length in LENGTHS_UM for width in NMOS_WIDTHS_UM
+                         for ratio in WIDTH_RATIOS])
+        stage = stack.Stage(grid[:, 0], grid[:, 1], grid[:, 1] * grid[:, 2])
+        feedback = self.feedback_ohm(count)
+        current, worst = self.least_current(stage, count, stack.WellBias(fraction=SEARCH_FRACTION), feedback)
+        found = ~(worst < self.margin_min) & np.isfinite(worst)
+        return [(float(current[index]), stack.Stage(float(grid[index, 0]), float(grid[index, 1]),
+                                                    float(grid[index, 1] * grid[index, 2])))
+                for index in np.nonzero(found)[0]], float(np.fmax.reduce(worst))
+
+    def fits_at_all(self, count, well):
+        # a stack whose voltage at ss_cold already leaves less than the floor at the least current cannot fit
+        corner = self.by_name[WELL_BIAS_CORNER]
+        stage = stack.Stage(LENGTHS_UM[0], NMOS_WIDTHS_UM[-1], NMOS_WIDTHS_UM[-1] * WIDTH_RATIOS[-1])
+        point = stack.solve(self.tables, corner.name, stage, count, np.array([CURRENT_FLOOR_A]), well, strict=False)
+        voltage = float(point.voltage[0])
+        return np.isfinite(voltage) and voltage + SOURCE_FLOOR_V <= corner.vdd, voltage
+
+    # current source
+
+    def source_gate(self, corner, source, current):
+        # the bias sets the gate so that the source copies the current at VSD = VSG, as its diode does
+        body = stack.Body(lambda v: 0 * v)
+        point = stack.device_point(self.tables, PMOS, corner, source.length_um, source.width_um,
+                                   source.width_um / source.fingers, np.asarray(current, dtype=float), body)
+        return point.vgs
+
+    def source_current(self, corner, source, vsg, vsd, current):
+        # read at the table's VSG for the same current density, like the stack's devices
+        vsd = np.asarray(vsd, dtype=float)
+        shift = self.tables.width_shift(PMOS, corner, source.length_um, source.width_um / source.fingers,
+                                        current / source.width_um)
+        table = self.tables.table(PMOS, corner)
+        usable = vsd >= stack.VDS_MIN_V
+        held = np.where(usable, np.minimum(vsd, stack.VGS_MAX_V), stack.VDS_MIN_V)
+        flowing = table.values("id_per_w", source.length_um, 0.0, held, vsg - shift) * source.width_um
+        # below the tables' least VDS the current falls linearly to zero
+        return np.where(usable, flowing, flowing * np.maximum(vsd, 0) / stack.VDS_MIN_V)
+
+    def source_knee(self, corner, source, current):
+        # the VSD at which the source has lost 1 % of the current that it gives at VSD = VSG
+        vsg = self.source_gate(corner, source, current)
+        full = self.source_current(corner, source, vsg, vsg, current)
+        low, high = np.full(np.shape(vsg), stack.VDS_MIN_V), np.array(vsg, dtype=float)
+        for _ in range(24):
+            middle = 0.5 * (low + high)
+            lost = self.source_current(corner, source, vsg, middle, current) < (1 - SOURCE_LOSS) * full
+            low = np.where(lost, middle, low)
+            high = np.where(lost, high, middle)
+        return high
+
+    def size_source(self, current):
+        # the narrowest long-channel source whose knee lies at SOURCE_KNEE_V or below at every corner
+        def knee(width):
+            source = Source(SOURCE_LENGTH_UM, width, max(1, math.ceil(width / SOURCE_FINGER_MAX_UM)))
+            return max(float(self.source_knee(name, source, current)) for name in self.names)
+
+        low, high = 1.0, 4000.0
+        if knee(high) > SOURCE_KNEE_V:
+            raise SizerError(f"no source of L = {SOURCE_LENGTH_UM:g} um up to {high:g} um wide keeps its knee "
+                             f"at {SOURCE_KNEE_V} V for {current * 1e6:.3g} uA")
+        for _ in range(16):
+            middle = math.sqrt(low * high)
+            if knee(middle) > SOURCE_KNEE_V:
+                low = middle
+            else:
+                high = middle
+        fingers = math.ceil(high / SOURCE_FINGER_MAX_UM)
+        finger = _round_up(high / fingers, 1.0)
+        return Source(SOURCE_LENGTH_UM, fingers * finger, fingers)
+
+    def delivered(self, corner, design, supplies):
+        # the current at which the stack and the source agree, for each supply
+        supplies = np.asarray(supplies, dtype=float)
+        grid = design.current * np.geomspace(0.2, 1.3, 96)
+        point = stack.solve(self.tables, corner, design.stage, design.count, grid, design.well)
+        vsg = self.source_gate(corner, design.source, design.current)
+        found = []
+        for supply in supplies:
+            excess = self.source_current(corner, design.source, vsg, supply - point.voltage, design.current) - grid
+            crossing = np.nonzero((excess[:-1] > 0) & (excess[1:] <= 0))[0]
+            if len(crossing) != 1:
+                raise SizerError(f"at {corner} and {supply:g} V the source and the stack agree on "
+                                 f"{len(crossing)} currents between 0.2 and 1.3 times the design current")
+            index = crossing[0]
+            share = excess[index] / (excess[index] - excess[index + 1])
+            found.append(grid[index] * (grid[index + 1] / grid[index]) ** share)
+        return np.array(found)
+
+    # sizes from a candidate
+
+    def well_tap(self, stage, current):
+        # the divider's tap, in tenths of VSG,p below TOP, that gives WELL_BIAS_COLD_V at ss_cold
+        point = stack.solve(self.tables, WELL_BIAS_CORNER, stage, 1, np.array([current]),
+                            stack.WellBias(below_top_v=WELL_BIAS_COLD_V))
+        tap = round(DIVIDER_SEGMENTS * WELL_BIAS_COLD_V / float(point.stages[0].pmos.vgs[0]))
+        return min(max(tap, 1), DIVIDER_SEGMENTS - 1)
+
+    def fingers(self, width, length, gm):
+        for count in range(1, 1000):
+            finger = _on_grid(width / count)
+            if stack.gate_resistance_ohm(finger, count, length) * gm <= GATE_RESISTANCE_GM:
+                return count, finger
+        raise SizerError(f"no finger count keeps Rg * gm at {GATE_RESISTANCE_GM} for {width:g} um")
+
+    def most_gm(self, points, device):
+        # the largest of any stage at any corner, for each candidate
+        return np.fmax.reduce([np.fmax.reduce([getattr(stage, device).gm for stage in point.stages])
+                               for point in points])
+
+    def rhigh_length(self, resistance, segments):
+        # the kit's formula for one segment, inverted, and rounded up so that the value is not less
+        width = RHIGH_WIDTH_MIN_UM
+        length = (resistance / segments - 1.6e-4 / (width * 1e-6)) * (width - 0.04) * 1e-6 / 1360.0 * 1e6
+        return round(_round_up(max(length, 1.0), RESISTOR_STEP_UM), 6)
+
+    def build(self, count, stage, current):
+        tap = self.well_tap(stage, current)
+        well = stack.WellBias(fraction=tap / DIVIDER_SEGMENTS)
+        feedback = self.feedback_ohm(count)
+
+        # fingers from the transconductance, then the widths on the finger grid, twice since the finger
+        # width moves the operating point
+        widths = stage.nmos_width_um, stage.pmos_width_um
+        for _ in range(2):
+            points = self.points(stage, count, np.array([current]), well)
+            nmos_fingers, nmos_finger = self.fingers(widths[0], stage.length_um, float(np.max(self.most_gm(points, "nmos"))))
+            pmos_fingers, pmos_finger = self.fingers(widths[1], stage.length_um, float(np.max(self.most_gm(points, "pmos"))))
+            stage = stack.Stage(stage.length_um, round(nmos_fingers * nmos_finger, 6),
+                                round(pmos_fingers * pmos_finger, 6), nmos_finger, pmos_finger)
+
+        # feedback segments no longer than the two rows and the channel between them
+        rows = nmos_finger + ROW_GAP_UM + pmos_finger
+        segments = 2
+        while self.rhigh_length(feedback, segments) > rows:
+            segments += 2
+        feedback_length = self.rhigh_length(feedback, segments)
+        feedback = segments * rhigh_ohm(RHIGH_WIDTH_MIN_UM, feedback_length)
+
+        source = self.size_source(current)
+        points = self.points(stage, count, np.array([current]), well)
+
+        # the divider draws at most its share at the lowest rhigh, the filter holds the well's swing
+        divider = max(float(point.stages[0].pmos.vgs[0]) / (DIVIDER_TARGET * current) / self.scales[name]
+                      for name, point in zip(self.names, points))
+        divider_length = self.rhigh_length(divider, DIVIDER_SEGMENTS)
+        divider = DIVIDER_SEGMENTS * rhigh_ohm(RHIGH_WIDTH_MIN_UM, divider_length)
+        junction = max(self.well_junction_f(point) for point in points)
+        filter_f = _round_up(junction / WELL_SWING_TARGET - 2 * junction, FILTER_STEP_F)
+
+        rule = self.rule_couplings(points, feedback, divider)
+        couplings = stack.Couplings(
+            gate_f=_round_up(float(rule.gate_f[0]), CAPACITOR_STEP_F) if count > 1 else 0.0,
+            drain_f=_round_up(float(rule.drain_f[0]), CAPACITOR_STEP_F) if count > 1 else 0.0,
+            decoupling_f=_round_up(float(rule.decoupling_f[0]), CAPACITOR_STEP_F),
+            feedback_ohm=feedback, divider_ohm=divider)
+        return Design(count=count, stage=stage, nmos_fingers=nmos_fingers, pmos_fingers=pmos_fingers,
+                      current=current, well=well, couplings=couplings, source=source,
+                      feedback_segments=segments, feedback_length_um=feedback_length, divider_tap=tap,
+                      divider_length_um=divider_length, filter_f=filter_f)
+
+    def well_junction_f(self, point):
+        # the drain-to-well junction of one stage's PMOS; the source side is taken as its equal
+        pmos = point.stages[0].pmos
+        return float(np.max(pmos.cdd - pmos.cgd))
+
+    def corner_couplings(self, design, name):
+        scale = self.scales[name]
+        return replace(design.couplings, feedback_ohm=design.couplings.feedback_ohm * scale,
+                       divider_ohm=design.couplings.divider_ohm * scale)
+
+    # predictions at every corner
+
+    def corner_figures(self, design, name):
+        corner = self.by_name[name]
+        couplings = self.corner_couplings(design, name)
+        source_gds = self.source_conductance(design, name)
+        current = float(self.delivered(name, design, [corner.vdd])[0])
+        point = stack.solve(self.tables, name, design.stage, design.count, np.array([current]), design.well)
+        vds = corner.vdd - float(point.voltage[0])
+        network = stack.core_network(point, couplings, self.omega, source_gds(current, vds))
+        y = network.ports()
+        c1, c2 = self.pin_capacitances(y)
+        figures = {
+            "current_ua": current * 1e6,
+            "margin": float(stack.margin(self.case, y, self.omega)[0]),
+            "gm_ms": float(stack.pins(y, self.omega).gm[0]) * 1e3,
+            "c1_pf": float(c1[0]) * 1e12,
+            "c2_pf": float(c2[0]) * 1e12,
+            "stack_v": float(point.voltage[0]),
+            "stage_v": [float(stage.voltage[0]) for stage in point.stages],
+            "source_vds_v": vds,
+            "source_knee_v": float(self.source_knee(name, design.source, design.current)),
+            "well_bias_v": max(float(stage.well_bias_v[0]) for stage in point.stages),
+            "divider_share": max(float(stage.pmos.vgs[0]) for stage in point.stages) / couplings.divider_ohm / current,
+            "slow_loop_cycles": float(stack.slowest_time_constant(network, self.case, self.omega)[0]) / self.cycle_s,
+            "nmos_gm_ms": max(float(stage.nmos.gm[0]) for stage in point.stages) * 1e3,
+            "pmos_gm_ms": max(float(stage.pmos.gm[0]) for stage in point.stages) * 1e3,
+        }
+        junction = self.well_junction_f(point)
+        fraction = design.well.fraction
+        thevenin = fraction * (1 - fraction) * couplings.divider_ohm
+        figures["well_swing"] = junction / (2 * junction + design.filter_f)
+        figures["well_filter_cycles"] = thevenin * (design.filter_f + 2 * junction) / self.cycle_s
+
+        # pushing by the bench's method, with the current that the source gives at each supply
+        frequencies, gms = [], []
+        for point, conductance in self.supply_points(design, name):
+            y = stack.core_admittance(point, couplings, self.omega, conductance)
+            frequencies.append(float(stack.frequency_hz(self.case, y, self.omega)[0]))
+            gms.append(float(stack.pins(y, self.omega).gm[0]))
+        figures["pushing_ppm"] = pierce.spread_ppm(frequencies)
+        figures["gm_change_percent"] = (max(gms) - min(gms)) / gms[1] * 100
+
+        if name in self.low_corners:
+            low = float(self.delivered(name, design, [self.low_vdd])[0])
+            point = stack.solve(self.tables, name, design.stage, design.count, np.array([low]), design.well)
+            vds = self.low_vdd - float(point.voltage[0])
+            y = stack.core_admittance(point, couplings, self.omega, source_gds(low, max(vds, stack.VDS_MIN_V)))
+            figures["low"] = {"current_ua": low * 1e6, "margin": float(stack.margin(self.case, y, self.omega)[0]),
+                              "source_vds_v": vds}
+        return figures
+
+    def source_conductance(self, design, name):
+        # gds of the source at a current and VSD, read at the table's VSG for its finger width
+        source = design.source
+        vsg = self.source_gate(name, source, design.current)
+        shift = self.tables.width_shift(PMOS, name, source.length_um, source.width_um / source.fingers,
+                                        design.current / source.width_um)
+
+        def conductance(current, vsd):
+            return float(self.tables.values(PMOS, name, "gds_id", source.length_um, 0.0, vsd, vsg - shift)) * current
+
+        return conductance
+
+    def supply_points(self, design, name):
+        # the stack at the current that the source gives at 0.9, 1.0 and 1.1 times the supply of the pushing row
+        supplies = [self.pushing_vdd * factor for factor in PUSHING_SUPPLIES]
+        conductance = self.source_conductance(design, name)
+        found = []
+        for supply, pushed in zip(supplies, self.delivered(name, design, supplies)):
+            point = stack.solve(self.tables, name, design.stage, design.count, np.array([pushed]), design.well)
+            found.append((point, conductance(pushed, supply - float(point.voltage[0]))))
+        return found
+
+    def predict(self, design):
+        return {name: self.corner_figures(design, name) for name in self.names}
+
+    def misses(self, design, figures):
+        # every rule of the plan, each as (row or rule, text); an empty list is a design that holds
+        found = []
+        rm = self.case.crystal.rm_ohm
+        for name, corner in figures.items():
+            vdd = self.by_name[name].vdd
+            if corner["margin"] < self.margin_min:
+                found.append(("gm_margin", f"margin {corner['margin']:.3f} at {name}"))
+            if corner["current_ua"] > self.current_max * 1e6:
+                found.append(("core_current", f"{corner['current_ua']:.2f} uA at {name}"))
+            floor = max(SOURCE_FLOOR_V, corner["source_knee_v"])
+            if corner["source_vds_v"] < floor:
+                found.append(("headroom", f"{corner['source_vds_v']:.3f} V for the source at {name} and {vdd:g} V, "
+                                          f"below {floor:.3f} V"))
+            if corner["pushing_ppm"] > self.pushing_max:
+                found.append(("pushing", f"{corner['pushing_ppm']:.3f} ppm at {name}"))
+            if corner["slow_loop_cycles"] > SLOW_LOOP_CYCLES:
+                found.append(("slow loop", f"{corner['slow_loop_cycles']:.0f} cycles at {name}"))
+            if corner["well_filter_cycles"] > SLOW_LOOP_CYCLES:
+                found.append(("well filter", f"{corner['well_filter_cycles']:.0f} cycles at {name}"))
+            if corner["divider_share"] > DIVIDER_SHARE:
+                found.append(("divider", f"{corner['divider_share']:.2%} of the stack current at {name}"))
+            if corner["well_swing"] >= WELL_SWING_SHARE:
+                found.append(("well swing", f"{corner['well_swing']:.1%} of the drain swing at {name}"))
+            if corner["well_bias_v"] > JUNCTION_MAX_V:
+                found.append(("well junction", f"{corner['well_bias_v']:.3f} V of forward bias at {name}"))
+            if "low" in corner:
+                low = corner["low"]
+                if low["source_vds_v"] < LOW_SOURCE_FLOOR_V:
+                    found.append(("headroom", f"{low['source_vds_v']:.3f} V for the source at {name} and "
+                                              f"{self.low_vdd:g} V, below {LOW_SOURCE_FLOOR_V} V"))
+                if low["margin"] < self.low_margin_min:
+                    found.append(("gm_margin_low", f"margin {low['margin']:.3f} at {name} and {self.low_vdd:g} V"))
+        loss = self.feedback_loss(design)
+        if loss > FEEDBACK_LOSS_SHARE * rm:
+            found.append(("feedback loss", f"{loss:.3f} ohm, {loss / rm:.2%} of Rm"))
+        if design.count > 1 and self.high_pass_ratio(design) < HIGH_PASS_RATIO:
+            found.append(("gate coupling", f"high-pass corner {self.high_pass_ratio(design):.1f} times below "
+                                           "the oscillation frequency"))
+        for device in ("nmos", "pmos"):
+            product = self.gate_resistance(design, device) * max(c[f"{device}_gm_ms"] for c in figures.values()) * 1e-3
+            if product > GATE_RESISTANCE_GM:
+                found.append(("gate resistance", f"Rg * gm = {product:.3f} for the {device.upper()}"))
+        return found
+
+    def feedback_loss(self, design):
+        lowest = design.couplings.feedback_ohm * min(self.scales.values())
+        return stack.feedback_loss_ohm(self.case, self.omega, design.count / lowest)
+
+    def high_pass_ratio(self, design):
+        resistance = design.couplings.feedback_ohm * min(self.scales.values()) / (1 + self.case.c1_f / self.case.c2_f)
+        corner = 1.0 / (2 * math.pi * resistance * design.couplings.gate_f)
+        return self.case.crystal.frequency_hz / corner
+
+    def gate_resistance(self, design, device):
+        fingers = getattr(design, f"{device}_fingers")
+        width = getattr(design.stage, f"{device}_width_um")
+        return stack.gate_resistance_ohm(width / fingers, fingers, design.stage.length_um)
+
+    # choice
+
+    def least_current_of(self, stage, count, well, names=None):
+        # one stage size, at the named corners or at all of them
+        stage = stack.Stage(np.array([stage.length_um]), np.array([stage.nmos_width_um]), np.array([stage.pmos_width_um]))
+        current, worst = self.least_current(stage, count, well, self.feedback_ohm(count), names)
+        return float(current[0]), float(worst[0])
+
+    def settle(self, count, stage, current):
+        # the candidate again with its own divider tap, then raised until the delivered current holds the margin
+        well = stack.WellBias(fraction=self.well_tap(stage, current) / DIVIDER_SEGMENTS)
+        current, _ = self.least_current_of(stage, count, well)
+        for _ in range(SETTLE_STEPS):
+            design = self.build(count, stage, _round_up(current, CURRENT_STEP_A))
+            figures = self.predict(design)
+            worst = min(corner["margin"] for corner in figures.values())
+            if worst >= self.margin_min:
+                return design, figures
+            current = design.current * (self.margin_min / worst) * 1.002
+        return design, figures
+
+    def design_for(self, count, candidates):
+        misses = []
+        for current, stage in least_first(candidates)[:CANDIDATES_TRIED]:
+            design, figures = self.settle(count, stage, current)
+            found = self.misses(design, figures)
+            if not found:
+                return design, figures, []
+            misses.append(found)
+        return None, None, misses[0] if misses else []
+
+    def size(self):
+        outcomes = {}
+        designs = []
+        best = None
+        for count in STAGE_COUNTS:
+            fits, voltage = self.fits_at_all(count, stack.WellBias(fraction=SEARCH_FRACTION))
+            if not fits:
+                shown = f"{voltage:.3f} V" if np.isfinite(voltage) else "beyond the tables"
+                outcomes[count] = f"does not fit: the stack at {WELL_BIAS_CORNER} is {shown} at " \
+                                  f"{CURRENT_FLOOR_A * 1e6:g} uA"
+                continue
+            candidates, margin = self.search(count)
+            if not candidates:
+                outcomes[count] = f"misses: a worst-corner margin of {margin:.3f} at {self.current_max * 1e6:g} uA"
+                if best is None or margin > best[1]:
+                    best = (count, margin)
+                continue
+            design, figures, misses = self.design_for(count, candidates)
+            if design is None:
+                outcomes[count] = "misses: " + "; ".join(f"{rule}, {text}" for rule, text in misses)
+                continue
+            outcomes[count] = f"holds with {design.current * 1e6:.2f} uA"
+            designs.append((design, figures))
+        if not designs:
+            if best is not None:
+                raise SizerError(f"{self.case_path}: no N from {STAGE_COUNTS[0]} to {STAGE_COUNTS[-1]} serves within "
+                                 f"core_current of {self.current_max * 1e6:g} uA; the best is N = {best[0]}, whose "
+                                 f"worst-corner gm margin reaches {best[1]:.3f} there, below gm_margin's "
+                                 f"{self.margin_min:g}")
+            raise SizerError(f"{self.case_path}: no N from {STAGE_COUNTS[0]} to {STAGE_COUNTS[-1]} holds every rule: "
+                             + "; ".join(f"N = {count} {text}" for count, text in outcomes.items()))
+        design, figures = least_first([(design.current, design, figures) for design, figures in designs])[0][1:]
+        return design, figures, outcomes
+
+    # power analysis
+
+    def power(self, design):
+        rows = []
+        for count in STAGE_COUNTS:
+            row = {"stages": count}
+            for name in POWER_CORNERS:
+                if name not in self.by_name:
+                    raise SizerError(f"{self.limits_path}: the power analysis needs corner {name}")
+                current, margin = self.least_current_of(design.stage, count, design.well, [name])
+                row[f"{name}_ua"] = current * 1e6 if np.isfinite(margin) and margin >= self.margin_min else math.nan
+            needed = max(row[f"{name}_ua"] for name in POWER_CORNERS) * 1e-6
+            corner = self.by_name[WELL_BIAS_CORNER]
+            if np.isfinite(needed):
+                point = stack.solve(self.tables, corner.name, design.stage, count, np.array([needed]), design.well,
+                                    strict=False)
+                row["stack_v"] = float(point.voltage[0])
+            else:
+                row["stack_v"] = math.nan
+            row["fits"] = bool(np.isfinite(row["stack_v"]) and row["stack_v"] + SOURCE_FLOOR_V <= corner.vdd)
+            rows.append(row)
+        for name in POWER_CORNERS:
+            first = rows[0][f"{name}_ua"]
+            for row in rows:
+                row[f"{name}_square_law_ua"] = first / row["stages"] ** 2
+                row[f"{name}_weak_inversion_ua"] = first / row["stages"]
+        return rows
+
+
+def least_first(candidates):
+    # The least current wins. Equal currents go to the smaller devices, then the shorter channel. A candidate
+    # is (current, stage, ...) or (current, design, ...).
+    def key(item):
+        stage = getattr(item[1], "stage", item[1])
+        return item[0], stage.nmos_width_um + stage.pmos_width_um, stage.length_um
+
+    return sorted(candidates, key=key)
+
+
+def load_design(path):
+    # the design of a sizes file, for predictions and checks that start from it
+    from begora.files import read_toml
+    path = Path(path)
+    data = read_toml(path, SizerError, "sizes file")
+    try:
+        amp, core, well, source = data["xo_amp"], data["core"], data["well"], data["source"]
+        stage = stack.Stage(amp["length_um"], amp["nmos_width_um"], amp["pmos_width_um"],
+                            amp["nmos_width_um"] / amp["nmos_fingers"], amp["pmos_width_um"] / amp["pmos_fingers"])
+        feedback = amp["feedback_segments"] * rhigh_ohm(amp["feedback_width_um"], amp["feedback_length_um"])
+        divider = well["divider_segments"] * rhigh_ohm(well["segment_width_um"], well["segment_length_um"])
+        return Design(
+            count=core["stages"], stage=stage, nmos_fingers=amp["nmos_fingers"], pmos_fingers=amp["pmos_fingers"],
+            current=core["stack_current_ua"] * 1e-6,
+            well=stack.WellBias(fraction=well["divider_tap"] / well["divider_segments"]),
+            couplings=stack.Couplings(gate_f=core["gate_coupling_pf"] * 1e-12, drain_f=core["drain_coupling_pf"] * 1e-12,
+                                      decoupling_f=core["decoupling_pf"] * 1e-12, feedback_ohm=feedback,
+                                      divider_ohm=divider),
+            source=Source(source["length_um"], source["width_um"], source["fingers"]),
+            feedback_segments=amp["feedback_segments"], feedback_length_um=amp["feedback_length_um"],
+            divider_tap=well["divider_tap"], divider_length_um=well["segment_length_um"],
+            filter_f=well["filter_pf"] * 1e-12)
+    except KeyError as missing:
+        raise SizerError(f"{path}: the sizes file has no {missing.args[0]}") from None
+    except (TypeError, ZeroDivisionError):
+        raise SizerError(f"{path}: a size of the design is not a number") from None
+
+
+def _toml_value(value, digits=4):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(_toml_value(item, digits) for item in value) + "]"
+    if not math.isfinite(value):
+        return "nan"
+    if value == 0:
+        return "0.0"
+    shown = float(f"{value:.{digits}g}")
+    text = repr(shown)
+    return text if ("." in text or "e" in text or "n" in text) else text + ".0"
+
+
+def _section(lines, title, rows):
+    lines.append("")
+    lines.append(f"[{title}]")
+    for key, value, *rest in rows:
+        lines.append(f"{key} = {_toml_value(value, *rest)}")
+
+
+def sizes_text(sizer, design, figures, outcomes, power):
+    stage = design.stage
+    couplings = design.couplings
+    case = sizer.case_path.as_posix()
+    limits = sizer.limits_path.as_posix()
+    lines = [
+        f"# Generated by {GENERATOR} from {case} and {limits}; edit the sizer, not this file.",
+        "# The bias generator is not sized yet: the stack current is the design current at every corner, and its",
+        "# change over the supply, which sets the predicted pushing, is the current source's own.",
+    ]
+    _section(lines, "xo_amp", [
+        ("length_um", stage.length_um, 6),
+        ("nmos_width_um", stage.nmos_width_um, 9),
+        ("nmos_fingers", design.nmos_fingers),
+        ("pmos_width_um", stage.pmos_width_um, 9),
+        ("pmos_fingers", design.pmos_fingers),
+        ("feedback_width_um", RHIGH_WIDTH_MIN_UM, 6),
+        ("feedback_length_um", design.feedback_length_um, 9),
+        ("feedback_segments", design.feedback_segments),
+    ])
+    _section(lines, "core", [
+        ("stages", design.count),
+        ("stack_current_ua", design.current * 1e6, 6),
+        ("gate_coupling_pf", couplings.gate_f * 1e12),
+        ("drain_coupling_pf", couplings.drain_f * 1e12),
+        ("decoupling_pf", couplings.decoupling_f * 1e12),
+        ("feedback_kohm", couplings.feedback_ohm / 1e3),
+        ("feedback_loss_ohm", sizer.feedback_loss(design)),
+        ("gate_high_pass_ratio", sizer.high_pass_ratio(design)),
+        ("nmos_gate_ohm", sizer.gate_resistance(design, "nmos")),
+        ("pmos_gate_ohm", sizer.gate_resistance(design, "pmos")),
+    ])
+    _section(lines, "well", [
+        ("divider_segments", DIVIDER_SEGMENTS),
+        ("divider_tap", design.divider_tap),
+        ("divider_fraction", design.well.fraction),
+        ("segment_width_um", RHIGH_WIDTH_MIN_UM, 6),
+        ("segment_length_um", design.divider_length_um, 9),
+        ("divider_mohm", couplings.divider_ohm / 1e6),
+        ("filter_pf", design.filter_f * 1e12),
+    ])
+    _section(lines, "source", [
+        ("length_um", design.source.length_um, 6),
+        ("width_um", design.source.width_um, 9),
+        ("fingers", design.source.fingers),
+    ])
+    for name, corner in figures.items():
+        _section(lines, f"corner.{name}", [
+            ("current_ua", corner["current_ua"]),
+            ("margin", corner["margin"]),
+            ("gm_ms", corner["gm_ms"]),
+            ("c1_pf", corner["c1_pf"]),
+            ("c2_pf", corner["c2_pf"]),
+            ("stack_v", corner["stack_v"]),
+            ("stage_v", corner["stage_v"]),
+            ("source_vds_v", corner["source_vds_v"]),
+            ("source_knee_v", corner["source_knee_v"]),
+            ("well_bias_v", corner["well_bias_v"]),
+            ("well_swing", corner["well_swing"], 3),
+            ("divider_share", corner["divider_share"], 3),
+            ("slow_loop_cycles", corner["slow_loop_cycles"], 3),
+            ("well_filter_cycles", corner["well_filter_cycles"], 3),
+            ("pushing_ppm", corner["pushing_ppm"], 3),
+            ("gm_change_percent", corner["gm_change_percent"], 3),
+        ])
+        if "low" in corner:
+            _section(lines, f"corner.{name}.low", [
+                ("vdd", sizer.low_vdd),
+                ("current_ua", corner["low"]["current_ua"]),
+                ("margin", corner["low"]["margin"]),
+                ("source_vds_v", corner["low"]["source_vds_v"]),
+            ])
+    highest = max(corner["margin"] for corner in figures.values())
+    change = max(corner["gm_change_percent"] for corner in figures.values())
+    _section(lines, "pushing", [
+        ("largest_ppm", max(corner["pushing_ppm"] for corner in figures.values()), 3),
+        ("largest_margin", highest),
+        ("largest_gm_change_percent", change, 3),
+        ("margin_squared_times_change", highest ** 2 * change, 3),
+    ])
+    for count, text in outcomes.items():
+        _section(lines, f"choice.n{count}", [("stages", count), ("outcome", text)])
+    for row in power:
+        lines.append("")
+        lines.append("[[power]]")
+        for key, value in row.items():
+            lines.append(f"{key} = {_toml_value(value)}")
+    return "\n".join(lines) + "\n"
+
+
+def write(case_path, limits_path, out_path, tables_folder="build/tables", runs_folder="build/sizer"):
+    sizer = Sizer(case_path, limits_path, tables_folder, runs_folder)
+    design, figures, outcomes = sizer.size()
+    text = sizes_text(sizer, design, figures, outcomes, sizer.power(design))
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    part = out_path.with_suffix(".part")
+    part.write_text(text)
+    part.replace(out_path)
+    return out_path, design

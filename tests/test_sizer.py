@@ -1,0 +1,207 @@
+import copy
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from begora import pierce, spice, stack
+from begora.__main__ import main
+from begora.limits import LimitsError, load_specs
+from begora.sizer import Sizer, Source, least_first, load_design, write
+from conftest import CASES, ROOT, SIZES
+
+LIMITS = ROOT / "signoff" / "xo39m25.limits.toml"
+CASE = CASES / "xtal_39m25.toml"
+
+
+@pytest.fixture(scope="module")
+def sizer(tmp_path_factory):
+    return Sizer(CASE, LIMITS, ROOT / "build" / "tables", tmp_path_factory.mktemp("sizer"))
+
+
+@pytest.fixture(scope="module")
+def design():
+    return load_design(SIZES)
+
+
+@pytest.fixture(scope="module")
+def figures(sizer, design):
+    return sizer.predict(design)
+
+
+def rules(found):
+    return sorted({rule for rule, _ in found})
+
+
+def test_least_current_wins_in_either_order():
+    small = stack.Stage(0.45, 200.0, 300.0)
+    large = stack.Stage(0.45, 400.0, 600.0)
+    for candidates in ([(31e-6, large), (30e-6, small)], [(30e-6, small), (31e-6, large)]):
+        assert least_first(candidates)[0] == (30e-6, small)
+    for candidates in ([(30e-6, small), (30.5e-6, large)], [(30.5e-6, large), (30e-6, small)]):
+        assert least_first(candidates)[0][1] is small
+    # equal currents go to the smaller devices
+    for candidates in ([(30e-6, large), (30e-6, small)], [(30e-6, small), (30e-6, large)]):
+        assert least_first(candidates)[0][1] is small
+
+
+def test_committed_design_holds_every_rule(sizer, design, figures):
+    assert sizer.misses(design, figures) == []
+    assert min(corner["margin"] for corner in figures.values()) >= 3.0
+
+
+@pytest.mark.parametrize("corner, key, floor, vdd", [
+    ("ss_cold", "source_vds_v", 0.25, 2.97),
+    ("ss_cold", "low", 0.15, 2.82),
+])
+def test_headroom_just_past_each_floor(sizer, design, figures, corner, key, floor, vdd):
+    for vds, missed in ((floor - 1e-4, True), (floor + 1e-4, False)):
+        edited = copy.deepcopy(figures)
+        if key == "low":
+            edited[corner]["low"]["source_vds_v"] = vds
+        else:
+            edited[corner]["source_vds_v"] = vds
+        found = [text for rule, text in sizer.misses(design, edited) if rule == "headroom"]
+        assert bool(found) == missed, (vds, found)
+        if missed:
+            assert f"{vdd:g} V" in found[0] and corner in found[0]
+
+
+def test_knee_above_the_floor_sets_the_headroom(sizer, design, figures):
+    edited = copy.deepcopy(figures)
+    edited["ss_cold"]["source_knee_v"] = 0.33
+    assert "headroom" in rules(sizer.misses(design, edited))
+
+
+@pytest.mark.parametrize("current, above", [(33.2e-6, False), (33.4e-6, True)])
+def test_pushing_just_below_and_above_the_limit(sizer, design, current, above):
+    # A source of L = 0.6 um gives the stack a gm change of about 3 % over the supply. Its knee also misses
+    # the headroom at ss_cold, which this test leaves aside.
+    pushed = replace(design, current=current, source=Source(0.6, 320.0, 16))
+    figures = sizer.predict(pushed)
+    worst = max(corner["pushing_ppm"] for corner in figures.values())
+    assert worst == pytest.approx(1.0, abs=0.01)
+    assert (worst > 1.0) == above
+    assert ("pushing" in rules(sizer.misses(pushed, figures))) == above
+
+
+def small_signal_deck(sizer, point, couplings, source_gds):
+    # the core's small-signal network written out element by element, with the board, C0 and a test current
+    case = sizer.case
+    count = len(point.stages)
+    gates = ["out"] + [f"g{index}" for index in range(2, count + 1)]
+    drains = ["drive"] + [f"d{index}" for index in range(2, count + 1)]
+    tops = [f"r{index}" for index in range(1, count + 1)]
+    bottoms = ["0"] + tops[:-1]
+    lines = ["* small-signal core"]
+    for index, stage in enumerate(point.stages):
+        gate, drain, top, bottom = gates[index], drains[index], tops[index], bottoms[index]
+        for name, device, source in (("n", stage.nmos, bottom), ("p", stage.pmos, top)):
+            tag = f"{name}{index}"
+            lines += [f"g{tag} {drain} {source} {gate} {source} {float(device.gm[0]):.9e}",
+                      f"rds{tag} {drain} {source} {1 / float(device.gds[0]):.9e}",
+                      f"cgd{tag} {gate} {drain} {float(device.cgd[0]):.9e}",
+                      f"cgs{tag} {gate} {source} {float(device.cgg[0] - device.cgd[0]):.9e}",
+                      f"cds{tag} {drain} {source} {float(device.cdd[0] - device.cgd[0]):.9e}"]
+        lines += [f"rf{index} {gate} {drain} {couplings.feedback_ohm:.9e}",
+                  f"rdiv{index} {top} {drain} {couplings.divider_ohm:.9e}",
+                  f"cd{index} {top} 0 {couplings.decoupling_f:.9e}"]
+        if index > 0:
+            lines += [f"ccg{index} out {gate} {couplings.gate_f:.9e}", f"ccd{index} {drain} drive {couplings.drain_f:.9e}"]
+    lines += [f"rsource {tops[-1]} 0 {1 / source_gds:.9e}",
+              f"c1 out 0 {case.c1_f:.9e}", f"c2 drive 0 {case.c2_f:.9e}", f"c0 out drive {case.crystal.c0_f:.9e}",
+              "itest drive out dc 0 ac 1",
+              ".control", f"ac lin 1 {case.crystal.frequency_hz:.9e} {case.crystal.frequency_hz:.9e}",
+              "let z = v(out) - v(drive)", f"let ceff = -1 / ({sizer.omega:.12e} * imag(z))", "print ceff",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_pushing_against_an_ngspice_ac(sizer, design, tmp_path):
+    # the same small-signal network solved by ngspice, at each of the three supplies
+    name = "ss_cold"
+    couplings = sizer.corner_couplings(design, name)
+    crystal = sizer.case.crystal
+    frequencies = []
+    for index, (point, conductance) in enumerate(sizer.supply_points(design, name)):
+        folder = tmp_path / f"supply{index}"
+        log = spice.run(small_signal_deck(sizer, point, couplings, conductance), folder, "core")
+        ceff = spice.figures(log, ("ceff",), folder / "core.log")["ceff"]
+        frequencies.append(pierce.oscillation_frequency(crystal.series_frequency_hz, crystal.cm_f, ceff))
+    predicted = sizer.corner_figures(design, name)["pushing_ppm"]
+    assert pierce.spread_ppm(frequencies) == pytest.approx(predicted, rel=0.02)
+
+
+def test_source_knee_against_ngspice(sizer, design, tmp_path):
+    # the source at the gate that the model sets, swept in VSD by ngspice
+    name = "ss_cold"
+    corner = sizer.by_name[name]
+    source = design.source
+    vsg = float(sizer.source_gate(name, source, design.current))
+    knee = float(sizer.source_knee(name, source, design.current))
+    deck = "\n".join([
+        "* source knee", *spice.mos_header(corner.process, corner.temp),
+        f"vg 0 g dc {vsg:.6f}", "vd 0 d dc 0.1", f"xs d g 0 0 sg13_hv_pmos w={source.width_um:g}u "
+        f"l={source.length_um:g}u ng={source.fingers}",
+        ".control", "dc vd 0.05 2.0 0.001", f"meas dc full find i(vd) at = {vsg:.6f}",
+        "let loss = i(vd) / full", "meas dc knee when loss = 0.99 cross = 1", ".endc", ".end"]) + "\n"
+    found = spice.figures(spice.run(deck, tmp_path, "knee"), ("knee",), tmp_path / "knee.log")
+    assert knee == pytest.approx(found["knee"], abs=0.01)
+
+
+def test_impossible_case_fails_and_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "sizes.toml"
+    status = main(["size", str(CASES / "sizer" / "xtal_39m25_rm400.toml"), str(LIMITS), "--out", str(out),
+                   "--runs", str(tmp_path / "runs")])
+    message = capsys.readouterr().err
+    assert status == 1
+    assert "core_current" in message and "100 uA" in message
+    assert re_number(message) < 3.0
+    assert not out.exists()
+
+
+def re_number(message):
+    # the best worst-corner margin that the message gives
+    import re
+    return float(re.search(r"margin reaches (\d+\.\d+)", message).group(1))
+
+
+@pytest.mark.parametrize("name, case", [("xo39m25", "xtal_39m25.toml"), ("xo24m", "xtal_24m.toml")])
+def test_rerun_gives_the_committed_bytes(tmp_path, name, case):
+    # the sizes file names its inputs as given, so the run is made from the project's root
+    import os
+    here = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        out, _ = write(f"tests/cases/{case}", f"signoff/{name}.limits.toml", tmp_path / "sizes.toml",
+                       runs_folder=tmp_path / "runs")
+    finally:
+        os.chdir(here)
+    assert out.read_bytes() == (ROOT / "designs" / name / "sizes.toml").read_bytes()
+
+
+def test_missing_or_garbled_spec_fails(tmp_path):
+    text = LIMITS.read_text()
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace('name = "gm_margin_low"', 'name = "gm_margin_lowest"'))
+    with pytest.raises(LimitsError, match="needs the min of \\[\\[spec\\]\\] gm_margin_low"):
+        Sizer(CASE, path, ROOT / "build" / "tables", tmp_path / "runs")
+    path.write_text(text.replace("max = 100.0", 'max = "100"'))
+    with pytest.raises(LimitsError, match="core_current: max must be a number"):
+        load_specs(path)
+    path.write_text(text.replace('corners = ["ss_cold", "ss_hot", "sf_cold"]', 'corners = ["ss_cold", "nokit_hot"]'))
+    with pytest.raises(LimitsError, match="nokit_hot"):
+        load_specs(path)
+
+
+def test_sizes_file_names_its_generator():
+    assert SIZES.read_text().splitlines()[0].startswith("# Generated by begora size from tests/cases/xtal_39m25.toml")
+
+
+def test_garbled_sizes_file_fails(tmp_path):
+    from begora.sizer import SizerError
+    path = tmp_path / "sizes.toml"
+    path.write_text(SIZES.read_text().replace("stack_current_ua", "stack_current"))
+    with pytest.raises(SizerError, match="no stack_current_ua"):
+        load_design(path)
