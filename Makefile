@@ -57,7 +57,7 @@ test: tables sizes views layout
 
 # the generated tables and plot of the reference manual
 doc-figures: tables
-	$(PYTHON) -m begora power designs/xo39m25/sizes.toml doc/generated/xo39m25_power.rst doc/generated/xo39m25_power.png
+	for design in $(DESIGNS); do $(PYTHON) -m begora document designs/$$design/sizes.toml doc/generated/$$design; done
 	$(PYTHON) studies/stack_model/compare.py
 
 # the extracted stack bench's figures of the last signoff run, for the model's test

@@ -36,12 +36,14 @@ def size(args):
     print(f"wrote {path}: N = {design.count}, {design.current * 1e6:.2f} uA")
 
 
-def power(args):
+def document(args):
     from begora import power
-    Path(args.table).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.table).write_text(power.table(args.sizes, args.limit_ua))
-    print(f"wrote {args.table}")
-    print(f"wrote {power.plot(args.sizes, args.plot)}")
+    prefix = Path(args.prefix)
+    prefix.parent.mkdir(parents=True, exist_ok=True)
+    for suffix, text in (("_power.rst", power.table(args.sizes, args.limit_ua)), ("_corners.rst", power.corners(args.sizes))):
+        Path(f"{prefix}{suffix}").write_text(text)
+        print(f"wrote {prefix}{suffix}")
+    print(f"wrote {power.plot(args.sizes, f'{prefix}_power.png')}")
 
 
 def views(args):
@@ -80,12 +82,11 @@ def main(argv=None):
     command.add_argument("--runs", default="build/sizer", help="folder for the sizer's ngspice runs")
     command.set_defaults(run=size)
 
-    command = commands.add_parser("power", help="the power analysis of a sizes file as a table and a plot")
+    command = commands.add_parser("document", help="the predictions and power analysis of a sizes file for the manual")
     command.add_argument("sizes")
-    command.add_argument("table")
-    command.add_argument("plot")
+    command.add_argument("prefix", help="PREFIX_corners.rst, PREFIX_power.rst and PREFIX_power.png are written")
     command.add_argument("--limit-ua", type=float, default=100.0, help="the core_current limit")
-    command.set_defaults(run=power)
+    command.set_defaults(run=document)
 
     command = commands.add_parser("views", help="write the stage schematic and netlist it with xschem")
     command.add_argument("sizes")

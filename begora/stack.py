@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from begora import pierce
-from begora.gmid import RangeError
+from begora.gmid import VSB_V, RangeError
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -17,13 +17,9 @@ GATE_SHARE_ONE_END = 1.0 / 3.0
 
 VDS_MIN_V = 0.05
 VGS_MAX_V = 3.3
-FORWARD_MAX_V = 0.5
+FORWARD_MAX_V = -VSB_V[0]
 NEWTON_STEPS = 60
 VOLTAGE_TOLERANCE_V = 1e-6
-
-
-class StackError(ValueError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -46,7 +42,7 @@ class WellBias:
         return -(self.below_top_v + self.fraction * vsg)
 
     def highest_vsg(self):
-        # the tables hold 0.5 V of forward bias at most
+        # the tables hold FORWARD_MAX_V of forward bias at most
         if self.fraction > 0:
             return min(VGS_MAX_V, (FORWARD_MAX_V - self.below_top_v) / self.fraction)
         return VGS_MAX_V

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds the fourteen findings of the design review of the plan. Each row gives the case that failed, how much it mattered, the fix that the project adopted in the architecture and the locked specification, and the test or run that covers it now. Where a finding is not covered yet, the row names the part of the architecture's order of work that will cover it.
+The first table holds the fourteen findings of the design review of the plan, and the second the four findings of the review of the revised plan. Each row gives the case that failed, how much it mattered, the fix that the project adopted in the architecture and the locked specification, and the test or run that covers it now. Where a finding is not covered yet, the row names the part of the architecture's order of work that will cover it.
 
 Findings
 --------
@@ -24,12 +24,12 @@ Findings
      - At ss, -30 °C and 2.97 V a two-stage stack of 1 µm devices leaves only 40 to 110 mV for the current source. The source falls into triode at the lowest supply, and the stack loses current and gm there.
      - fails ``gm_margin`` and ``pushing``
      - N = 2 at every corner with L near the minimum, rppd for the bias resistor, and the headroom held by the sizer as a hard constraint with at least 0.25 V for the source at the largest bias current. Signoff can neither compare nor extract an isolbox, so the upper NMOS body stays on the substrate and each PMOS well takes 0.3 to 0.4 V of forward bias instead.
-     - Partly covered by the stack bench on the drawn and extracted stage ``xo_amp`` (``benches/xo_amp_stack.sp``, rows ``stack_budget``, ``well_current_bottom`` and ``well_current_upper`` of ``signoff/xo39m25.toml``) in the run ``signoff run signoff/xo39m25.toml``. It measures two stacked stages at 30 and 40 µA at the seven locked corners, with each PMOS well on its own TOP and 0.3 V and 0.4 V below it. Not covered yet for the sizer's headroom constraint and for margin and pushing at ss_cold, which come with the N-stage model and sizer, the margin bench and the pushing bench.
+     - Partly covered by the stack bench on the drawn and extracted stage ``xo_amp`` (``benches/xo_amp_stack.sp``, rows ``stack_budget``, ``well_current_bottom`` and ``well_current_upper`` of ``signoff/xo39m25.toml``) in the run ``signoff run signoff/xo39m25.toml``, and by the sizer's headroom rule. The bench measures two stacked stages at 30 and 40 µA at the seven locked corners, with each PMOS well on its own TOP and 0.3 V and 0.4 V below it. The sizer holds at least 0.25 V and the source's knee for the source at every corner's own supply, and ``tests/test_sizer.py`` holds the check just past 0.25 V at 2.97 V. Not covered yet for margin and pushing at ss_cold by ngspice, which come with the margin bench and the pushing bench.
    * - 3
      - A one-stage core needs about 60 µA for a margin of 3 at ss and 80 °C, and about 105 µA at ff_hot, before the bias current is counted.
      - fails ``core_current``
      - The sizer reports N = 1 as a miss of ``core_current`` and never chooses it silently.
-     - not covered yet; the sizer's output at every corner, which comes with the N-stage model and the sizer
+     - Partly covered by the sizer's power analysis and its outcome for every N in designs/xo39m25/sizes.toml (see Stack model and sizer). With a stack current that does not change over the corners, N = 1 needs 65.2 µA at ss_hot and meets ``core_current``. The sizer does not choose it, since N = 2 needs half that current, and reports its figure. Not covered yet for the current at ff_hot, which depends on the constant-gm bias and comes with it.
    * - 4
      - Pushing taken from Im(Y)/ω of the core as a load capacitance reads 2.04 ppm where the true spread is 0.38 ppm. Taken from the series capacitance of the core alone it reads zero for a design that really moves 1.06 ppm.
      - false fail or false pass of ``pushing``
@@ -38,13 +38,13 @@ Findings
    * - 5
      - The spread grows with the square of the margin, so the strongest corner caps the margin from above. With the paper's bias, whose RN moves by 3 % over the supply range, the spread reaches 1.3 ppm even when read correctly.
      - fails ``pushing``
-     - A cascoded bias generator and a long-channel current source keep the gm change within 2 % from 2.97 to 3.63 V. The sizer bounds M_max² · δ at every corner, with the bound given under `Cases from the second review`_.
-     - not covered yet; the sizer's check at every corner, which comes with the N-stage model and the sizer, and the pushing bench, which comes with the whole core layout
+     - A cascoded bias generator and a long-channel current source keep the gm change within 2 % from 2.97 to 3.63 V. The sizer predicts the spread at every corner and holds it at 1.0 ppm, as finding 17 of the review of the revised plan corrected the bound.
+     - Partly covered by the sizer, which predicts the spread at every corner by the pushing row's method and holds it at 1.0 ppm, with the bound of finding 17 as a cross-check. ``tests/test_sizer.py`` holds two designs at 0.999 and 1.007 ppm. The gm change of the bias generator is not modelled yet, so the prediction uses the current source's own. Not covered yet for the pushing bench, which comes with the whole core layout.
    * - 6
      - Swing transients of 300 cycles ended before the self-bias loop had settled, so the bisection landed near twice or half the true amplitude.
      - fails ``swing_out`` in either sense
      - One slow ramp of the forced motional current after a settling phase, a settle test that fails the bench and prints the cycles used, and the DC loop's time constant bounded by the sizer to 500 cycles.
-     - not covered yet; the swing bench, which comes with the whole core layout, and a test in which the swing at tt agrees within 2 % with a fixed-amplitude run of 10,000 cycles
+     - Partly covered by the sizer, which bounds the slowest natural mode of the core and the well filter to 100 cycles, as the revised plan asks, at every corner (at most 80 cycles for xo39m25). Not covered yet for the swing bench, which comes with the whole core layout, and a test in which the swing at tt agrees within 2 % with a fixed-amplitude run of 10,000 cycles.
    * - 7
      - The first cycle counts of the benches came to about 52 CPU-minutes per oscillator design, and the 60,000-cycle noise run was still too short to resolve 1 kHz.
      - exceeds the CI budget
@@ -69,12 +69,12 @@ Findings
      - A falling trip anywhere in its window of 2.82 to 3.12 V may hold EN high down to 2.82 V, below every oscillator corner.
      - gap between the two blocks
      - The locked row ``gm_margin_low`` asks for a margin of at least 1.5 at 2.82 V at ss_cold, ss_hot and sf_cold, and the sizer centres the trip in its window.
-     - not covered yet; the margin bench at 2.82 V, which comes with the core schematic, and the system bench
+     - Partly covered by the sizer, which predicts the margin at 2.82 V at ss_cold, ss_hot and sf_cold with the current that the source then gives and holds it at 1.5. Not covered yet for the margin bench at 2.82 V, which comes with the core schematic, and the system bench.
    * - 12
      - The gm/ID tables swept VSB from 0 to 1.5 V and VDS near mid-range only. Forward body bias, a substrate body above 1.5 V and a current source at 70 to 400 mV all lay outside them, and a clamped lookup read the edge without warning.
      - misranks the design options
      - VSB from −0.5 to 2.5 V, VDS from 50 mV, and a lookup outside a table raises an error.
-     - Covered by the unit tests of ``begora/gmid.py`` in ``tests/test_gmid.py``, run by ``make test`` on the tables that ``make tables`` sweeps. The tables span VSB from −0.5 to 2.5 V and VDS from 50 mV to 3.3 V, a lookup just past each edge of each axis fails, and lookups at one NMOS and one PMOS point off the grid agree with a direct ngspice .op within 2 %.
+     - Covered by the unit tests of ``begora/gmid.py`` in ``tests/test_gmid.py``, run by ``make test`` on the tables that ``make tables`` sweeps. The tables span VSB from −0.5 to 3.5 V, with 0.1 V steps on the forward side, and VDS from 50 mV to 3.3 V. A lookup just past each edge of each axis fails, and lookups at one NMOS and two PMOS points off the grid agree with a direct ngspice .op within 2 %, one of them at 0.4 V of forward bias on the well.
    * - 13
      - A crystal check that reads frequency_hz as the series frequency needs more than 210 ppm of tolerance and then accepts an Lm mistyped in its sixth digit.
      - admits a garbled record
@@ -105,5 +105,38 @@ Two cases were filed in the project's issue tracker after a second reading of th
      - Held for the plan as read. Not covered yet, since the brown-out monitor and the system bench are not built.
    * - 2
      - The architecture's pushing bound M_max² · δ ≤ 0.7 is 100 times too tight for δ in percent. Its own figure of 0.043 ppm × M² per 3 % of gm change and the 1.0 ppm limit give M² · δ ≤ 3 / 0.043, about 70, with δ in percent. At M = 3 the stated bound would demand δ ≤ 0.08 %, and it would reject a design with M = 4 and δ = 2 %, which moves about 0.46 ppm (0.043 × 16 × 2 / 3) and meets the row.
-     - The sizer holds M_max² · δ ≤ 3 / 0.043, about 70, with δ in percent. A test puts one case just below and one just above 1.0 ppm.
-     - Held for the plan. Not covered yet, since the N-stage model and the sizer are not built.
+     - Superseded by finding 17 of the review of the revised plan: the coefficient of 0.043 ppm was twice too large. The sizer predicts the spread by the pushing row's method and holds it at 1.0 ppm, and M² · δ ≤ 139 is a cross-check only. A test puts one design just below and one just above 1.0 ppm.
+     - Covered by ``tests/test_sizer.py``, whose two designs give 0.999 and 1.007 ppm by the row's method.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The CI budget came from a stand-in core without the output buffer, although the locked swing and noise rows are held by the whole block. A three-inverter buffer raised the CPU time of a cycle by 38 %, and the swing and noise benches would overrun their step on two cores.
+     - exceeds the CI budget
+     - A budget of 16 minutes for each oscillator design, and the cost of a cycle measured again on the drawn block with xo_bias and xo_buf before the swing and noise benches are built.
+     - Partly covered by ``.ci/run``, which prints the wall time of every step. Not covered yet for the cost measurement on the whole block, which comes with the whole block's layout.
+   * - 16
+     - The headroom was checked at 2.97 V only, although ``gm_margin_low`` runs at 2.82 V at ss_cold, ss_hot and sf_cold. A design at the 0.25 V floor at 2.97 V would leave 0.10 V for the source at 2.82 V.
+     - fails ``gm_margin_low``
+     - The sizer also checks the three corners at 2.82 V, with at least 0.15 V for the source and a predicted margin of at least 1.5 with the current that the source then gives.
+     - Covered for the sizer by ``begora/sizer.py`` and ``tests/test_sizer.py``, which holds the check just past 0.15 V at 2.82 V. For xo39m25 the source keeps 0.170 V at ss_cold and 2.82 V with a predicted margin of 4.04. Not covered yet for the margin bench at 2.82 V on xo_core and on the top cell.
+   * - 17
+     - The pushing coefficient was twice too large. Ceff of an ideal transconductor moves the frequency by 0.021 ppm × M² for a 3 % rise of gm, and the earlier 0.043 ppm was the spread of a ±3 % change, so the bound M² · δ ≤ 70 stood for 0.49 ppm.
+     - wrong sizer bound by a factor of two
+     - The sizer predicts the spread at every corner with the pushing row's own Ceff calculation and holds it at 1.0 ppm. M² · δ ≤ 139 is a cross-check only.
+     - Covered for the sizer by ``tests/test_sizer.py``, whose two designs give 0.999 and 1.007 ppm, and whose prediction agrees with an ngspice .ac of the same small-signal network within 2 %. The tests found that the cross-check is not conservative for this core: both designs have M² · δ of about 51, because the phase of the upper stage's transconductance and the pin capacitances also move with the current (see Stack model and sizer). Not covered yet for the comparison with the pushing bench, which comes with the whole core layout.
+   * - 18
+     - 10,000 cycles are a quarter of a 1 kHz period, so ``pn_1k`` can only be extrapolated, and a pure phase-diffusion fit reads 1 kHz about 9 dB high when the slope is near 11 dB per decade.
+     - misreads a stretch row
+     - The CI form of the noise bench fits a white phase floor and a diffusion term, and a long form outside CI is compared with it at both offsets.
+     - not covered yet; the noise bench and its long form, which come with start-up, phase noise and FoM

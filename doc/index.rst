@@ -6,6 +6,7 @@ Begora reference manual
 
    crystal
    gmid_tables
+   stack_model
    xo_amp
    simulation_cost
    design_review

@@ -8,9 +8,10 @@ from conftest import ROOT, SIZES
 NAMED = "designs/xo39m25/sizes.toml"
 
 
-def test_committed_table_is_current(monkeypatch):
+def test_committed_tables_are_current(monkeypatch):
     monkeypatch.chdir(ROOT)
     assert power.table(NAMED, 100.0) == (ROOT / "doc" / "generated" / "xo39m25_power.rst").read_text()
+    assert power.corners(NAMED) == (ROOT / "doc" / "generated" / "xo39m25_corners.rst").read_text()
 
 
 def test_plot_reruns_to_the_same_bytes(tmp_path, monkeypatch):
@@ -36,3 +37,19 @@ def test_sizes_without_power_rows_fail(tmp_path):
     path.write_text(SIZES.read_text().replace("ss_hot_ua = ", "ss_hot_ua = \"x\" # ", 1))
     with pytest.raises(SizerError, match="no number ss_hot_ua"):
         power.table(path, 100.0)
+    path.write_text(SIZES.read_text().replace("margin = ", "margin = \"x\" # ", 1))
+    with pytest.raises(SizerError, match="corner.tt\\] lacks a prediction"):
+        power.corners(path)
+
+
+def test_needed_current_is_the_larger_corner_in_either_order(tmp_path):
+    # a limit between the two corners' figures decides by the larger, whichever corner holds it
+    text = SIZES.read_text()
+    first = text.split("[[power]]")[1]
+    for tt, hot in ((70.0, 50.0), (50.0, 70.0)):
+        edited = first.replace(first.split("tt_ua = ")[1].split("\n")[0], repr(tt), 1)
+        edited = edited.replace(edited.split("ss_hot_ua = ")[1].split("\n")[0], repr(hot), 1)
+        path = tmp_path / "sizes.toml"
+        path.write_text(text.replace(first, edited, 1))
+        row = [line for line in power.table(path, 60.0).splitlines() if line.startswith("1 ")][0]
+        assert row.endswith("misses"), (tt, hot)

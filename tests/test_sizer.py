@@ -205,3 +205,74 @@ def test_garbled_sizes_file_fails(tmp_path):
     path.write_text(SIZES.read_text().replace("stack_current_ua", "stack_current"))
     with pytest.raises(SizerError, match="no stack_current_ua"):
         load_design(path)
+
+
+# each corner rule just inside and just past its limit, on the committed design's own predictions
+@pytest.mark.parametrize("key, inside, past, rule", [
+    ("margin", 3.0001, 2.9999, "gm_margin"),
+    ("current_ua", 99.99, 100.01, "core_current"),
+    ("pushing_ppm", 0.9999, 1.0001, "pushing"),
+    ("slow_loop_cycles", 99.9, 100.1, "slow loop"),
+    ("well_filter_cycles", 99.9, 100.1, "well filter"),
+    ("divider_share", 0.00999, 0.01001, "divider"),
+    ("well_swing", 0.1999, 0.2, "well swing"),
+    ("well_bias_v", 0.4499, 0.4501, "well junction"),
+])
+def test_corner_rules_just_past_their_limits(sizer, design, figures, key, inside, past, rule):
+    for value, missed in ((inside, False), (past, True)):
+        edited = copy.deepcopy(figures)
+        edited["ff_hot"][key] = value
+        assert (rule in rules(sizer.misses(design, edited))) == missed, (key, value)
+
+
+def test_low_supply_margin_just_past_its_limit(sizer, design, figures):
+    for value, missed in ((1.5001, False), (1.4999, True)):
+        edited = copy.deepcopy(figures)
+        edited["sf_cold"]["low"]["margin"] = value
+        assert ("gm_margin_low" in rules(sizer.misses(design, edited))) == missed
+
+
+def test_design_rules_just_past_their_limits(sizer, design, figures):
+    # the feedback loss at 2 % of Rm, the high-pass corner at 50 times below, and Rg * gm at 0.1
+    lowest = min(sizer.scales.values())
+    conductance = {}
+    for target in (0.0199, 0.0201):
+        low, high = 1e-9, 1e-3
+        for _ in range(80):
+            middle = math.sqrt(low * high)
+            loss = stack.feedback_loss_ohm(sizer.case, sizer.omega, middle)
+            low, high = (middle, high) if loss < target * 40.0 else (low, middle)
+        conductance[target] = low
+    for target, missed in ((0.0199, False), (0.0201, True)):
+        resistor = design.count / conductance[target] / lowest
+        edited = replace(design, couplings=replace(design.couplings, feedback_ohm=resistor))
+        assert ("feedback loss" in rules(sizer.misses(edited, figures))) == missed
+
+    ratio = sizer.high_pass_ratio(design)
+    for factor, missed in ((50.01 / ratio, False), (49.99 / ratio, True)):
+        edited = replace(design, couplings=replace(design.couplings, gate_f=design.couplings.gate_f * factor))
+        assert ("gate coupling" in rules(sizer.misses(edited, figures))) == missed
+
+    # three NMOS fingers of 83.3 um give Rg * gm = 0.150, four of 62.5 um give 0.084
+    for fingers, missed in ((4, False), (3, True)):
+        edited = replace(design, nmos_fingers=fingers)
+        assert ("gate resistance" in rules(sizer.misses(edited, figures))) == missed
+
+
+def test_largest_gm_is_picked_in_either_order(sizer):
+    def point(values):
+        stages = [stack.StagePoint(bottom_v=np.array([0.0]), nmos=device(value), pmos=device(0.0)) for value in values]
+        return stack.StackPoint(current=np.array([1e-5]), stages=stages)
+
+    def device(gm):
+        zero = np.array([0.0])
+        return stack.Device(vgs=zero, vsb=zero, gm=np.array([gm]), gds=zero, cgg=zero, cgd=zero, cdd=zero)
+
+    assert float(sizer.most_gm([point([1e-3, 2e-3]), point([1.5e-3, 0.5e-3])], "nmos")[0]) == 2e-3
+    assert float(sizer.most_gm([point([1.5e-3, 0.5e-3]), point([2e-3, 1e-3])], "nmos")[0]) == 2e-3
+
+
+def test_missing_tables_fail(tmp_path):
+    from begora.gmid import GmidError
+    with pytest.raises(GmidError, match="no such table"):
+        Sizer(CASE, LIMITS, tmp_path / "tables", tmp_path / "runs").search(2)

@@ -1,0 +1,167 @@
+Stack model and sizer
+=====================
+
+Design
+------
+
+``begora size`` turns a case and the locked limits into a sizes file. It models the amplifier as N self-biased inverter stages stacked on one current, after §II-A of A Low-Power CMOS Crystal Oscillator Using a Stacked-Amplifier Architecture (eq. 3 to 5), with every device read from the gm/ID tables at each locked corner. The model is begora/stack.py and the sizer begora/sizer.py.
+
+A stage's feedback resistor carries no DC current, so its gate sits at its drain and both devices are diode-connected. Each device's VGS is the one at which it carries the stack current with VDS = VGS, found by Newton steps in the logarithm of the current. The stage voltage is VGS of the NMOS plus VSG of the PMOS, and the stack voltage is the sum over the stages. The bottom NMOS has its body on its source. Each upper NMOS has its body on the substrate, so its VSB is the voltage of the stages below it. Each PMOS well sits a fraction of its own VSG below TOP, as the well divider sets it, or a fixed voltage below TOP, as the stack bench sets it.
+
+The tables hold devices of 10 µm fingers. A wider finger needs a higher VGS at the same current per µm, by 16 mV for an NMOS finger of 62.5 µm at ss_cold, so the model adds the shift of a finger-width table (described under gm/ID tables) to every VGS and reads the device at the VGS that carries its current in the tables.
+
+Small-signal network
+--------------------
+
+At the oscillation frequency the core is a nodal network of OUT, DRIVE, the gate and drain of every upper stage, and the TOP of every stage. Each device adds its gm, its gds, Cgd between gate and drain, Cgg − Cgd between gate and source and Cdd − Cgd between drain and source. Each stage adds its feedback resistor between gate and drain and its well divider from TOP to its drain. Each upper stage adds CCG from OUT to its gate and CCD from its drain to DRIVE. A decoupling capacitor CD runs from every stage's TOP to VSS, and the current source's gds loads the top of the stack. The network is reduced to a two-port at OUT and DRIVE.
+
+The two-port gives the core's transconductance, the real part of y21, and its pin capacitances as a pi network. The margin is that transconductance over gm_crit of pierce.py, with the core's capacitances added to C1, C2 and C0. The pushing follows the pushing row's own method: Ceff = −1/(ω · Im Z) across the pins of the two-port with the board capacitors and C0, and f = fs (1 + Cm / Ceff)^½ at 0.9, 1.0 and 1.1 times the supply, with the current that the source gives at each. The slowest natural mode of the same network, with the board capacitors and C0 and the crystal's motional arm left open, bounds the self-bias loops.
+
+The model leaves out the body transconductance and holds each well at its TOP at the oscillation frequency. The drain junctions come from single-finger devices, whose drain area per µm is larger than that of a folded multi-finger device, so the drain capacitances are overestimated.
+
+The current source is a long-channel PMOS whose gate the bias sets so that it gives the design current at VSD = VSG, as the bias generator's diode does. Its knee is the VSD at which it has lost 1 % of that current. At a given supply the stack carries the current at which the source's current at VSD = VDD − stack voltage equals the stack's own.
+
+Rules
+-----
+
+The sizer holds these rules of the architecture (Headroom sets N, Device count and simulation cost, Sizing method, Benches) and of its review (findings 16 and 17). Each is checked on the final sizes at every corner.
+
+=============================================  ==============================================================
+rule                                           limit
+=============================================  ==============================================================
+gm margin with the current the source gives    at least 3 at every corner (``gm_margin``)
+stack current                                  at most 100 µA (``core_current``)
+headroom at each corner's own supply           source VDS at least 0.25 V and at least its knee
+headroom at 2.82 V, ss_cold, ss_hot, sf_cold   source VDS at least 0.15 V, margin at least 1.5 (``gm_margin_low``)
+predicted pushing                              at most 1.0 ppm at every corner (``pushing``)
+gate resistance of every device                Rg · gm at most 0.1, gate contacted at one end
+self-bias loops and the well filter            time constant at most 100 cycles
+feedback resistors across the pins             loss at most 2 % of Rm at the lowest rhigh
+high-pass corner of CCG                        at least 50 times below the oscillation frequency
+well divider                                   at most 1 % of the stack current
+well swing                                     under 20 % of the drain swing
+forward bias of the well                       at most 0.45 V
+=============================================  ==============================================================
+
+The limits come from the limits file where it holds them. The sizer reads the minimum of ``gm_margin``, the maximum of ``core_current``, the minimum, supply and corners of ``gm_margin_low`` and the maximum and supply of ``pushing``, and stops with the row's name when one is missing.
+
+M² · δ, with M the largest margin and δ the largest gm change over the supply in percent, is printed as a cross-check of the pushing and does not gate.
+
+Choices
+-------
+
+Within those rules the sizer makes these choices.
+
+======================  ======================================================================================
+item                    choice
+======================  ======================================================================================
+candidates              N from 1 to 4, L of 0.45 or 0.5 µm, NMOS width 100 to 400 µm, PMOS 1 to 2.5 times it
+well divider            ten equal rhigh segments, tapped at the tenth of VSG,p nearest 0.4 V at ss_cold
+divider resistance      0.9 % of the stack current at every corner
+feedback resistance     loss of 1.8 % of Rm at the lowest rhigh of the seven corners
+feedback segments       two or more, each no longer than the two rows and the channel of the stage
+CCG and CCD             19 times the upper stage's gate and drain capacitance, so 5 % of the signal is lost
+CD                      its admittance 5 times the conductance of the devices on that TOP
+CFBB                    a well swing of 15 %
+current source          L = 4 µm, the narrowest width whose knee lies at 0.2 V or below at every corner
+capacitor steps         0.5 pF, and 0.1 pF for CFBB
+rhigh at a corner       an ngspice .op of 100 µm of the kit's model at the corner's resistor corner and
+                        temperature, against the kit's formula
+stack current           the design current at every corner
+======================  ======================================================================================
+
+The bias generator is not sized yet. Until it is, the bias gives the design current at every corner, and the change of the stack's gm over the supply is the current source's own. The sizes file says so in its first lines.
+
+Procedure
+---------
+
+For each N the sizer first checks that the stack can fit at all: if the stack at ss_cold already leaves less than 0.25 V at 1 µA, that N is reported as not fitting. It then finds, for every candidate stage, the least current whose margin reaches 3 at every corner, by bisection in the logarithm of the current. The finger widths of each candidate follow the gate-resistance rule from the gm of the previous step. The candidates are taken in order of current, and for equal currents the smaller devices and then the shorter channel come first.
+
+For the first five candidates in that order the sizer sets the divider tap, finds the least current again with that tap, rounds the current up to 10 nA and sizes everything else. It then predicts every corner with the current that the source delivers there, raises the design current where a margin falls below 3, and checks every rule. The first candidate that holds them all is that N's design, and the design with the least current among all N is written. The sizes file records each N's outcome.
+
+A case that no N serves within the core current stops with a message that names ``core_current`` and the best worst-corner margin reached at 100 µA, and writes nothing. For a copy of the 39.25 MHz record with Rm = 400 Ω (tests/cases/sizer/xtal_39m25_rm400.toml) the best is N = 2 with a margin of 0.776.
+
+Results
+-------
+
+The sizes of both designs below come from ``make sizes`` in the development session of 2026-12-24, which wrote build/sizes/xo39m25.toml and build/sizes/xo24m.toml, committed as designs/xo39m25/sizes.toml and designs/xo24m/sizes.toml. Both choose N = 2.
+
+================================  ==================================  ==================================
+item                              xo39m25                             xo24m
+================================  ==================================  ==================================
+stack current                     32.38 µA                            22.25 µA
+stage NMOS                        250 µm in 4 fingers, L = 0.45 µm    200 µm in 3 fingers, L = 0.45 µm
+stage PMOS                        375 µm in 4 fingers, L = 0.45 µm    300 µm in 3 fingers, L = 0.45 µm
+feedback resistor                 2 × 159.4 µm of rhigh, 943 kΩ       4 × 107.7 µm of rhigh, 1.28 MΩ
+CCG, CCD, CD                      16 pF, 7 pF, 37 pF                  12.5 pF, 6 pF, 42.5 pF
+well divider                      tap 8 of 10, 1.87 MΩ                tap 8 of 10, 2.70 MΩ
+CFBB                              0.7 pF                              0.6 pF
+current source                    320 µm in 16 fingers, L = 4 µm      220 µm in 11 fingers, L = 4 µm
+N = 1                             holds with 62.72 µA                 holds with 43.18 µA
+N = 3 and N = 4                   do not fit at ss_cold               do not fit at ss_cold
+================================  ==================================  ==================================
+
+Predictions of xo39m25 at every corner:
+
+.. include:: generated/xo39m25_corners.rst
+
+Predictions of xo24m at every corner:
+
+.. include:: generated/xo24m_corners.rst
+
+The weakest corner is ss_hot, where the margin is 3 by construction. The headroom binds at 2.82 V and ss_cold, where the source keeps 0.170 V of the 0.15 V it needs. The largest predicted pushing is 0.104 ppm, at ss_cold.
+
+Against the drawn stage
+-----------------------
+
+The stage xo_amp is drawn from designs/xo39m25/sizes.toml, and the stack bench runs two extracted stages on an ideal current source with each well 0.4 V below its TOP (see Amplifier stage xo_amp). The table puts the model, first, beside the extracted bench, second. The bench figures are those of the signoff run of 2026-12-24 in the development session, collected into tests/cases/stack/xo39m25_stack_bench.toml by ``make stack-bench``. The gm is that of one stage at 40 µA and 39.25 MHz.
+
+.. include:: generated/xo39m25_stack_model.rst
+
+The model reads the stack 6 to 7 mV low and the gm 1 to 2 % high. A unit test holds tt and ss_cold within 60 mV and 10 %.
+
+Two misses were found on the way and mended in the tables. With the tables' 10 µm fingers alone, the model read the stack at 40 µA and ss_cold 32 mV below the extracted 2.736 V of a stage with 50 µm and 75 µm fingers. A schematic of the same stage in ngspice gave 2.736 V with its drawn fingers and 2.701 V with 10 µm fingers, so the difference was the finger width, and the finger-width table now carries it. The tables' VSB axis then had steps of 0.25 V, and at 0.4 V of forward bias on the PMOS well at ss_cold the lookup read gm/ID 8.5 % above a direct ngspice .op, because the current changes by a factor of 20 over the last step. The forward side is now swept in 0.1 V steps, and a unit test holds that point within 2 %. The remaining 1 to 2 % of gm at the cold corners was not traced further. The finger-width table shifts VGS only, so a change of gm/ID with the finger width, and the resistance of the drawn source and drain strips, are both left out.
+
+Power analysis
+--------------
+
+For the chosen stage at every N from 1 to 4, the analysis finds the stack current that gives a margin of 3 at tt and at ss_hot, each alone, like Fig. 2 of the paper. The stage keeps its widths, its fingers follow the gate-resistance rule at each N, and the coupling capacitors follow their rules rather than the rounded values of the design, so N = 2 needs slightly more than the design current. The square-law trend 1/N² and the weak-inversion trend 1/N are drawn from each corner's N = 1 figure. The stack voltage at ss_cold is taken at the larger of the two currents and fits when it leaves 0.25 V of 2.97 V.
+
+.. include:: generated/xo39m25_power.rst
+
+.. figure:: generated/xo39m25_power.png
+
+   Stack current for a margin of 3 against N for xo39m25, drawn by ``begora document`` from the [[power]] rows of designs/xo39m25/sizes.toml.
+
+The stages run near weak inversion, at about 0.1 µA per µm, where gm/ID hardly changes with the current. The total gm is then nearly proportional to N times the current, and the current follows 1/N rather than the paper's 1/N², while each added stage also adds its gate capacitance on OUT. N = 3 and N = 4 do not fit at ss_cold. N = 4 needs an upper NMOS body more than 3.5 V below its source at ss_hot and at ss_cold, beyond the tables and beyond any corner's supply.
+
+N = 1 needs 65.2 µA at ss_hot, within the core current of 100 µA when the current does not change over the corners. The architecture's estimate that N = 1 needs over 100 µA at ff_hot rests on the constant-gm bias, which raises the current at the fast corners. That bias is not modelled yet, so N = 1 is reported with its figure and not as a miss. The sizer does not choose it, because N = 2 needs half its current.
+
+The 24 MHz design gives the same picture:
+
+.. include:: generated/xo24m_power.rst
+
+Pushing
+-------
+
+The stack's gm changes by at most 0.33 % over the supply, through the output conductance of the 4 µm source. The full network turns that into 0.104 ppm at ss_cold. Fed with the same change of |gm| and the pin capacitances alone, the ideal transconductor of pierce.py gives 0.041 ppm. The rest comes from the phase of the upper stage's transconductance through CCG, CCD and CD and from the pin capacitances, which move with the current.
+
+The cross-check M² · δ ≤ 139 assumes the ideal transconductor and is therefore not conservative for this core. The sizer's test pair shows it. A source of L = 0.6 µm at 33.2 µA and 33.4 µA gives a predicted spread of 0.999 ppm and 1.007 ppm at ss_cold, while M² · δ is about 51. The rule that gates is the predicted spread.
+
+Checks
+------
+
+=========================================  =====================================================================
+figure                                     compared with
+=========================================  =====================================================================
+stack voltage and stage gm                 the extracted stack bench, at tt and ss_cold
+finger-width shift                         two diode-connected NMOS in ngspice, within 2 mV
+pin network, margin, Ceff and frequency    hand calculations of a one-stage network and of pierce.py
+predicted pushing                          ngspice .ac of the same small-signal network, within 2 %
+feedback loss                              G / (ω Cs)², with Cs = C0 + C1 C2 / (C1 + C2)
+slowest natural mode                       the roots of the two-node quadratic by hand
+gate resistance                            7 Ω/sq × W / L / 3 over the fingers
+source knee                                an ngspice DC sweep of the source, within 10 mV
+=========================================  =====================================================================
+
+The tests also hold the headroom just past 0.25 V at 2.97 V and just past 0.15 V at 2.82 V, the two pushing designs above, the choice of the least current among unequal candidates given in both orders, the impossible case, and reruns of both designs to the committed bytes. Run on this machine with one core, ``begora size`` takes 33 s for xo39m25 and 19 s for xo24m.

@@ -2,18 +2,18 @@
 
 Begora turns a crystal record and a 3.3 V supply into a sized, simulated, laid-out and signed-off block on IHP SG13G2. The oscillator is a Pierce crystal oscillator whose amplifier is a stack of CMOS inverter stages, after the paper A Low-Power CMOS Crystal Oscillator Using a Stacked-Amplifier Architecture. A brown-out monitor holds the oscillator's enable low until the supply is good.
 
-The first drawn cell is the amplifier stage xo_amp. The tool reads a case and its crystal record, computes the critical gm and the pin network of the Pierce core, and sweeps the gm/ID tables that the sizer will read. The sizer, the rest of the oscillator and the monitor are not built yet, and signoff/pending lists every part and figure that is still open.
+The tool reads a case and its crystal record, sweeps gm/ID tables of the kit's HV devices at every locked corner, and sizes the oscillator core from them: the number of stacked stages, every device, the coupling, decoupling and feedback parts, the well-bias divider and the current source, with the gm margin, headroom and pushing predicted at every corner. The first drawn cell is the amplifier stage xo_amp, laid out at the sizer's sizes. The rest of the oscillator and the monitor are not built yet, and signoff/pending lists every part and figure that is still open.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make` | the main job for the default design, xo39m25: gm/ID tables, schematic and netlist, layout, then `signoff run signoff/xo39m25.toml` |
+| `make` | the main job for the default design, xo39m25: gm/ID tables, sizes of both designs, schematic and netlist, layout, then `signoff run signoff/xo39m25.toml` |
 | `make test` | everything that CI runs: the same build, the unit tests, and the whole signoff run |
 
 Both commands set up a virtual environment in `.venv` with the Python packages that Begora imports, so they run on a fresh machine that has the tools below. `.ci/run` installs any missing tool from Debian's packages, makes an empty HOME with a `.xschem` folder, builds the set-up targets one by one, calls `make test`, and prints signoff/pending and the wall time of each step.
 
-`make tables` sweeps the gm/ID tables alone, and sweeps again only those whose models or sweep have changed. `python -m begora case tests/cases/xtal_39m25.toml` reads a case and prints the crystal's derived figures.
+`make tables` sweeps the gm/ID tables alone, and sweeps again only those whose models or sweep have changed. `make sizes` runs the sizer for both designs into build/sizes, for example `python -m begora size tests/cases/xtal_39m25.toml signoff/xo39m25.limits.toml`, and `make update-sizes` copies its output to the committed designs/NAME/sizes.toml, from which the views and layout are made. `make doc-figures` writes the generated tables and plot of the reference manual, and `make stack-bench` collects the extracted stack bench's figures of the last signoff run for the model's test. `python -m begora case tests/cases/xtal_39m25.toml` reads a case and prints the crystal's derived figures.
 
 Two studies run outside CI. `make cycle-cost` measures the simulation cost of a stand-in core, as described in the reference manual under Simulation cost. `make gmid-accuracy` compares table lookups with direct ngspice runs at random points, as described under gm/ID tables.
 
@@ -21,7 +21,7 @@ Two studies run outside CI. `make cycle-cost` measures the simulation cost of a 
 
 | tool | use |
 | --- | --- |
-| Python 3.11 with venv | the tool, its tests and KLayout's Python module |
+| Python 3.11 with venv | the tool, its tests, KLayout's Python module and matplotlib for the manual's plot |
 | IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | models, xschem symbols and the SG13_dev PCells |
 | xschem | netlists the generated schematics |
 | ngspice | every simulation |
@@ -36,6 +36,7 @@ Two studies run outside CI. `make cycle-cost` measures the simulation cost of a 
 | --- | --- |
 | `begora/` | the tool |
 | `designs/xo39m25/` | the sizes of the 39.25 MHz design and its generated schematic |
+| `designs/xo24m/` | the sizes of the 24 MHz design |
 | `benches/` | ngspice benches that signoff runs |
 | `signoff/` | one configuration per design, the locked limits files and the pending list |
 | `tests/` | unit tests, their input cases, fixtures and planted faults |
