@@ -582,13 +582,13 @@ class Sizer:
             outcomes[count] = f"holds with {design.current * 1e6:.2f} uA"
             designs.append((design, figures))
         if not designs:
+            each = "; ".join(f"N = {count} {text}" for count, text in outcomes.items())
             if best is not None:
                 raise SizerError(f"{self.case_path}: no N from {STAGE_COUNTS[0]} to {STAGE_COUNTS[-1]} serves within "
                                  f"core_current of {self.current_max * 1e6:g} uA; the best is N = {best[0]}, whose "
                                  f"worst-corner gm margin reaches {best[1]:.3f} there, below gm_margin's "
-                                 f"{self.margin_min:g}")
-            raise SizerError(f"{self.case_path}: no N from {STAGE_COUNTS[0]} to {STAGE_COUNTS[-1]} holds every rule: "
-                             + "; ".join(f"N = {count} {text}" for count, text in outcomes.items()))
+                                 f"{self.margin_min:g} ({each})")
+            raise SizerError(f"{self.case_path}: no N from {STAGE_COUNTS[0]} to {STAGE_COUNTS[-1]} holds every rule: {each}")
         design, figures = least_first([(design.current, design, figures) for design, figures in designs])[0][1:]
         return design, figures, outcomes
 

@@ -134,7 +134,7 @@ Review of the revised plan
      - The pushing coefficient was twice too large. Ceff of an ideal transconductor moves the frequency by 0.021 ppm × M² for a 3 % rise of gm, and the earlier 0.043 ppm was the spread of a ±3 % change, so the bound M² · δ ≤ 70 stood for 0.49 ppm.
      - wrong sizer bound by a factor of two
      - The sizer predicts the spread at every corner with the pushing row's own Ceff calculation and holds it at 1.0 ppm. M² · δ ≤ 139 is a cross-check only.
-     - Covered for the sizer by ``tests/test_sizer.py``, whose two designs give 0.999 and 1.007 ppm, and whose prediction agrees with an ngspice .ac of the same small-signal network within 2 %. The tests found that the cross-check is not conservative for this core: both designs have M² · δ of about 51, because the phase of the upper stage's transconductance and the pin capacitances also move with the current (see Stack model and sizer). Not covered yet for the comparison with the pushing bench, which comes with the whole core layout.
+     - Covered for the sizer by ``tests/test_sizer.py``, whose two designs give 0.999 and 1.007 ppm, and whose prediction agrees with an ngspice .ac of the same small-signal network within 2 %. The tests found that the cross-check is not conservative for this core: both designs have M² · δ of about 59, because the phase of the upper stage's transconductance and the core's losses also move with the current (see Stack model and sizer). Not covered yet for the comparison with the pushing bench, which comes with the whole core layout.
    * - 18
      - 10,000 cycles are a quarter of a 1 kHz period, so ``pn_1k`` can only be extrapolated, and a pure phase-diffusion fit reads 1 kHz about 9 dB high when the slope is near 11 dB per decade.
      - misreads a stretch row

@@ -79,7 +79,7 @@ For each N the sizer first checks that the stack can fit at all: if the stack at
 
 For the first five candidates in that order the sizer sets the divider tap, finds the least current again with that tap, rounds the current up to 10 nA and sizes everything else. It then predicts every corner with the current that the source delivers there, raises the design current where a margin falls below 3, and checks every rule. The first candidate that holds them all is that N's design, and the design with the least current among all N is written. The sizes file records each N's outcome.
 
-A case that no N serves within the core current stops with a message that names ``core_current`` and the best worst-corner margin reached at 100 µA, and writes nothing. For a copy of the 39.25 MHz record with Rm = 400 Ω (tests/cases/sizer/xtal_39m25_rm400.toml) the best is N = 2 with a margin of 0.776.
+A case that no N serves within the core current stops with a message that names ``core_current`` and the best worst-corner margin reached at 100 µA, and writes nothing. For a copy of the 39.25 MHz record with Rm = 400 Ω (tests/cases/sizer/xtal_39m25_rm400.toml) the best is N = 2 with a worst-corner margin of 0.763.
 
 Results
 -------
@@ -144,9 +144,9 @@ The 24 MHz design gives the same picture:
 Pushing
 -------
 
-The stack's gm changes by at most 0.33 % over the supply, through the output conductance of the 4 µm source. The full network turns that into 0.104 ppm at ss_cold. Fed with the same change of |gm| and the pin capacitances alone, the ideal transconductor of pierce.py gives 0.041 ppm. The rest comes from the phase of the upper stage's transconductance through CCG, CCD and CD and from the pin capacitances, which move with the current.
+The stack's gm changes by at most 0.33 % over the supply, through the output conductance of the 4 µm source. The full network turns that into 0.104 ppm at ss_cold. Fed with the same real gm and pin capacitances at each supply, the ideal transconductor of pierce.py gives 0.041 ppm. The rest comes from what a pi network of capacitors and a real gm leaves out: the phase of the upper stage's transconductance through CCG, CCD and CD, and the losses of the feedback resistors, the divider and the devices' conductances, all of which move with the current.
 
-The cross-check M² · δ ≤ 139 assumes the ideal transconductor and is therefore not conservative for this core. The sizer's test pair shows it. A source of L = 0.6 µm at 33.2 µA and 33.4 µA gives a predicted spread of 0.999 ppm and 1.007 ppm at ss_cold, while M² · δ is about 51. The rule that gates is the predicted spread.
+The cross-check M² · δ ≤ 139 assumes the ideal transconductor and is therefore not conservative for this core. The sizer's test pair shows it. A source of L = 0.6 µm at 33.2 µA and 33.4 µA gives a predicted spread of 0.999 ppm and 1.007 ppm at ss_cold, while M² · δ is about 59. The rule that gates is the predicted spread.
 
 Checks
 ------
