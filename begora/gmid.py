@@ -191,16 +191,22 @@ def table_header(device, process, temp, key):
     }
 
 
+def _up_to_date(path, key, reader):
+    # a file that cannot be read counts as stale and is swept again
+    if not path.is_file():
+        return False
+    try:
+        return reader(path).header["key"] == key
+    except GmidError:
+        return False
+
+
 def sweep(device, process, temp, folder):
     deck = sweep_deck(device, process, temp)
     key = model_key(deck)
     path = Path(folder) / table_name(device, process, temp)
-    if path.is_file():
-        try:
-            if Table(path).header["key"] == key:
-                return path, False
-        except GmidError:
-            pass
+    if _up_to_date(path, key, Table):
+        return path, False
     run = Path(folder) / "runs" / path.stem
     spice.run(deck, run, "sweep")
     plots = read_raw(run / "sweep.raw", len(VDS_V) * len(VSB_V), 1 + len(LENGTHS_UM) * len(OPERATING), len(VGS_V))
@@ -237,12 +243,8 @@ def width_sweep(device, process, temp, folder):
     deck, nodes = width_deck(device, process, temp)
     key = model_key(deck)
     path = Path(folder) / width_name(device, process, temp)
-    if path.is_file():
-        try:
-            if WidthTable(path).header["key"] == key:
-                return path, False
-        except GmidError:
-            pass
+    if _up_to_date(path, key, WidthTable):
+        return path, False
     run = Path(folder) / "runs" / f"{path.stem}_widths"
     log = spice.run(deck, run, "widths")
     found = spice.figures(log, [f"v({node})" for node in nodes], run / "widths.log")

@@ -159,9 +159,13 @@ finger-width shift                         two diode-connected NMOS in ngspice, 
 pin network, margin, Ceff and frequency    hand calculations of a one-stage network and of pierce.py
 predicted pushing                          ngspice .ac of the same small-signal network, within 2 %
 feedback loss                              G / (ω Cs)², with Cs = C0 + C1 C2 / (C1 + C2)
-slowest natural mode                       the roots of the two-node quadratic by hand
+slowest natural mode                       the closed-form roots of a two-node network's quadratic
 gate resistance                            7 Ω/sq × W / L / 3 over the fingers
 source knee                                an ngspice DC sweep of the source, within 10 mV
+current and source VDS at 2.82 V, ss_cold  an ngspice .op of the stack, source and dividers as kit devices
+well swing                                 an ngspice .ac of one stage's PMOS with CFBB and the divider
 =========================================  =====================================================================
+
+At 2.82 V and ss_cold the ngspice stack draws 32.09 µA and leaves 0.164 V for the source, against 32.22 µA and 0.170 V in the sizes file, and the test allows 2 % and 20 mV. The well swing is estimated as the drain junction over the junctions on both sides and CFBB, and so leaves out the gate-to-body capacitance, which holds the well too. At ss_cold the ngspice .ac gives 10.6 % for a PMOS of one finger, whose junctions per µm are the tables', and 6.0 % for the drawn four fingers, against the model's 13.9 %. The estimate is therefore high, and CFBB larger than it needs to be.
 
 The tests also hold the headroom just past 0.25 V at 2.97 V and just past 0.15 V at 2.82 V, the two pushing designs above, the choice of the least current among unequal candidates given in both orders, the impossible case, and reruns of both designs to the committed bytes. Run on this machine with one core, ``begora size`` takes 33 s for xo39m25 and 19 s for xo24m.

@@ -204,3 +204,23 @@ def test_sweep_deck_names_no_machine_path():
     assert "/" not in deck.replace("* gm/ID", "")
     assert ".lib cornerMOShv.lib mos_ss" in deck and ".temp -30" in deck
     assert deck.count("\ndc vg 0 -3.3 -0.025\n") == len(gmid.VDS_V) * len(gmid.VSB_V)
+
+
+def test_width_table_outside_and_garbled(tmp_path):
+    tables = gmid.Tables(BUILT, CORNERS.values())
+    assert tables.width_shift("sg13_hv_nmos", "tt", 1.0, 10.0, 1e-7) == pytest.approx(0.0, abs=1e-9)
+    tables.width_shift("sg13_hv_nmos", "tt", 1.0, 500.0, 3e-6)
+    with pytest.raises(gmid.RangeError, match="finger_um = 501"):
+        tables.width_shift("sg13_hv_nmos", "tt", 1.0, 501.0, 1e-7)
+    with pytest.raises(gmid.RangeError, match="density = 3.01e-06"):
+        tables.width_shift("sg13_hv_nmos", "tt", 1.0, 10.0, 3.01e-6)
+    name = gmid.width_name("sg13_hv_nmos", "tt", 27.0)
+    text = (BUILT / name).read_text()
+    (tmp_path / name).write_text(text[: len(text) // 2])
+    with pytest.raises(gmid.GmidError, match="not a finger-width table"):
+        gmid.WidthTable(tmp_path / name)
+    (tmp_path / name).write_text(text.replace('"vgs_v":[[', '"vgs_v":[[[0.0],', 1))
+    with pytest.raises(gmid.GmidError):
+        gmid.WidthTable(tmp_path / name)
+    with pytest.raises(gmid.GmidError, match="no such finger-width table"):
+        gmid.WidthTable(tmp_path / "absent.wid")

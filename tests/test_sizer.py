@@ -276,3 +276,65 @@ def test_missing_tables_fail(tmp_path):
     from begora.gmid import GmidError
     with pytest.raises(GmidError, match="no such table"):
         Sizer(CASE, LIMITS, tmp_path / "tables", tmp_path / "runs").search(2)
+
+
+def stack_deck(sizer, design, name, vdd):
+    # the two stages, the source and the well dividers as kit devices, at the gate that the model gives the source
+    corner = sizer.by_name[name]
+    stage, source = design.stage, design.source
+    vsg = float(sizer.source_gate(name, source, design.current))
+    divider = design.couplings.divider_ohm * sizer.scales[name]
+    tap = design.divider_tap / 10
+    lines = ["* the stack at one supply", *spice.mos_header(corner.process, corner.temp),
+             f"vdd vdd 0 {vdd:g}", f"vg vdd g {vsg:.6f}",
+             f"xs top g vdd vdd sg13_hv_pmos w={source.width_um:g}u l={source.length_um:g}u ng={source.fingers}"]
+    rails = ["0", "mid", "top"]
+    for index in range(design.count):
+        bottom, top = rails[index], rails[index + 1]
+        lines += [f"xn{index} d{index} g{index} {bottom} 0 sg13_hv_nmos w={stage.nmos_width_um:g}u "
+                  f"l={stage.length_um:g}u ng={design.nmos_fingers}",
+                  f"xp{index} d{index} g{index} {top} w{index} sg13_hv_pmos w={stage.pmos_width_um:g}u "
+                  f"l={stage.length_um:g}u ng={design.pmos_fingers}",
+                  f"rf{index} g{index} d{index} {design.couplings.feedback_ohm:.6g}",
+                  f"ru{index} {top} w{index} {tap * divider:.6g}",
+                  f"rl{index} w{index} d{index} {(1 - tap) * divider:.6g}"]
+    lines += [".control", "op", "let current = -i(vdd)", "let vds = v(vdd) - v(top)", "print current vds",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_low_supply_headroom_against_ngspice(sizer, design, figures, tmp_path):
+    # the binding corner: ss_cold at 2.82 V, where the model leaves the source 0.170 V
+    log = spice.run(stack_deck(sizer, design, "ss_cold", 2.82), tmp_path, "stack")
+    found = spice.figures(log, ("current", "vds"), tmp_path / "stack.log")
+    low = figures["ss_cold"]["low"]
+    assert found["vds"] == pytest.approx(low["source_vds_v"], abs=0.02)
+    assert found["current"] * 1e6 == pytest.approx(low["current_ua"], rel=0.02)
+
+
+def test_well_swing_against_ngspice(sizer, design, figures, tmp_path):
+    # One stage's PMOS at its operating point at ss_cold, its drain driven and its gate and source held, with
+    # CFBB from the well to the source and the divider's Thevenin resistance to the tap. As one finger the
+    # device has the tables' junctions per um, and the model reads 31 % high, since it leaves out the gate-to-body
+    # capacitance that also holds the well. Folded into its drawn fingers the drain shares diffusion, and the
+    # swing is smaller still.
+    name = "ss_cold"
+    corner = sizer.by_name[name]
+    point = stack.solve(sizer.tables, name, design.stage, design.count, np.array([design.current]), design.well)
+    pmos = point.stages[0].pmos
+    vsg, well = float(pmos.vgs[0]), float(-pmos.vsb[0])
+    tap = design.divider_tap / 10
+    thevenin = tap * (1 - tap) * design.couplings.divider_ohm * sizer.scales[name]
+    swings = {}
+    for fingers in (1, design.pmos_fingers):
+        deck = "\n".join([
+            "* well swing", *spice.mos_header(corner.process, corner.temp),
+            f"vd d 0 dc {-vsg:.6f} ac 1", f"vg g 0 {-vsg:.6f}", f"vt t 0 {-well:.6f}",
+            f"xp d g 0 w sg13_hv_pmos w={design.stage.pmos_width_um:g}u l={design.stage.length_um:g}u ng={fingers}",
+            f"cf w 0 {design.filter_f:.6g}", f"rt w t {thevenin:.6g}",
+            ".control", f"ac lin 1 {sizer.case.crystal.frequency_hz:g} {sizer.case.crystal.frequency_hz:g}",
+            "let swing = mag(v(w))", "print swing", ".endc", ".end"]) + "\n"
+        folder = tmp_path / f"fingers{fingers}"
+        swings[fingers] = spice.figures(spice.run(deck, folder, "well"), ("swing",), folder / "well.log")["swing"]
+    assert swings[1] <= figures[name]["well_swing"] <= 1.5 * swings[1]
+    assert swings[design.pmos_fingers] < swings[1]
