@@ -40,7 +40,10 @@ MODEL_FILES = ("models/cornerMOShv.lib", "models/sg13g2_moshv_mod.lib", "models/
 # finger widths and current densities of the width table, whose VGS shifts are read against WIDTH_UM
 FINGER_WIDTHS_UM = (1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0, 200.0, 500.0)
 DENSITIES_A_PER_UM = (1e-9, 3e-9, 1e-8, 3e-8, 1e-7, 3e-7, 1e-6, 3e-6)
-WIDTH_FORMAT = "begora finger-width table 1"
+WIDTH_VSB_V = (-0.5, -0.25, 0.0, 1.0, 2.0, 3.5)
+WIDTH_VGS_STEP_V = 0.01
+WIDTH_VGS_V = tuple(round(WIDTH_VGS_STEP_V * index, 4) for index in range(331))
+WIDTH_FORMAT = "begora finger-width table 3"
 
 EDGE_TOLERANCE = 1e-9
 BOLTZMANN_OVER_Q = 8.617333e-5
@@ -220,42 +223,76 @@ def width_name(device, process, temp):
 
 
 def width_deck(device, process, temp):
-    # every instance is diode-connected on its own current source, so one .op gives each VGS
+    # every length and finger width diode-connected on one gate, swept in VGS at each body voltage
     sign = DEVICES[device]
-    lines = [f"* finger-width table of {device} at {process}, {temp:g} C", *spice.mos_header(process, temp)]
-    nodes = []
-    for index, length in enumerate(LENGTHS_UM):
+    lines = [f"* finger-width sweep of {device} at {process}, {temp:g} C", *spice.mos_header(process, temp),
+             "vg g 0 0", "vb b 0 0"]
+    count = 0
+    for length in LENGTHS_UM:
         for finger in FINGER_WIDTHS_UM:
-            for density in DENSITIES_A_PER_UM:
-                node = f"n{len(nodes)}"
-                nodes.append(node)
-                ends = f"0 {node}" if sign > 0 else f"{node} 0"
-                lines.append(f"i{node} {ends} dc {density * finger:g}")
-                lines.append(f"x{node} {node} {node} 0 0 {device} w={finger:g}u l={length:g}u ng=1")
-    lines += [".control", "op"]
-    for start in range(0, len(nodes), 40):
-        lines.append("print " + " ".join(f"v({node})" for node in nodes[start:start + 40]))
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", nodes
+            lines.append(f"x{count} g g 0 b {device} w={finger:g}u l={length:g}u ng=1")
+            count += 1
+    probes = " ".join(_probe(index, device, name) for index in range(count) for name in ("ids", "gm"))
+    lines += [".control", "set filetype=binary", "set appendwrite", f"save {probes}"]
+    for vsb in WIDTH_VSB_V:
+        lines.append(f"alter vb dc = {-sign * vsb:g}")
+        lines.append(f"dc vg 0 {sign * WIDTH_VGS_V[-1]:g} {sign * WIDTH_VGS_STEP_V:g}")
+        lines.append(f"write widths.raw {probes}")
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def width_key(device, process, temp):
+    return model_key(width_deck(device, process, temp))
+
+
+def width_points(plots, device):
+    # VGS and gm/ID at each current density, interpolated along the swept gate in the logarithm of the current
+    shape = (len(LENGTHS_UM), len(FINGER_WIDTHS_UM), len(DENSITIES_A_PER_UM), len(WIDTH_VSB_V))
+    vgs = np.full(shape, np.nan)
+    gm_id = np.full(shape, np.nan)
+    grid = np.array(WIDTH_VGS_V)
+    for body, (names, values) in enumerate(plots):
+        if not np.allclose(np.abs(values[:, 0]), grid, rtol=0, atol=1e-9):
+            raise GmidError(f"finger-width plot {body + 1} sweeps the gate over other voltages than the table's")
+        for index in range(len(LENGTHS_UM) * len(FINGER_WIDTHS_UM)):
+            length, width = divmod(index, len(FINGER_WIDTHS_UM))
+            current = np.abs(values[:, 1 + 2 * index])
+            gm = values[:, 2 + 2 * index]
+            # the rising part of the curve, above PSP's numerical floor
+            rising = np.nonzero(np.diff(np.log(np.maximum(current, 1e-30))) <= 0)[0]
+            start = rising[-1] + 1 if len(rising) else 0
+            log_current = np.log(np.maximum(current[start:], 1e-30))
+            for density_index, density in enumerate(DENSITIES_A_PER_UM):
+                target = math.log(density * FINGER_WIDTHS_UM[width])
+                if not log_current[0] < target <= log_current[-1]:
+                    continue
+                gate = np.interp(target, log_current, grid[start:])
+                vgs[length, width, density_index, body] = gate
+                gm_id[length, width, density_index, body] = np.interp(gate, grid, gm / np.maximum(current, 1e-30))
+    return vgs, gm_id
 
 
 def width_sweep(device, process, temp, folder):
-    deck, nodes = width_deck(device, process, temp)
+    deck = width_deck(device, process, temp)
     key = model_key(deck)
     path = Path(folder) / width_name(device, process, temp)
     if _up_to_date(path, key, WidthTable):
         return path, False
     run = Path(folder) / "runs" / f"{path.stem}_widths"
-    log = spice.run(deck, run, "widths")
-    found = spice.figures(log, [f"v({node})" for node in nodes], run / "widths.log")
-    shape = (len(LENGTHS_UM), len(FINGER_WIDTHS_UM), len(DENSITIES_A_PER_UM))
-    vgs = np.abs(np.array([found[f"v({node})"] for node in nodes])).reshape(shape)
+    spice.run(deck, run, "widths")
+    count = len(LENGTHS_UM) * len(FINGER_WIDTHS_UM)
+    plots = read_raw(run / "widths.raw", len(WIDTH_VSB_V), 1 + 2 * count, len(WIDTH_VGS_V))
+    vgs, gm_id = width_points(plots, device)
     header = {"format": WIDTH_FORMAT, "generator": GENERATOR, "device": device, "process": process, "temp_c": temp,
               "reference_um": WIDTH_UM, "l_um": list(LENGTHS_UM), "finger_um": list(FINGER_WIDTHS_UM),
-              "density_a_per_um": list(DENSITIES_A_PER_UM), "key": key, "vgs_v": np.round(vgs, 7).tolist()}
+              "density_a_per_um": list(DENSITIES_A_PER_UM), "vsb_v": list(WIDTH_VSB_V), "key": key,
+              "vgs_v": np.round(vgs, 7).tolist(), "gm_id": np.round(gm_id, 6).tolist()}
     part = path.with_suffix(".part")
-    part.write_text(json.dumps(header, sort_keys=True, separators=(",", ":")) + "\n")
+    part.write_text(json.dumps(header, sort_keys=True, separators=(",", ":")).replace("NaN", "null") + "\n")
     part.replace(path)
+    (run / "widths.raw").unlink()
     return path, True
 
 
@@ -273,45 +310,60 @@ class WidthTable:
         try:
             self.axes = {"l_um": np.array(header["l_um"], dtype=float),
                          "finger_um": np.log(np.array(header["finger_um"], dtype=float)),
-                         "density": np.log(np.array(header["density_a_per_um"], dtype=float))}
+                         "density": np.log(np.array(header["density_a_per_um"], dtype=float)),
+                         "vsb_v": np.array(header["vsb_v"], dtype=float)}
+            # a density that a device does not reach within the swept gate is stored as null
             vgs = np.array(header["vgs_v"], dtype=float)
+            gm_id = np.array(header["gm_id"], dtype=float)
             reference = list(header["finger_um"]).index(header["reference_um"])
         except (KeyError, TypeError, ValueError):
-            raise GmidError(f"{path}: the finger-width table lacks its axes, its VGS or its reference width") from None
-        if vgs.shape != tuple(len(axis) for axis in self.axes.values()) or not np.all(np.isfinite(vgs)):
-            raise GmidError(f"{path}: the VGS array does not fit the axes")
-        self.shift = vgs - vgs[:, reference:reference + 1, :]
+            raise GmidError(f"{path}: the finger-width table lacks its axes, its VGS, its gm/ID or its reference "
+                            "width") from None
+        shape = tuple(len(axis) for axis in self.axes.values())
+        if vgs.shape != shape or gm_id.shape != shape or not np.array_equal(np.isnan(vgs), np.isnan(gm_id)) \
+                or np.any(gm_id <= 0):
+            raise GmidError(f"{path}: the VGS and gm/ID arrays do not fit the axes")
+        self.shift = vgs - vgs[:, reference:reference + 1]
+        self.ratio = gm_id / gm_id[:, reference:reference + 1]
         self.header = header
         self.path = path
         self.device = header.get("device")
         self.corner = corner or f"{header.get('process')}, {header.get('temp_c')} C"
 
-    def value(self, l_um, finger_um, density):
-        # linear in L, in the logarithm of the finger width and in the logarithm of the current density
+    def value(self, l_um, finger_um, density, vsb_v=0.0):
+        # the shift of VGS and the ratio of gm/ID against the reference finger, linear in L and VSB and in the
+        # logarithms of the finger width and the current density
         points = np.broadcast_arrays(np.asarray(l_um, dtype=float), np.log(np.asarray(finger_um, dtype=float)),
-                                     np.log(np.asarray(density, dtype=float)))
+                                     np.log(np.asarray(density, dtype=float)), np.asarray(vsb_v, dtype=float))
         located = []
         for (name, axis), values in zip(self.axes.items(), points):
             values = values.ravel()
             inside = (values >= axis[0] - EDGE_TOLERANCE) & (values <= axis[-1] + EDGE_TOLERANCE)
             if not np.all(inside):
                 value = values[np.argmin(inside)]
-                shown = value if name == "l_um" else math.exp(value)
+                shown = value if name in ("l_um", "vsb_v") else math.exp(value)
                 raise RangeError(f"{self.device} at {self.corner}: {name} = {shown:g} lies outside the finger-width "
                                  f"table")
             index = np.clip(np.searchsorted(axis, values, side="right") - 1, 0, len(axis) - 2)
             share = (values - axis[index]) / (axis[index + 1] - axis[index])
             located.append((index, share))
-        result = 0.0
-        for corner in range(8):
+        shift = ratio = 0.0
+        for corner in range(2 ** len(located)):
             weight = 1.0
             index = []
             for axis, (start, share) in enumerate(located):
                 step = (corner >> axis) & 1
                 index.append(start + step)
                 weight = weight * (share if step else 1 - share)
-            result = result + weight * self.shift[tuple(index)]
-        return np.reshape(result, points[0].shape)
+            shift = shift + weight * self.shift[tuple(index)]
+            ratio = ratio + weight * self.ratio[tuple(index)]
+        if not np.all(np.isfinite(shift)) or not np.all(np.isfinite(ratio)):
+            where = int(np.argmax(~np.isfinite(np.asarray(shift + ratio).ravel())))
+            l_um, finger, density, vsb_v = (float(point.ravel()[where]) for point in points)
+            raise RangeError(f"{self.device} at {self.corner}: the finger-width table holds no point next to "
+                             f"l_um = {l_um:g}, finger_um = {math.exp(finger):g}, density = {math.exp(density):g}, "
+                             f"vsb_v = {vsb_v:g}, which the swept gate does not reach")
+        return np.reshape(shift, points[0].shape), np.reshape(ratio, points[0].shape)
 
 
 def operating_point(device, process, temp, l_um, vsb_v, vds_v, vgs_v, folder):
@@ -525,13 +577,16 @@ class Tables:
             point = self.corners[corner]
             path = self.folder / width_name(device, point.process, point.temp)
             table = WidthTable(path, corner)
-            if table.header["key"] != model_key(width_deck(device, point.process, point.temp)[0]):
+            if table.header["key"] != width_key(device, point.process, point.temp):
                 raise GmidError(f"{path} was swept with other models or another sweep; make tables renews it")
             self.loaded["width", device, corner] = table
         return self.loaded["width", device, corner]
 
-    def width_shift(self, device, corner, l_um, finger_um, density):
-        return self.width_table(device, corner).value(l_um, finger_um, density)
+    def width_effect(self, device, corner, l_um, finger_um, density, vsb_v=0.0):
+        return self.width_table(device, corner).value(l_um, finger_um, density, vsb_v)
+
+    def width_shift(self, device, corner, l_um, finger_um, density, vsb_v=0.0):
+        return self.width_effect(device, corner, l_um, finger_um, density, vsb_v)[0]
 
     def lookup(self, device, corner, quantity, l_um, vsb_v, vds_v, vgs_v):
         return self.table(device, corner).value(quantity, l_um, vsb_v, vds_v, vgs_v)

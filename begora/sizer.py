@@ -242,7 +242,7 @@ class Sizer:
 
     def source_gate(self, corner, source, current):
         # the bias sets the gate so that the source copies the current at VSD = VSG, as its diode does
-        body = stack.Body(lambda v: 0 * v)
+        body = stack.Body(lambda v: 0 * v, fixed=True)
         point = stack.device_point(self.tables, PMOS, corner, source.length_um, source.width_um,
                                    source.width_um / source.fingers, np.asarray(current, dtype=float), body)
         return point.vgs
@@ -411,6 +411,8 @@ class Sizer:
             "c2_pf": float(c2[0]) * 1e12,
             "stack_v": float(point.voltage[0]),
             "stage_v": [float(stage.voltage[0]) for stage in point.stages],
+            "stage_gm_ms": [float(stage.gm[0]) * 1e3 for stage in point.stages],
+            "stage_gate_pf": [float(stage.gate_f[0]) * 1e12 for stage in point.stages],
             "source_vds_v": vds,
             "source_knee_v": float(self.source_knee(name, design.source, design.current)),
             "well_bias_v": max(float(stage.well_bias_v[0]) for stage in point.stages),
@@ -739,6 +741,8 @@ def sizes_text(sizer, design, figures, outcomes, power):
             ("c2_pf", corner["c2_pf"]),
             ("stack_v", corner["stack_v"]),
             ("stage_v", corner["stage_v"]),
+            ("stage_gm_ms", corner["stage_gm_ms"]),
+            ("stage_gate_pf", corner["stage_gate_pf"]),
             ("source_vds_v", corner["source_vds_v"]),
             ("source_knee_v", corner["source_knee_v"]),
             ("well_bias_v", corner["well_bias_v"]),

@@ -152,28 +152,32 @@ def diode(tables, device, corner, length_um, current_per_um, body, strict=True):
 
 
 class Body:
-    def __init__(self, function, highest=VGS_MAX_V, usable=True, problem=""):
+    def __init__(self, function, highest=VGS_MAX_V, usable=True, problem="", fixed=False):
         self.function = function
         self.highest = highest
         self.usable = usable
         self.problem = problem
+        self.fixed = fixed
 
     def __call__(self, v):
         return self.function(v)
 
 
 def device_point(tables, device, corner, length_um, width_um, finger_um, current, body, strict=True):
-    # A finger wider or narrower than the tables' moves VGS at a given current density; the device is read
-    # from the tables at the VGS that carries its current there, and its terminals sit the shift higher.
+    # A finger wider or narrower than the tables' moves VGS at a given current density and changes gm/ID. The
+    # device is read from the tables at the VGS that carries its current there, its terminals sit the shift
+    # higher, and its gm takes the ratio. A body that follows VGS is first found without the shift.
     density = current / width_um
-    shift = tables.width_shift(device, corner, length_um, finger_um, np.where(np.isfinite(density), density, 1e-7))
+    density = np.where(np.isfinite(density), density, 1e-7)
+    guess = 0.0 if body.fixed else diode(tables, device, corner, length_um, density, body, False)[0]
+    shift, ratio = tables.width_effect(device, corner, length_um, finger_um, density, body(guess + 0 * density))
     table_body = Body(lambda v: body(v + shift), body.highest - shift, body.usable, body.problem)
     vgs, usable = diode(tables, device, corner, length_um, density, table_body, strict)
     vsb = np.broadcast_to(table_body(vgs), vgs.shape)
     table = tables.table(device, corner)
     found = table.sample(("gm_id", "gds_id", "cgg_per_w", "cgd_per_w", "cdd_per_w"), length_um, vsb, vgs, vgs)
     missing = np.where(usable, 1.0, np.nan)
-    return Device(vgs=(vgs + shift) * missing, vsb=vsb * missing, gm=found["gm_id"] * current * missing,
+    return Device(vgs=(vgs + shift) * missing, vsb=vsb * missing, gm=found["gm_id"] * ratio * current * missing,
                   gds=found["gds_id"] * current * missing, cgg=found["cgg_per_w"] * width_um * missing,
                   cgd=found["cgd_per_w"] * width_um * missing, cdd=found["cdd_per_w"] * width_um * missing)
 
@@ -189,12 +193,12 @@ def solve(tables, corner, stage, count, current, well, strict=True):
         usable = np.isfinite(lower) & (lower <= edge)
         held = np.where(usable, lower, 0.0)
         body = Body(lambda v, held=held: held + 0 * v, usable=usable,
-                     problem=f"an upper NMOS body lies {np.nanmax(lower):.3g} V below its source, beyond the "
-                             f"tables' {edge:g} V")
+                    problem=f"an upper NMOS body lies {np.nanmax(lower):.3g} V below its source, beyond the "
+                            f"tables' {edge:g} V", fixed=True)
         nmos = device_point(tables, NMOS, corner, stage.length_um, stage.nmos_width_um, stage.nmos_finger_um,
                             current, body, strict)
         pmos = device_point(tables, PMOS, corner, stage.length_um, stage.pmos_width_um, stage.pmos_finger_um,
-                            current, Body(well.vsb, well.highest_vsg()), strict)
+                            current, Body(well.vsb, well.highest_vsg(), fixed=well.fraction == 0), strict)
         stages.append(StagePoint(bottom_v=lower, nmos=nmos, pmos=pmos))
         below = lower + nmos.vgs + pmos.vgs
     return StackPoint(current=current, stages=stages)

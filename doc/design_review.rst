@@ -29,7 +29,7 @@ Findings
      - A one-stage core needs about 60 µA for a margin of 3 at ss and 80 °C, and about 105 µA at ff_hot, before the bias current is counted.
      - fails ``core_current``
      - The sizer reports N = 1 as a miss of ``core_current`` and never chooses it silently.
-     - Partly covered by the sizer's power analysis and its outcome for every N in designs/xo39m25/sizes.toml (see Stack model and sizer). With a stack current that does not change over the corners, N = 1 needs 65.2 µA at ss_hot and meets ``core_current``. The sizer does not choose it, since N = 2 needs half that current, and reports its figure. Not covered yet for the current at ff_hot, which depends on the constant-gm bias and comes with it.
+     - Partly covered by the sizer's power analysis and its outcome for every N in designs/xo39m25/sizes.toml (see Stack model and sizer). With a stack current that does not change over the corners, N = 1 needs 65.9 µA at ss_hot and meets ``core_current``. The sizer does not choose it, since N = 2 needs half that current, and reports its figure. Not covered yet for the current at ff_hot, which depends on the constant-gm bias and comes with it.
    * - 4
      - Pushing taken from Im(Y)/ω of the core as a load capacitance reads 2.04 ppm where the true spread is 0.38 ppm. Taken from the series capacitance of the core alone it reads zero for a design that really moves 1.06 ppm.
      - false fail or false pass of ``pushing``
@@ -39,7 +39,7 @@ Findings
      - The spread grows with the square of the margin, so the strongest corner caps the margin from above. With the paper's bias, whose RN moves by 3 % over the supply range, the spread reaches 1.3 ppm even when read correctly.
      - fails ``pushing``
      - A cascoded bias generator and a long-channel current source keep the gm change within 2 % from 2.97 to 3.63 V. The sizer predicts the spread at every corner and holds it at 1.0 ppm, as finding 17 of the review of the revised plan corrected the bound.
-     - Partly covered by the sizer, which predicts the spread at every corner by the pushing row's method and holds it at 1.0 ppm, with the bound of finding 17 as a cross-check. ``tests/test_sizer.py`` holds two designs at 0.999 and 1.007 ppm. The gm change of the bias generator is not modelled yet, so the prediction uses the current source's own. Not covered yet for the pushing bench, which comes with the whole core layout.
+     - Partly covered by the sizer, which predicts the spread at every corner by the pushing row's method and holds it at 1.0 ppm, with the bound of finding 17 as a cross-check. ``tests/test_sizer.py`` holds two designs at 0.997 and 1.004 ppm. The gm change of the bias generator is not modelled yet, so the prediction uses the current source's own. Not covered yet for the pushing bench, which comes with the whole core layout.
    * - 6
      - Swing transients of 300 cycles ended before the self-bias loop had settled, so the bisection landed near twice or half the true amplitude.
      - fails ``swing_out`` in either sense
@@ -106,7 +106,7 @@ Two cases were filed in the project's issue tracker after a second reading of th
    * - 2
      - The architecture's pushing bound M_max² · δ ≤ 0.7 is 100 times too tight for δ in percent. Its own figure of 0.043 ppm × M² per 3 % of gm change and the 1.0 ppm limit give M² · δ ≤ 3 / 0.043, about 70, with δ in percent. At M = 3 the stated bound would demand δ ≤ 0.08 %, and it would reject a design with M = 4 and δ = 2 %, which moves about 0.46 ppm (0.043 × 16 × 2 / 3) and meets the row.
      - Superseded by finding 17 of the review of the revised plan: the coefficient of 0.043 ppm was twice too large. The sizer predicts the spread by the pushing row's method and holds it at 1.0 ppm, and M² · δ ≤ 139 is a cross-check only. A test puts one design just below and one just above 1.0 ppm.
-     - Covered by ``tests/test_sizer.py``, whose two designs give 0.999 and 1.007 ppm by the row's method.
+     - Covered by ``tests/test_sizer.py``, whose two designs give 0.997 and 1.004 ppm by the row's method.
 
 Review of the revised plan
 --------------------------
@@ -129,12 +129,12 @@ Review of the revised plan
      - The headroom was checked at 2.97 V only, although ``gm_margin_low`` runs at 2.82 V at ss_cold, ss_hot and sf_cold. A design at the 0.25 V floor at 2.97 V would leave 0.10 V for the source at 2.82 V.
      - fails ``gm_margin_low``
      - The sizer also checks the three corners at 2.82 V, with at least 0.15 V for the source and a predicted margin of at least 1.5 with the current that the source then gives.
-     - Covered for the sizer by ``begora/sizer.py`` and ``tests/test_sizer.py``, which holds the check just past 0.15 V at 2.82 V. For xo39m25 the source keeps 0.170 V at ss_cold and 2.82 V with a predicted margin of 4.04. Not covered yet for the margin bench at 2.82 V on xo_core and on the top cell.
+     - Covered for the sizer by ``begora/sizer.py`` and ``tests/test_sizer.py``, which holds the check just past 0.15 V at 2.82 V. For xo39m25 the source keeps 0.163 V at ss_cold and 2.82 V with a predicted margin of 4.00. Not covered yet for the margin bench at 2.82 V on xo_core and on the top cell.
    * - 17
      - The pushing coefficient was twice too large. Ceff of an ideal transconductor moves the frequency by 0.021 ppm × M² for a 3 % rise of gm, and the earlier 0.043 ppm was the spread of a ±3 % change, so the bound M² · δ ≤ 70 stood for 0.49 ppm.
      - wrong sizer bound by a factor of two
      - The sizer predicts the spread at every corner with the pushing row's own Ceff calculation and holds it at 1.0 ppm. M² · δ ≤ 139 is a cross-check only.
-     - Covered for the sizer by ``tests/test_sizer.py``, whose two designs give 0.999 and 1.007 ppm, and whose prediction agrees with an ngspice .ac of the same small-signal network within 2 %. The tests found that the cross-check is not conservative for this core: both designs have M² · δ of about 59, because the phase of the upper stage's transconductance and the core's losses also move with the current (see Stack model and sizer). Not covered yet for the comparison with the pushing bench, which comes with the whole core layout.
+     - Covered for the sizer by ``tests/test_sizer.py``, whose two designs give 0.997 and 1.004 ppm, and whose prediction agrees with an ngspice .ac of the same small-signal network within 2 %. The tests found that the cross-check is not conservative for this core: both designs have M² · δ of about 58, because the phase of the upper stage's transconductance and the core's losses also move with the current (see Stack model and sizer). Not covered yet for the comparison with the pushing bench, which comes with the whole core layout.
    * - 18
      - 10,000 cycles are a quarter of a 1 kHz period, so ``pn_1k`` can only be extrapolated, and a pure phase-diffusion fit reads 1 kHz about 9 dB high when the slope is near 11 dB per decade.
      - misreads a stretch row

@@ -59,7 +59,7 @@ A table file begins with one line of JSON that holds the device, process, temper
 Finger width
 ------------
 
-A device's current per µm at a given VGS depends on its finger width, and the tables hold fingers of 10 µm. A finger-width table for each device and corner holds the VGS of a diode-connected single-finger device at each length of the tables, at finger widths of 1, 2, 5, 10, 20, 50, 100, 200 and 500 µm and at 1 nA to 3 µA per µm in steps of about 3. Its deck gives each of the 936 devices a current source of its own, so one .op reads them all. The lookup interpolates linearly in L and in the logarithms of the finger width and the current per µm, and returns the shift of VGS against the 10 µm finger. At ss_cold and L = 0.45 µm an NMOS finger of 62.5 µm needs 16 mV more than one of 10 µm at 0.13 µA per µm, while the PMOS shift stays within 3 mV for fingers of 5 µm and wider. The file is one line of JSON of about 10 kB with the same key scheme as the tables, named like its table with the extension .wid.
+A device's current per µm at a given VGS and its gm/ID depend on its finger width, and the tables hold fingers of 10 µm. A finger-width table for each device and corner holds the VGS and gm/ID of a diode-connected single-finger device at each length of the tables, at finger widths of 1, 2, 5, 10, 20, 50, 100, 200 and 500 µm, at 1 nA to 3 µA per µm in steps of about 3, and at VSB of −0.5, −0.25, 0, 1, 2 and 3.5 V. One deck holds a diode-connected device of every length and finger width on one gate and sweeps that gate from 0 to 3.3 V in steps of 10 mV at each VSB, and the VGS at each current per µm is interpolated along the sweep in the logarithm of the current. A density that a device does not reach within 3.3 V is stored as null, and a lookup next to it fails. The lookup interpolates linearly in L and VSB and in the logarithms of the finger width and the current per µm, and returns the shift of VGS and the ratio of gm/ID against the 10 µm finger. At ss_cold and L = 0.45 µm an NMOS finger of 62.5 µm needs 16 mV more than one of 10 µm at 0.13 µA per µm, while the PMOS shift stays within 3 mV for fingers of 5 µm and wider. The file is one line of JSON of about 110 kB with the same key scheme as the tables, named like its table with the extension .wid.
 
 Accuracy
 --------

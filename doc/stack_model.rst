@@ -8,7 +8,7 @@ Design
 
 A stage's feedback resistor carries no DC current, so its gate sits at its drain and both devices are diode-connected. Each device's VGS is the one at which it carries the stack current with VDS = VGS, found by Newton steps in the logarithm of the current. The stage voltage is VGS of the NMOS plus VSG of the PMOS, and the stack voltage is the sum over the stages. The bottom NMOS has its body on its source. Each upper NMOS has its body on the substrate, so its VSB is the voltage of the stages below it. Each PMOS well sits a fraction of its own VSG below TOP, as the well divider sets it, or a fixed voltage below TOP, as the stack bench sets it.
 
-The tables hold devices of 10 µm fingers. A wider finger needs a higher VGS at the same current per µm, by 16 mV for an NMOS finger of 62.5 µm at ss_cold, so the model adds the shift of a finger-width table (described under gm/ID tables) to every VGS and reads the device at the VGS that carries its current in the tables.
+The tables hold devices of 10 µm fingers. A wider finger needs a higher VGS at the same current per µm, by 16 mV for an NMOS finger of 62.5 µm at ss_cold, and its gm/ID is slightly lower. The model therefore reads each device at the VGS that carries its current in the tables, adds the VGS shift of a finger-width table (described under gm/ID tables) at the device's VSB, and scales its gm by that table's ratio of gm/ID. Where the well bias follows VSG, VSB is first found without the shift.
 
 Small-signal network
 --------------------
@@ -79,7 +79,7 @@ For each N the sizer first checks that the stack can fit at all: if the stack at
 
 For the first five candidates in that order the sizer sets the divider tap, finds the least current again with that tap, rounds the current up to 10 nA and sizes everything else. It then predicts every corner with the current that the source delivers there, raises the design current where a margin falls below 3, and checks every rule. The first candidate that holds them all is that N's design, and the design with the least current among all N is written. The sizes file records each N's outcome.
 
-A case that no N serves within the core current stops with a message that names ``core_current`` and the best worst-corner margin reached at 100 µA, and writes nothing. For a copy of the 39.25 MHz record with Rm = 400 Ω (tests/cases/sizer/xtal_39m25_rm400.toml) the best is N = 2 with a worst-corner margin of 0.763.
+A case that no N serves within the core current stops with a message that names ``core_current`` and the best worst-corner margin reached at 100 µA, and writes nothing. For a copy of the 39.25 MHz record with Rm = 400 Ω (tests/cases/sizer/xtal_39m25_rm400.toml) the best is N = 2 with a worst-corner margin of 0.756.
 
 Results
 -------
@@ -89,15 +89,15 @@ The sizes of both designs below come from ``make sizes`` in the development sess
 ================================  ==================================  ==================================
 item                              xo39m25                             xo24m
 ================================  ==================================  ==================================
-stack current                     32.38 µA                            22.25 µA
+stack current                     32.68 µA                            22.42 µA
 stage NMOS                        250 µm in 4 fingers, L = 0.45 µm    200 µm in 3 fingers, L = 0.45 µm
 stage PMOS                        375 µm in 4 fingers, L = 0.45 µm    300 µm in 3 fingers, L = 0.45 µm
 feedback resistor                 2 × 159.4 µm of rhigh, 943 kΩ       4 × 107.7 µm of rhigh, 1.28 MΩ
 CCG, CCD, CD                      16 pF, 7 pF, 37 pF                  12.5 pF, 6 pF, 42.5 pF
-well divider                      tap 8 of 10, 1.87 MΩ                tap 8 of 10, 2.70 MΩ
+well divider                      tap 8 of 10, 1.86 MΩ                tap 8 of 10, 2.68 MΩ
 CFBB                              0.7 pF                              0.6 pF
 current source                    320 µm in 16 fingers, L = 4 µm      220 µm in 11 fingers, L = 4 µm
-N = 1                             holds with 62.72 µA                 holds with 43.18 µA
+N = 1                             holds with 63.25 µA                 holds with 43.50 µA
 N = 3 and N = 4                   do not fit at ss_cold               do not fit at ss_cold
 ================================  ==================================  ==================================
 
@@ -109,7 +109,7 @@ Predictions of xo24m at every corner:
 
 .. include:: generated/xo24m_corners.rst
 
-The weakest corner is ss_hot, where the margin is 3 by construction. The headroom binds at 2.82 V and ss_cold, where the source keeps 0.170 V of the 0.15 V it needs. The largest predicted pushing is 0.104 ppm, at ss_cold.
+The weakest corner is ss_hot, where the margin is 3 by construction. The headroom binds at 2.82 V and ss_cold, where the source keeps 0.163 V of the 0.15 V it needs. The largest predicted pushing is 0.103 ppm, at ss_cold.
 
 Against the drawn stage
 -----------------------
@@ -118,9 +118,9 @@ The stage xo_amp is drawn from designs/xo39m25/sizes.toml, and the stack bench r
 
 .. include:: generated/xo39m25_stack_model.rst
 
-The model reads the stack 6 to 7 mV low and the gm 1 to 2 % high. A unit test holds tt and ss_cold within 60 mV and 10 %.
+The model reads the stack within 1 mV and the gm within 0.5 %. A unit test holds tt and ss_cold within 60 mV and 10 %.
 
-Two misses were found on the way and mended in the tables. With the tables' 10 µm fingers alone, the model read the stack at 40 µA and ss_cold 32 mV below the extracted 2.736 V of a stage with 50 µm and 75 µm fingers. A schematic of the same stage in ngspice gave 2.736 V with its drawn fingers and 2.701 V with 10 µm fingers, so the difference was the finger width, and the finger-width table now carries it. The tables' VSB axis then had steps of 0.25 V, and at 0.4 V of forward bias on the PMOS well at ss_cold the lookup read gm/ID 8.5 % above a direct ngspice .op, because the current changes by a factor of 20 over the last step. The forward side is now swept in 0.1 V steps, and a unit test holds that point within 2 %. The remaining 1 to 2 % of gm at the cold corners was not traced further. The finger-width table shifts VGS only, so a change of gm/ID with the finger width, and the resistance of the drawn source and drain strips, are both left out.
+Two misses were found on the way and mended in the tables. With the tables' 10 µm fingers alone, the model read the stack at 40 µA and ss_cold 32 mV below the extracted 2.736 V of a stage with 50 µm and 75 µm fingers. A schematic of the same stage in ngspice gave 2.736 V with its drawn fingers and 2.701 V with 10 µm fingers, so the difference was the finger width, and the finger-width table now carries it. The tables' VSB axis then had steps of 0.25 V, and at 0.4 V of forward bias on the PMOS well at ss_cold the lookup read gm/ID 8.5 % above a direct ngspice .op, because the current changes by a factor of 20 over the last step. The forward side is now swept in 0.1 V steps, and a unit test holds that point within 2 %. After both, the model still read the stack 7 mV low and the gm 1 to 2 % high at the cold corners. A schematic of the stage in ngspice with its drawn fingers gave the extracted figures within 0.3 %, so the wiring was not the cause. The finger-width table then shifted VGS at a body on the source only, and it now also holds the ratio of gm/ID against the 10 µm finger and a VSB axis.
 
 Power analysis
 --------------
@@ -135,7 +135,7 @@ For the chosen stage at every N from 1 to 4, the analysis finds the stack curren
 
 The stages run near weak inversion, at about 0.1 µA per µm, where gm/ID hardly changes with the current. The total gm is then nearly proportional to N times the current, and the current follows 1/N rather than the paper's 1/N², while each added stage also adds its gate capacitance on OUT. N = 3 and N = 4 do not fit at ss_cold. N = 4 needs an upper NMOS body more than 3.5 V below its source at ss_hot and at ss_cold, beyond the tables and beyond any corner's supply.
 
-N = 1 needs 65.2 µA at ss_hot, within the core current of 100 µA when the current does not change over the corners. The architecture's estimate that N = 1 needs over 100 µA at ff_hot rests on the constant-gm bias, which raises the current at the fast corners. That bias is not modelled yet, so N = 1 is reported with its figure and not as a miss. The sizer does not choose it, because N = 2 needs half its current.
+N = 1 needs 65.9 µA at ss_hot, within the core current of 100 µA when the current does not change over the corners. The architecture's estimate that N = 1 needs over 100 µA at ff_hot rests on the constant-gm bias, which raises the current at the fast corners. That bias is not modelled yet, so N = 1 is reported with its figure and not as a miss. The sizer does not choose it, because N = 2 needs half its current.
 
 The 24 MHz design gives the same picture:
 
@@ -144,9 +144,9 @@ The 24 MHz design gives the same picture:
 Pushing
 -------
 
-The stack's gm changes by at most 0.33 % over the supply, through the output conductance of the 4 µm source. The full network turns that into 0.104 ppm at ss_cold. Fed with the same real gm and pin capacitances at each supply, the ideal transconductor of pierce.py gives 0.041 ppm. The rest comes from what a pi network of capacitors and a real gm leaves out: the phase of the upper stage's transconductance through CCG, CCD and CD, and the losses of the feedback resistors, the divider and the devices' conductances, all of which move with the current.
+The stack's gm changes by at most 0.34 % over the supply, through the output conductance of the 4 µm source. The full network turns that into 0.103 ppm at ss_cold. Fed with the same real gm and pin capacitances at each supply, the ideal transconductor of pierce.py gives 0.040 ppm. The rest comes from what a pi network of capacitors and a real gm leaves out: the phase of the upper stage's transconductance through CCG, CCD and CD, and the losses of the feedback resistors, the divider and the devices' conductances, all of which move with the current.
 
-The cross-check M² · δ ≤ 139 assumes the ideal transconductor and is therefore not conservative for this core. The sizer's test pair shows it. A source of L = 0.6 µm at 33.2 µA and 33.4 µA gives a predicted spread of 0.999 ppm and 1.007 ppm at ss_cold, while M² · δ is about 59. The rule that gates is the predicted spread.
+The cross-check M² · δ ≤ 139 assumes the ideal transconductor and is therefore not conservative for this core. The sizer's test pair shows it. A source of L = 0.6 µm at 34.0 µA and 34.2 µA gives a predicted spread of 0.997 ppm and 1.004 ppm at ss_cold, while M² · δ is about 58. The rule that gates is the predicted spread.
 
 Checks
 ------
@@ -166,6 +166,6 @@ current and source VDS at 2.82 V, ss_cold  an ngspice .op of the stack, source a
 well swing                                 an ngspice .ac of one stage's PMOS with CFBB and the divider
 =========================================  =====================================================================
 
-At 2.82 V and ss_cold the ngspice stack draws 32.09 µA and leaves 0.164 V for the source, against 32.22 µA and 0.170 V in the sizes file, and the test allows 2 % and 20 mV. The well swing is estimated as the drain junction over the junctions on both sides and CFBB, and so leaves out the gate-to-body capacitance, which holds the well too. At ss_cold the ngspice .ac gives 10.6 % for a PMOS of one finger, whose junctions per µm are the tables', and 6.0 % for the drawn four fingers, against the model's 13.9 %. The estimate is therefore high, and CFBB larger than it needs to be.
+At 2.82 V and ss_cold the ngspice stack draws 32.37 µA and leaves 0.163 V for the source, against 32.46 µA and 0.163 V in the sizes file, and the test allows 2 % and 20 mV. The well swing is estimated as the drain junction over the junctions on both sides and CFBB, and so leaves out the gate-to-body capacitance, which holds the well too. At ss_cold the ngspice .ac gives 10.6 % for a PMOS of one finger, whose junctions per µm are the tables', and 6.0 % for the drawn four fingers, against the model's 13.9 %. The estimate is therefore high, and CFBB larger than it needs to be.
 
 The tests also hold the headroom just past 0.25 V at 2.97 V and just past 0.15 V at 2.82 V, the two pushing designs above, the choice of the least current among unequal candidates given in both orders, the impossible case, and reruns of both designs to the committed bytes. Run on this machine with one core, ``begora size`` takes 33 s for xo39m25 and 19 s for xo24m.

@@ -74,7 +74,7 @@ def test_knee_above_the_floor_sets_the_headroom(sizer, design, figures):
     assert "headroom" in rules(sizer.misses(design, edited))
 
 
-@pytest.mark.parametrize("current, above", [(33.2e-6, False), (33.4e-6, True)])
+@pytest.mark.parametrize("current, above", [(34.0e-6, False), (34.2e-6, True)])
 def test_pushing_just_below_and_above_the_limit(sizer, design, current, above):
     # A source of L = 0.6 um gives the stack a gm change of about 3 % over the supply. Its knee also misses
     # the headroom at ss_cold, which this test leaves aside.
