@@ -84,4 +84,4 @@ The largest gds/ID deviation lies at a long PMOS in weak inversion with 84 mV ac
 Build time
 ----------
 
-``make tables`` from an empty build/tables took 76 s of wall time with two cores, for the 14 tables and the 14 finger-width tables. It was the tables step of ``.ci/run`` on a fresh clone, run on 2026-12-24 in the development session under ``taskset -c 0,1`` on an 8-core AMD EPYC virtual machine, so that only two cores served it.
+``make tables`` from an empty build/tables took 62 s of wall time with two cores, for the 14 tables and the 14 finger-width tables. It was the tables step of ``.ci/run`` on a fresh clone, run on 2026-12-24 in the development session under ``taskset -c 0,1`` on an 8-core AMD EPYC virtual machine, so that only two cores served it.
