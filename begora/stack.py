@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from begora import pierce
-from begora.gmid import VSB_V, RangeError
+from begora.gmid import VSB_V, WIDTH_UM, RangeError
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -28,8 +28,8 @@ class Stage:
     nmos_width_um: float
     pmos_width_um: float
     # the tables' own finger width gives no shift
-    nmos_finger_um: float = 10.0
-    pmos_finger_um: float = 10.0
+    nmos_finger_um: float = WIDTH_UM
+    pmos_finger_um: float = WIDTH_UM
 
 
 @dataclass(frozen=True)
