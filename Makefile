@@ -10,7 +10,7 @@ DESIGNS := xo39m25 xo24m
 SIZER := begora/sizer.py begora/stack.py begora/gmid.py begora/pierce.py begora/spice.py begora/limits.py \
 	begora/case.py begora/crystal.py begora/sizes.py begora/files.py
 
-.PHONY: all tables sizes views layout signoff test update-sizes update-views doc-figures stack-bench cycle-cost \
+.PHONY: all tables sizes views layout signoff test update-sizes update-views doc-figures core-doc stack-bench cycle-cost \
 	gmid-accuracy clean
 
 all: tables sizes signoff
@@ -21,8 +21,17 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-build/views/xo_amp.sch build/netlist/xo_amp.spice &: $(SIZES) begora/xschem.py begora/sizes.py begora/files.py $(VENV)/installed
+VIEWS := build/views/xo_amp.sch build/views/xo_amp.sym build/views/xo_core.sch
+NETLISTS := build/netlist/xo_amp.spice build/netlist/xo_core.spice
+BENCHES := build/benches/$(DESIGN)/core_margin.sp
+
+$(VIEWS) $(NETLISTS) &: $(SIZES) begora/xschem.py begora/sizes.py begora/files.py $(VENV)/installed
 	$(PYTHON) -m begora views $(SIZES)
+
+CASE := tests/cases/xtal_$(patsubst xo%,%,$(DESIGN)).toml
+
+$(BENCHES) &: $(SIZES) $(CASE) begora/benches.py begora/sizes.py begora/case.py $(VENV)/installed
+	$(PYTHON) -m begora benches $(SIZES) $(CASE) build/benches/$(DESIGN)
 
 build/gds/xo_amp.gds: $(SIZES) begora/layout/__init__.py begora/layout/xo_amp.py begora/sizes.py begora/files.py $(VENV)/installed
 	$(PYTHON) -m begora layout $(SIZES) $@
@@ -40,13 +49,14 @@ sizes: $(DESIGNS:%=build/sizes/%.toml)
 update-sizes: sizes
 	for design in $(DESIGNS); do mkdir -p designs/$$design && cp build/sizes/$$design.toml designs/$$design/sizes.toml; done
 
-views: build/views/xo_amp.sch build/netlist/xo_amp.spice
+views: $(VIEWS) $(NETLISTS) $(BENCHES)
 
 layout: build/gds/xo_amp.gds
 
-# the committed schematic is the one signoff's rebuilt check compares
+# the committed views and benches are the ones that signoff's rebuilt check compares
 update-views: views
-	cp build/views/xo_amp.sch designs/$(DESIGN)/xo_amp.sch
+	cp $(VIEWS) designs/$(DESIGN)/
+	mkdir -p designs/$(DESIGN)/benches && cp $(BENCHES) designs/$(DESIGN)/benches/
 
 signoff: sizes views layout
 	$(SIGNOFF) run signoff/$(DESIGN).toml
@@ -54,11 +64,16 @@ signoff: sizes views layout
 test: tables sizes views layout
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run signoff/$(DESIGN).toml
+	$(PYTHON) -m begora check prediction signoff/$(DESIGN).toml
 
 # the generated tables and plot of the reference manual
 doc-figures: tables
 	for design in $(DESIGNS); do $(PYTHON) -m begora document designs/$$design/sizes.toml doc/generated/$$design; done
 	$(PYTHON) studies/stack_model/compare.py
+
+# the core margin bench's tables of the last signoff run, with the hand comparison at tt
+core-doc: views
+	$(PYTHON) studies/core_margin/tabulate.py
 
 # the extracted stack bench's figures of the last signoff run, for the model's test
 stack-bench:

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from begora.case import CaseError
+from begora.checks.prediction import PredictionError
 from begora.gmid import GmidError
 from begora.layout import KitError
 from begora.limits import LimitsError
@@ -48,10 +49,26 @@ def document(args):
 
 def views(args):
     from begora import xschem
-    sch = xschem.write_stage(args.sizes, Path(args.views) / "xo_amp.sch")
-    print(f"wrote {sch}")
-    spice = xschem.netlist(sch, Path(args.netlist) / "xo_amp.spice", _rcfile())
-    print(f"wrote {spice}")
+    folder = Path(args.views)
+    written = [xschem.write_stage(args.sizes, folder / "xo_amp.sch"), xschem.write_core(args.sizes, folder)]
+    print(f"wrote {folder / 'xo_amp.sym'}")
+    for sch in written:
+        print(f"wrote {sch}")
+        print(f"wrote {xschem.netlist(sch, Path(args.netlist) / (sch.stem + '.spice'), _rcfile())}")
+
+
+def benches(args):
+    from begora import benches
+    for path in benches.write(args.sizes, args.case, args.folder):
+        print(f"wrote {path}")
+
+
+def check(args):
+    from begora.checks import prediction
+    passed, lines = prediction.check(args.config, args.row, args.sizes, args.build)
+    for line in lines:
+        print(line)
+    return 0 if passed else 1
 
 
 def layout(args):
@@ -88,11 +105,25 @@ def main(argv=None):
     command.add_argument("--limit-ua", type=float, default=100.0, help="the core_current limit")
     command.set_defaults(run=document)
 
-    command = commands.add_parser("views", help="write the stage schematic and netlist it with xschem")
+    command = commands.add_parser("views", help="write the stage and core schematics and netlist them with xschem")
     command.add_argument("sizes")
     command.add_argument("--views", default="build/views")
     command.add_argument("--netlist", default="build/netlist")
     command.set_defaults(run=views)
+
+    command = commands.add_parser("benches", help="write the core's benches from a sizes file and its case")
+    command.add_argument("sizes")
+    command.add_argument("case")
+    command.add_argument("folder")
+    command.set_defaults(run=benches)
+
+    command = commands.add_parser("check", help="compare the sizer's predictions with the last signoff run")
+    command.add_argument("name", choices=["prediction"])
+    command.add_argument("config", help="the signoff configuration, such as signoff/xo39m25.toml")
+    command.add_argument("--row", default="core_margin", help="the row whose figure the margin predictions meet")
+    command.add_argument("--sizes", help="the sizes file; designs/NAME/sizes.toml by default")
+    command.add_argument("--build", default="build/signoff", help="the folder of signoff's reports")
+    command.set_defaults(run=check)
 
     command = commands.add_parser("layout", help="draw the amplifier stage from a sizes file")
     command.add_argument("sizes")
@@ -101,12 +132,12 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     try:
-        args.run(args)
-    except (CaseError, GmidError, KitError, LimitsError, NetlistError, SizerError, SizesError,
+        status = args.run(args)
+    except (CaseError, GmidError, KitError, LimitsError, NetlistError, PredictionError, SizerError, SizesError,
             SpiceError) as error:
         print(f"begora: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -445,6 +445,29 @@ class Sizer:
                               "source_vds_v": vds}
         return figures
 
+    def halved(self, design):
+        # the margin at every corner with one stacked device at half its width and finger width, the others
+        # as sized, for each device in turn from the bottom
+        found = {}
+        for index in range(design.count):
+            for device in ("nmos", "pmos"):
+                stages = [design.stage] * design.count
+                stages[index] = replace(design.stage, **{
+                    f"{device}_width_um": getattr(design.stage, f"{device}_width_um") / 2,
+                    f"{device}_finger_um": getattr(design.stage, f"{device}_finger_um") / 2})
+                patched = replace(design, stage=tuple(stages))
+                found[f"stage{index + 1}_{device}"] = {name: self.corner_margin(patched, name) for name in self.names}
+        return found
+
+    def corner_margin(self, design, name):
+        corner = self.by_name[name]
+        current = float(self.delivered(name, design, [corner.vdd])[0])
+        point = stack.solve(self.tables, name, design.stage, design.count, np.array([current]), design.well)
+        vds = corner.vdd - float(point.voltage[0])
+        conductance = self.source_conductance(design, name)(current, vds)
+        y = stack.core_admittance(point, self.corner_couplings(design, name), self.omega, conductance)
+        return float(stack.margin(self.case, y, self.omega)[0])
+
     def source_conductance(self, design, name):
         # gds of the source at a current and VSD, read at the table's VSG for its finger width
         source = design.source
@@ -633,6 +656,14 @@ def least_first(candidates):
     return sorted(candidates, key=key)
 
 
+def costliest(halved):
+    # the halved device whose worst corner has the least margin, as (device, corner, margin)
+    worst = [(device, *min(margins.items(), key=lambda item: item[1])) for device, margins in halved.items()]
+    if not worst:
+        raise SizerError("no halved device was predicted")
+    return min(worst, key=lambda item: item[2])
+
+
 def load_design(path):
     # the design of a sizes file, for predictions and checks that start from it
     from begora.files import read_toml
@@ -686,7 +717,7 @@ def _section(lines, title, rows):
         lines.append(f"{key} = {_toml_value(value, *rest)}")
 
 
-def sizes_text(sizer, design, figures, outcomes, power):
+def sizes_text(sizer, design, figures, outcomes, power, halved):
     stage = design.stage
     couplings = design.couplings
     case = sizer.case_path.as_posix()
@@ -768,6 +799,10 @@ def sizes_text(sizer, design, figures, outcomes, power):
         ("largest_gm_change_percent", change, 3),
         ("margin_squared_times_change", highest ** 2 * change, 3),
     ])
+    device, corner, margin = costliest(halved)
+    _section(lines, "halved", [("costliest", device), ("least_margin", margin), ("least_corner", corner)])
+    for device, margins in halved.items():
+        _section(lines, f"halved.{device}", list(margins.items()))
     for count, text in outcomes.items():
         _section(lines, f"choice.n{count}", [("stages", count), ("outcome", text)])
     for row in power:
@@ -781,7 +816,7 @@ def sizes_text(sizer, design, figures, outcomes, power):
 def write(case_path, limits_path, out_path, tables_folder="build/tables", runs_folder="build/sizer"):
     sizer = Sizer(case_path, limits_path, tables_folder, runs_folder)
     design, figures, outcomes = sizer.size()
-    text = sizes_text(sizer, design, figures, outcomes, sizer.power(design))
+    text = sizes_text(sizer, design, figures, outcomes, sizer.power(design), sizer.halved(design))
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     part = out_path.with_suffix(".part")

@@ -49,7 +49,7 @@ def _on_grid(value):
     return math.isclose(value / GRID_UM, round(value / GRID_UM), abs_tol=1e-6)
 
 
-def _number(table, key, path, section, kind):
+def _number(table, key, path, section, kind, zero=False):
     where = f"{path}: [{section}] {key}"
     if key not in table:
         raise SizesError(f"{where} is missing")
@@ -62,7 +62,7 @@ def _number(table, key, path, section, kind):
         return value
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise SizesError(f"{where} must be a number in um, not {value!r}")
-    if value <= 0:
+    if value < 0 or (value == 0 and not zero):
         raise SizesError(f"{where} must be positive, not {value}")
     return float(value)
 
@@ -102,3 +102,86 @@ def load_stage(path, section="xo_amp"):
     if sizes.feedback_segments % 2:
         fail("feedback_segments", "must be even, so that both ends of the chain lie at the bottom")
     return sizes
+
+
+# the kit's cap_cmim: area and perimeter capacitance, and the largest device (MIM.g)
+MIM_AREA_F_PER_UM2 = 1.5e-15
+MIM_PERIMETER_F_PER_UM = 40e-18
+MIM_AREA_MAX_UM2 = 5625.0
+
+
+def mim_f(side_um):
+    return MIM_AREA_F_PER_UM2 * side_um ** 2 + MIM_PERIMETER_F_PER_UM * 4 * side_um
+
+
+def mim_units(capacitance_f):
+    # the fewest equal square units within MIM.g, each side on the grid
+    largest = mim_f(math.sqrt(MIM_AREA_MAX_UM2))
+    count = math.ceil(capacitance_f / largest - 1e-9)
+    unit = capacitance_f / count
+    a, b = MIM_AREA_F_PER_UM2, 4 * MIM_PERIMETER_F_PER_UM
+    side = (-b + math.sqrt(b * b + 4 * a * unit)) / (2 * a)
+    side = math.floor(side / GRID_UM + 0.5) * GRID_UM
+    return count, round(min(side, math.floor(math.sqrt(MIM_AREA_MAX_UM2) / GRID_UM) * GRID_UM), 6)
+
+
+@dataclass(frozen=True)
+class CoreSizes:
+    stage: StageSizes
+    stages: int
+    stack_current_ua: float
+    gate_coupling_pf: float
+    drain_coupling_pf: float
+    decoupling_pf: float
+    divider_segments: int
+    divider_tap: int
+    segment_width_um: float
+    segment_length_um: float
+    filter_pf: float
+    source_length_um: float
+    source_width_um: float
+    source_fingers: int
+
+
+CORE_KEYS = {
+    "core": (("stages", int), ("stack_current_ua", float), ("gate_coupling_pf", "coupling"),
+             ("drain_coupling_pf", "coupling"), ("decoupling_pf", float)),
+    "well": (("divider_segments", int), ("divider_tap", int), ("segment_width_um", float),
+             ("segment_length_um", float), ("filter_pf", float)),
+    "source": (("length_um", float), ("width_um", float), ("fingers", int)),
+}
+
+
+def load_core(path):
+    path = Path(path)
+    data = read_toml(path, SizesError, "sizes file")
+    values = {}
+    for section, keys in CORE_KEYS.items():
+        table = data.get(section)
+        if not isinstance(table, dict):
+            raise SizesError(f"{path}: [{section}] is missing")
+        for key, kind in keys:
+            name = f"source_{key}" if section == "source" else key
+            # a single stage has no coupling capacitors, and its sizes give them as zero
+            values[name] = _number(table, key, path, section, int if kind is int else float, kind == "coupling")
+    core = CoreSizes(stage=load_stage(path), **values)
+
+    def fail(section, key, text):
+        raise SizesError(f"{path}: [{section}] {key} {text}")
+
+    if core.divider_tap >= core.divider_segments:
+        fail("well", "divider_tap", f"must lie inside the {core.divider_segments} segments")
+    if core.segment_width_um < RHIGH_WIDTH_MIN_UM:
+        fail("well", "segment_width_um", f"is below the rhigh minimum of {RHIGH_WIDTH_MIN_UM} um")
+    if core.segment_length_um < RHIGH_LENGTH_MIN_UM:
+        fail("well", "segment_length_um", f"is below the rhigh minimum of {RHIGH_LENGTH_MIN_UM} um")
+    for section, key in (("well", "segment_width_um"), ("well", "segment_length_um"), ("source", "length_um")):
+        name = f"source_{key}" if section == "source" else key
+        if not _on_grid(getattr(core, name)):
+            fail(section, key, f"is off the {GRID_UM} um grid")
+    finger = core.source_width_um / core.source_fingers
+    if finger < FINGER_MIN_UM or not _on_grid(finger):
+        fail("source", "fingers", f"gives fingers of {finger:.6g} um, below {FINGER_MIN_UM} um or off the grid")
+    if core.stages > 1 and (core.gate_coupling_pf <= 0 or core.drain_coupling_pf <= 0):
+        fail("core", "gate_coupling_pf", "and drain_coupling_pf must be given for a stack")
+    return core

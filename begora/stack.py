@@ -183,12 +183,16 @@ def device_point(tables, device, corner, length_um, width_um, finger_um, current
 
 
 def solve(tables, corner, stage, count, current, well, strict=True):
-    # stage 1 has its NMOS body on its source; each upper NMOS body is the substrate
+    # stage 1 has its NMOS body on its source; each upper NMOS body is the substrate. A tuple of stages
+    # sizes each position of the stack on its own, from the bottom.
     current = np.asarray(current, dtype=float)
     below = np.zeros(current.shape)
     edge = tables.table(NMOS, corner).axes["vsb_v"][-1]
+    sized = stage if isinstance(stage, tuple) else (stage,) * count
+    if len(sized) != count:
+        raise ValueError(f"{len(sized)} stage sizes for a stack of {count}")
     stages = []
-    for _ in range(count):
+    for stage in sized:
         lower = below
         usable = np.isfinite(lower) & (lower <= edge)
         held = np.where(usable, lower, 0.0)

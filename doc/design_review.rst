@@ -24,7 +24,7 @@ Findings
      - At ss, -30 °C and 2.97 V a two-stage stack of 1 µm devices leaves only 40 to 110 mV for the current source. The source falls into triode at the lowest supply, and the stack loses current and gm there.
      - fails ``gm_margin`` and ``pushing``
      - N = 2 at every corner with L near the minimum, rppd for the bias resistor, and the headroom held by the sizer as a hard constraint with at least 0.25 V for the source at the largest bias current. Signoff can neither compare nor extract an isolbox, so the upper NMOS body stays on the substrate and each PMOS well takes 0.3 to 0.4 V of forward bias instead.
-     - Partly covered by the stack bench on the drawn and extracted stage ``xo_amp`` (``benches/xo_amp_stack.sp``, rows ``stack_budget``, ``well_current_bottom`` and ``well_current_upper`` of ``signoff/xo39m25.toml``) in the run ``signoff run signoff/xo39m25.toml``, and by the sizer's headroom rule. The bench measures two stacked stages at 30 and 40 µA at the seven locked corners, with each PMOS well on its own TOP and 0.3 V and 0.4 V below it. The sizer holds at least 0.25 V and the source's knee for the source at every corner's own supply, and ``tests/test_sizer.py`` holds the check just past 0.25 V at 2.97 V. Not covered yet for margin and pushing at ss_cold by ngspice, which come with the margin bench and the pushing bench.
+     - Partly covered by the stack bench on the drawn and extracted stage ``xo_amp`` (``benches/xo_amp_stack.sp``, rows ``stack_budget``, ``well_current_bottom`` and ``well_current_upper`` of ``signoff/xo39m25.toml``) in the run ``signoff run signoff/xo39m25.toml``, and by the sizer's headroom rule. The bench measures two stacked stages at 30 and 40 µA at the seven locked corners, with each PMOS well on its own TOP and 0.3 V and 0.4 V below it. The sizer holds at least 0.25 V and the source's knee for the source at every corner's own supply, and ``tests/test_sizer.py`` holds the check just past 0.25 V at 2.97 V. The margin bench on the schematic of xo_core measures the source's VDS at every corner (row ``core_source_vds``), 0.312 V at ss_cold at the least, and a margin of 4.29 there (see Oscillator core xo_core). Not covered yet for pushing, which comes with the pushing bench, and for the drawn core.
    * - 3
      - A one-stage core needs about 60 µA for a margin of 3 at ss and 80 °C, and about 105 µA at ff_hot, before the bias current is counted.
      - fails ``core_current``
@@ -69,7 +69,7 @@ Findings
      - A falling trip anywhere in its window of 2.82 to 3.12 V may hold EN high down to 2.82 V, below every oscillator corner.
      - gap between the two blocks
      - The locked row ``gm_margin_low`` asks for a margin of at least 1.5 at 2.82 V at ss_cold, ss_hot and sf_cold, and the sizer centres the trip in its window.
-     - Partly covered by the sizer, which predicts the margin at 2.82 V at ss_cold, ss_hot and sf_cold with the current that the source then gives and holds it at 1.5. Not covered yet for the margin bench at 2.82 V, which comes with the core schematic, and the system bench.
+     - Partly covered by the sizer, which predicts the margin at 2.82 V at ss_cold, ss_hot and sf_cold with the current that the source then gives and holds it at 1.5. The margin bench on the schematic of xo_core measures 4.27, 3.25 and 4.31 at 2.82 V at those corners (row ``core_margin_low``). Not covered yet for the top cell, whose stack current comes from the bias generator, and for the system bench.
    * - 12
      - The gm/ID tables swept VSB from 0 to 1.5 V and VDS near mid-range only. Forward body bias, a substrate body above 1.5 V and a current source at 70 to 400 mV all lay outside them, and a clamped lookup read the edge without warning.
      - misranks the design options
@@ -84,7 +84,7 @@ Findings
      - Halving the width of one stacked device moves the margin by only 1.7 to 1.9 %, because the source fixes the stack current. The ``gm_margin`` row then fails only if the worst margin lies within 2 % of 3.
      - the required fault is likely missed
      - The sizer predicts the patched margin at every corner, and the device whose halving costs most is the one patched. A fault that is not caught is listed as a miss with those figures. The margin target is never lowered.
-     - not covered yet; the ``halved_input_width`` fault run, which comes with the faults on the whole core
+     - Partly covered by the sizer, which writes the margin with each stacked device halved in turn into the [halved] tables of designs/xo39m25/sizes.toml and names the costliest. Halving the bottom stage's NMOS costs 0.6 % at ss_hot, from 3.003 to 2.985 predicted, and ``tests/test_sizer.py`` holds the model's loss of that device's gm against an ngspice .op within a fifth. The margin bench reads 3.25 at ss_hot on the schematic, so the fault is expected to be missed. Not covered yet for the fault run, which comes with the faults on the whole core.
 
 Cases from the second review
 ----------------------------
@@ -129,7 +129,7 @@ Review of the revised plan
      - The headroom was checked at 2.97 V only, although ``gm_margin_low`` runs at 2.82 V at ss_cold, ss_hot and sf_cold. A design at the 0.25 V floor at 2.97 V would leave 0.10 V for the source at 2.82 V.
      - fails ``gm_margin_low``
      - The sizer also checks the three corners at 2.82 V, with at least 0.15 V for the source and a predicted margin of at least 1.5 with the current that the source then gives.
-     - Covered for the sizer by ``begora/sizer.py`` and ``tests/test_sizer.py``, which holds the check just past 0.15 V at 2.82 V. For xo39m25 the source keeps 0.163 V at ss_cold and 2.82 V with a predicted margin of 4.00. Not covered yet for the margin bench at 2.82 V on xo_core and on the top cell.
+     - Covered for the sizer by ``begora/sizer.py`` and ``tests/test_sizer.py``, which holds the check just past 0.15 V at 2.82 V. For xo39m25 the source keeps 0.163 V at ss_cold and 2.82 V with a predicted margin of 4.00. The margin bench at 2.82 V on the schematic of xo_core gives 0.163 V for the source and a margin of 4.27 at ss_cold (row ``core_margin_low``). Not covered yet on the top cell.
    * - 17
      - The pushing coefficient was twice too large. Ceff of an ideal transconductor moves the frequency by 0.021 ppm × M² for a 3 % rise of gm, and the earlier 0.043 ppm was the spread of a ±3 % change, so the bound M² · δ ≤ 70 stood for 0.49 ppm.
      - wrong sizer bound by a factor of two

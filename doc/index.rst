@@ -8,5 +8,6 @@ Begora reference manual
    gmid_tables
    stack_model
    xo_amp
+   xo_core
    simulation_cost
    design_review

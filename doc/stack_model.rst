@@ -17,7 +17,7 @@ At the oscillation frequency the core is a nodal network of OUT, DRIVE, the gate
 
 The two-port gives the core's transconductance, the real part of y21, and its pin capacitances as a pi network. The margin is that transconductance over gm_crit of pierce.py, with the core's capacitances added to C1, C2 and C0. The pushing follows the pushing row's own method: Ceff = −1/(ω · Im Z) across the pins of the two-port with the board capacitors and C0, and f = fs (1 + Cm / Ceff)^½ at 0.9, 1.0 and 1.1 times the supply, with the current that the source gives at each. The slowest natural mode of the same network, with the board capacitors and C0 and the crystal's motional arm left open, bounds the self-bias loops.
 
-The model leaves out the body transconductance and holds each well at its TOP at the oscillation frequency. The drain junctions come from single-finger devices, whose drain area per µm is larger than that of a folded multi-finger device, so the drain capacitances are overestimated.
+The model leaves out the body transconductance and holds each well at its TOP at the oscillation frequency. On the schematic of the core, whose wells sit on high-impedance taps that the gates couple into, this puts the predicted margin 5 to 8 % below ngspice's (see Oscillator core xo_core). The drain junctions come from single-finger devices, whose drain area per µm is larger than that of a folded multi-finger device, so the drain capacitances are overestimated.
 
 The current source is a long-channel PMOS whose gate the bias sets so that it gives the design current at VSD = VSG, as the bias generator's diode does. Its knee is the VSD at which it has lost 1 % of that current. At a given supply the stack carries the current at which the source's current at VSD = VDD − stack voltage equals the stack's own.
 

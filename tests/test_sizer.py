@@ -8,7 +8,7 @@ import pytest
 from begora import pierce, spice, stack
 from begora.__main__ import main
 from begora.limits import LimitsError, load_specs
-from begora.sizer import Sizer, Source, least_first, load_design, write
+from begora.sizer import Sizer, SizerError, Source, costliest, least_first, load_design, write
 from conftest import CASES, ROOT, SIZES
 
 LIMITS = ROOT / "signoff" / "xo39m25.limits.toml"
@@ -338,3 +338,35 @@ def test_well_swing_against_ngspice(sizer, design, figures, tmp_path):
         swings[fingers] = spice.figures(spice.run(deck, folder, "well"), ("swing",), folder / "well.log")["swing"]
     assert swings[1] <= figures[name]["well_swing"] <= 1.5 * swings[1]
     assert swings[design.pmos_fingers] < swings[1]
+
+
+def test_costliest_halved_device_in_either_order():
+    cheap = {"tt": 3.5, "ss_hot": 3.1}
+    dear = {"tt": 3.6, "ss_hot": 2.9}
+    for halved in ({"stage1_nmos": cheap, "stage2_pmos": dear}, {"stage2_pmos": dear, "stage1_nmos": cheap}):
+        assert costliest(halved) == ("stage2_pmos", "ss_hot", 2.9)
+    for margins in ({"tt": 2.8, "ss_hot": 3.0}, {"ss_hot": 3.0, "tt": 2.8}):
+        assert costliest({"stage1_nmos": margins}) == ("stage1_nmos", "tt", 2.8)
+    with pytest.raises(SizerError):
+        costliest({})
+
+
+def test_halved_device_against_ngspice(sizer, design, tmp_path):
+    # the stage alone at its design current and a fixed well bias, by .op, with its NMOS at full and at
+    # half width: the model's loss of gm must follow ngspice's within a fifth
+    halved = replace(design.stage, nmos_width_um=design.stage.nmos_width_um / 2,
+                     nmos_finger_um=design.stage.nmos_finger_um / 2)
+    well = stack.WellBias(below_top_v=0.3)
+    model = [float(stack.solve(sizer.tables, "ss_hot", stage, 1, np.array([design.current]), well).stages[0].nmos.gm[0])
+             for stage in (design.stage, halved)]
+    measured = []
+    for width, folder in ((design.stage.nmos_width_um, "full"), (halved.nmos_width_um, "half")):
+        deck = "\n".join([
+            "* one NMOS diode at the design current", *spice.mos_header("ss", 80),
+            f"i1 0 d dc {design.current:g}",
+            f"xm d d 0 0 sg13_hv_nmos w={width:g}u l={design.stage.length_um:g}u ng={design.nmos_fingers}",
+            ".control", "op", "let gm = @n.xm.nsg13_hv_nmos[gm]", "print gm", ".endc", ".end"]) + "\n"
+        measured.append(spice.figures(spice.run(deck, tmp_path / folder), ("gm",), folder)["gm"])
+    model_loss = 1 - model[1] / model[0]
+    measured_loss = 1 - measured[1] / measured[0]
+    assert model_loss == pytest.approx(measured_loss, rel=0.2)
