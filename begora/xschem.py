@@ -46,19 +46,18 @@ class Sheet:
         self.label(x + 20, y + 30, bottom, 0, 1)
         self.label(x + 20, y, body, 0, 1)
 
-    def rhigh(self, x, y, name, width, length, plus, minus, body):
-        self.lines.append(
-            f"C {{sg13g2_pr/rhigh.sym}} {x} {y} 0 0 {{name={name}\nw={_fmt(width)}e-6\nl={_fmt(length)}e-6\n"
-            f"model=rhigh\nbody={body}\nspiceprefix=X\nb=0\nm=1\n}}")
+    def two_pin(self, x, y, symbol, properties, plus, minus):
+        self.lines.append(f"C {{sg13g2_pr/{symbol}.sym}} {x} {y} 0 0 {{{properties}\n}}")
         self.label(x, y - 30, plus, 0, 1)
         self.label(x, y + 30, minus, 0, 1)
 
+    def rhigh(self, x, y, name, width, length, plus, minus, body):
+        self.two_pin(x, y, "rhigh", f"name={name}\nw={_fmt(width)}e-6\nl={_fmt(length)}e-6\nmodel=rhigh\n"
+                                    f"body={body}\nspiceprefix=X\nb=0\nm=1", plus, minus)
+
     def cmim(self, x, y, name, side, plus, minus):
-        self.lines.append(
-            f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name}\nmodel=cap_cmim\nw={_fmt(side)}e-6\n"
-            f"l={_fmt(side)}e-6\nm=1\nspiceprefix=X\n}}")
-        self.label(x, y - 30, plus, 0, 1)
-        self.label(x, y + 30, minus, 0, 1)
+        self.two_pin(x, y, "cap_cmim", f"name={name}\nmodel=cap_cmim\nw={_fmt(side)}e-6\nl={_fmt(side)}e-6\n"
+                                       f"m=1\nspiceprefix=X", plus, minus)
 
     def capacitor(self, x, y, name, capacitance_f, plus, minus):
         # a capacitor above one MIM.g unit is drawn as equal units side by side
