@@ -394,13 +394,9 @@ class Sizer:
     # predictions at every corner
 
     def corner_figures(self, design, name):
-        corner = self.by_name[name]
         couplings = self.corner_couplings(design, name)
         source_gds = self.source_conductance(design, name)
-        current = float(self.delivered(name, design, [corner.vdd])[0])
-        point = stack.solve(self.tables, name, design.stage, design.count, np.array([current]), design.well)
-        vds = corner.vdd - float(point.voltage[0])
-        network = stack.core_network(point, couplings, self.omega, source_gds(current, vds))
+        current, point, vds, network = self.corner_network(design, name)
         y = network.ports()
         c1, c2 = self.pin_capacitances(y)
         figures = {
@@ -459,13 +455,18 @@ class Sizer:
                 found[f"stage{index + 1}_{device}"] = {name: self.corner_margin(patched, name) for name in self.names}
         return found
 
-    def corner_margin(self, design, name):
+    def corner_network(self, design, name):
+        # the stack at the current that the source delivers at the corner's supply, and its network
         corner = self.by_name[name]
         current = float(self.delivered(name, design, [corner.vdd])[0])
         point = stack.solve(self.tables, name, design.stage, design.count, np.array([current]), design.well)
         vds = corner.vdd - float(point.voltage[0])
         conductance = self.source_conductance(design, name)(current, vds)
-        y = stack.core_admittance(point, self.corner_couplings(design, name), self.omega, conductance)
+        network = stack.core_network(point, self.corner_couplings(design, name), self.omega, conductance)
+        return current, point, vds, network
+
+    def corner_margin(self, design, name):
+        y = self.corner_network(design, name)[3].ports()
         return float(stack.margin(self.case, y, self.omega)[0])
 
     def source_conductance(self, design, name):
