@@ -11,38 +11,44 @@ SIZER := begora/sizer.py begora/stack.py begora/gmid.py begora/pierce.py begora/
 	begora/case.py begora/crystal.py begora/sizes.py begora/files.py
 
 .PHONY: all tables sizes views layout signoff test update-sizes update-views doc-figures core-doc stack-bench cycle-cost \
-	gmid-accuracy clean
+	gmid-accuracy resolution clean
 
 all: tables sizes signoff
 
-$(VENV)/installed: pyproject.toml
+# every package, the build backend's too, at the version of constraints.txt
+$(VENV)/installed: pyproject.toml constraints.txt
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	PIP_CONSTRAINT=$(CURDIR)/constraints.txt $(VENV)/bin/pip install --quiet pip
+	PIP_CONSTRAINT=$(CURDIR)/constraints.txt $(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
+
+# The generators run with numpy's CPU dispatch held to its baseline and OpenBLAS held to one kernel set, so
+# that their floating-point paths are those of every x86-64 machine. The tests run without, so that a
+# rerun of the sizer there stands in for a machine of another kind.
+HELD := NPY_DISABLE_CPU_FEATURES="X86_V3 X86_V4 AVX512_ICL AVX512_SPR" OPENBLAS_CORETYPE=Nehalem OPENBLAS_NUM_THREADS=1
 
 VIEWS := build/views/xo_amp.sch build/views/xo_amp.sym build/views/xo_core.sch
 NETLISTS := build/netlist/xo_amp.spice build/netlist/xo_core.spice
 BENCHES := build/benches/$(DESIGN)/core_margin.sp
 
 $(VIEWS) $(NETLISTS) &: $(SIZES) begora/xschem.py begora/sizes.py begora/files.py $(VENV)/installed
-	$(PYTHON) -m begora views $(SIZES)
+	$(HELD) $(PYTHON) -m begora views $(SIZES)
 
 CASE := tests/cases/xtal_$(patsubst xo%,%,$(DESIGN)).toml
 
 $(BENCHES) &: $(SIZES) $(CASE) begora/benches.py begora/sizes.py begora/case.py $(VENV)/installed
-	$(PYTHON) -m begora benches $(SIZES) $(CASE) build/benches/$(DESIGN)
+	$(HELD) $(PYTHON) -m begora benches $(SIZES) $(CASE) build/benches/$(DESIGN)
 
 build/gds/xo_amp.gds: $(SIZES) begora/layout/__init__.py begora/layout/xo_amp.py begora/sizes.py begora/files.py $(VENV)/installed
-	$(PYTHON) -m begora layout $(SIZES) $@
+	$(HELD) $(PYTHON) -m begora layout $(SIZES) $@
 
 # begora tables sweeps again only the tables whose models or sweep have changed
 tables: $(VENV)/installed
-	$(PYTHON) -m begora tables signoff/$(DESIGN).limits.toml
+	$(HELD) $(PYTHON) -m begora tables signoff/$(DESIGN).limits.toml
 
 # each design's sizes from its locked case and limits; the committed copy is the one that the views read
 build/sizes/%.toml: $(SIZER) signoff/%.limits.toml $(VENV)/installed | tables
-	$(PYTHON) -m begora size tests/cases/xtal_$(patsubst xo%,%,$*).toml signoff/$*.limits.toml --out $@ --runs build/sizer/$*
+	$(HELD) $(PYTHON) -m begora size tests/cases/xtal_$(patsubst xo%,%,$*).toml signoff/$*.limits.toml --out $@ --runs build/sizer/$*
 
 sizes: $(DESIGNS:%=build/sizes/%.toml)
 
@@ -68,12 +74,12 @@ test: tables sizes views layout
 
 # the generated tables and plot of the reference manual
 doc-figures: tables
-	for design in $(DESIGNS); do $(PYTHON) -m begora document designs/$$design/sizes.toml doc/generated/$$design; done
-	$(PYTHON) studies/stack_model/compare.py
+	for design in $(DESIGNS); do $(HELD) $(PYTHON) -m begora document designs/$$design/sizes.toml doc/generated/$$design; done
+	$(HELD) $(PYTHON) studies/stack_model/compare.py
 
 # the core margin bench's tables of the last signoff run, with the hand comparison at tt
 core-doc: views
-	$(PYTHON) studies/core_margin/tabulate.py
+	$(HELD) $(PYTHON) studies/core_margin/tabulate.py
 
 # the extracted stack bench's figures of the last signoff run, for the model's test
 stack-bench:
@@ -87,6 +93,10 @@ cycle-cost: views layout
 
 gmid-accuracy: tables
 	$(PYTHON) studies/gmid_accuracy/run.py
+
+# how far each figure of the sizer moves when every table value moves by one unit in its last place
+resolution: tables
+	$(HELD) $(PYTHON) studies/resolution/run.py
 
 clean:
 	rm -rf build

@@ -128,6 +128,16 @@ def _device(stage, device):
     return f"@n.xdut.x{stage}.x{device}.n{model}"
 
 
+def run_typical(case, core, netlists, folder, names, probes=(), stem="typical"):
+    # the core margin bench at tt and the case's supply, on the given netlists of xo_amp and xo_core
+    bench = core_margin_deck(case, core, (), probes)
+    header = [f"* core margin bench at tt, {case.vdd_v:g} V", *spice.mos_header("tt", 27),
+              ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ", f".param vdd={case.vdd_v:g}"]
+    header += [f".include {Path(path).resolve()}" for path in netlists]
+    log = spice.run("\n".join(header) + "\n" + bench.split("\n", 1)[1], folder, stem)
+    return spice.figures(log, names, Path(folder) / f"{stem}.log")
+
+
 def hand_comparison(sizes_path, case_path, netlists, folder):
     # At tt and the case's supply, gm_eff against the sum of the stages' device gm from the .op, and C1
     # against the board's C1 plus every stage's gate capacitance, intrinsic and overlap.
@@ -140,14 +150,9 @@ def hand_comparison(sizes_path, case_path, netlists, folder):
                        f"let cg_{device}{stage} = {name}[cgg] + {name}[cgsol] + {name}[cgdol]",
                        f'echo "gm_{device}{stage} = $&gm_{device}{stage}"',
                        f'echo "cg_{device}{stage} = $&cg_{device}{stage}"']
-    bench = core_margin_deck(case, core, (), probes)
-    header = [f"* hand comparison of the core margin bench at tt, {case.vdd_v:g} V", *spice.mos_header("tt", 27),
-              ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ", f".param vdd={case.vdd_v:g}"]
-    header += [f".include {Path(path).resolve()}" for path in netlists]
-    log = spice.run("\n".join(header) + "\n" + bench.split("\n", 1)[1], folder, "hand")
     names = [f"{kind}_{device}{stage}" for stage in range(1, core.stages + 1) for device in ("mn", "mp")
              for kind in ("gm", "cg")] + ["gm_ms", "c1_pf"]
-    found = spice.figures(log, names, Path(folder) / "hand.log")
+    found = run_typical(case, core, netlists, folder, names, probes, "hand")
     stages = range(1, core.stages + 1)
     return {
         "gm_bench_ms": found["gm_ms"],

@@ -58,6 +58,39 @@ SETTLE_STEPS = 6
 CANDIDATES_TRIED = 5
 POWER_CORNERS = ("tt", "ss_hot")
 
+# The step to which each kind of figure is written: four significant digits of its usual value, or three
+# where the sizes file has always given three, and at least ten times the most that the figure moved when
+# every table value moved by one unit in its last place (reference manual, Reruns and resolution). The
+# power rows' currents end a bisection of 13 steps, whose bracket is 0.06 % wide, and are written to 0.1 uA.
+STEPS = {
+    "current_ua": 0.01,
+    "power_ua": 0.1,
+    "margin": 0.001,
+    "gm_ms": 0.001,
+    "c1_pf": 0.01,
+    "c2_pf": 0.01,
+    "stack_v": 0.001,
+    "stage_v": 0.001,
+    "stage_gm_ms": 0.001,
+    "stage_gate_pf": 0.0001,
+    "source_vds_v": 0.0001,
+    "source_knee_v": 0.0001,
+    "well_bias_v": 0.0001,
+    "well_swing": 0.001,
+    "divider_share": 0.00001,
+    "slow_loop_cycles": 0.1,
+    "well_filter_cycles": 0.1,
+    "pushing_ppm": 0.0001,
+    "gm_change_percent": 0.001,
+    "margin_squared_times_change": 0.01,
+}
+
+# the figures of each corner that the sizes file holds
+CORNER_FIGURES = ("current_ua", "margin", "gm_ms", "c1_pf", "c2_pf", "stack_v", "stage_v", "stage_gm_ms",
+                  "stage_gate_pf", "source_vds_v", "source_knee_v", "well_bias_v", "well_swing", "divider_share",
+                  "slow_loop_cycles", "well_filter_cycles", "pushing_ppm", "gm_change_percent")
+LOW_FIGURES = ("current_ua", "margin", "source_vds_v")
+
 
 class SizerError(RuntimeError):
     pass
@@ -711,11 +744,51 @@ def _toml_value(value, digits=4):
     return text if ("." in text or "e" in text or "n" in text) else text + ".0"
 
 
+def _figure(value, kind):
+    # a figure on its kind's step, in fixed decimals
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(_figure(item, kind) for item in value) + "]"
+    if kind not in STEPS:
+        raise SizerError(f"no step is set for figures of kind {kind}")
+    if not math.isfinite(value):
+        return "nan"
+    decimals = max(1, round(-math.log10(STEPS[kind])))
+    text = f"{value:.{decimals}f}"
+    return "0.0" if float(text) == 0 else text
+
+
 def _section(lines, title, rows):
     lines.append("")
     lines.append(f"[{title}]")
     for key, value, *rest in rows:
         lines.append(f"{key} = {_toml_value(value, *rest)}")
+
+
+def _figures(lines, title, rows):
+    lines.append("")
+    lines.append(f"[{title}]")
+    for key, value, *kind in rows:
+        lines.append(f"{key} = {_figure(value, kind[0] if kind else key)}")
+
+
+def pushing_summary(figures):
+    highest = max(corner["margin"] for corner in figures.values())
+    change = max(corner["gm_change_percent"] for corner in figures.values())
+    return {"largest_ppm": max(corner["pushing_ppm"] for corner in figures.values()), "largest_margin": highest,
+            "largest_gm_change_percent": change, "margin_squared_times_change": highest ** 2 * change}
+
+
+def design_sizes(design):
+    # the sizes that the sizer chooses, each on its grid
+    stage, couplings, source = design.stage, design.couplings, design.source
+    return {"stages": design.count, "length_um": stage.length_um, "nmos_width_um": stage.nmos_width_um,
+            "nmos_fingers": design.nmos_fingers, "pmos_width_um": stage.pmos_width_um,
+            "pmos_fingers": design.pmos_fingers, "feedback_length_um": design.feedback_length_um,
+            "feedback_segments": design.feedback_segments, "stack_current_ua": round(design.current * 1e6, 6),
+            "gate_coupling_pf": round(couplings.gate_f * 1e12, 6), "drain_coupling_pf": round(couplings.drain_f * 1e12, 6),
+            "decoupling_pf": round(couplings.decoupling_f * 1e12, 6), "divider_tap": design.divider_tap,
+            "segment_length_um": design.divider_length_um, "filter_pf": round(design.filter_f * 1e12, 6),
+            "source_width_um": source.width_um, "source_fingers": source.fingers}
 
 
 def sizes_text(sizer, design, figures, outcomes, power, halved):
@@ -738,7 +811,8 @@ def sizes_text(sizer, design, figures, outcomes, power, halved):
         ("feedback_length_um", design.feedback_length_um, 9),
         ("feedback_segments", design.feedback_segments),
     ])
-    _section(lines, "core", [
+    # a single stage has no coupling capacitors, so it has no high-pass corner either
+    core = [
         ("stages", design.count),
         ("stack_current_ua", design.current * 1e6, 6),
         ("gate_coupling_pf", couplings.gate_f * 1e12),
@@ -746,10 +820,14 @@ def sizes_text(sizer, design, figures, outcomes, power, halved):
         ("decoupling_pf", couplings.decoupling_f * 1e12),
         ("feedback_kohm", couplings.feedback_ohm / 1e3),
         ("feedback_loss_ohm", sizer.feedback_loss(design)),
-        ("gate_high_pass_ratio", sizer.high_pass_ratio(design)),
+    ]
+    if design.count > 1:
+        core.append(("gate_high_pass_ratio", sizer.high_pass_ratio(design)))
+    core += [
         ("nmos_gate_ohm", sizer.gate_resistance(design, "nmos")),
         ("pmos_gate_ohm", sizer.gate_resistance(design, "pmos")),
-    ])
+    ]
+    _section(lines, "core", core)
     _section(lines, "well", [
         ("divider_segments", DIVIDER_SEGMENTS),
         ("divider_tap", design.divider_tap),
@@ -765,52 +843,32 @@ def sizes_text(sizer, design, figures, outcomes, power, halved):
         ("fingers", design.source.fingers),
     ])
     for name, corner in figures.items():
-        _section(lines, f"corner.{name}", [
-            ("current_ua", corner["current_ua"]),
-            ("margin", corner["margin"]),
-            ("gm_ms", corner["gm_ms"]),
-            ("c1_pf", corner["c1_pf"]),
-            ("c2_pf", corner["c2_pf"]),
-            ("stack_v", corner["stack_v"]),
-            ("stage_v", corner["stage_v"]),
-            ("stage_gm_ms", corner["stage_gm_ms"]),
-            ("stage_gate_pf", corner["stage_gate_pf"]),
-            ("source_vds_v", corner["source_vds_v"]),
-            ("source_knee_v", corner["source_knee_v"]),
-            ("well_bias_v", corner["well_bias_v"]),
-            ("well_swing", corner["well_swing"], 3),
-            ("divider_share", corner["divider_share"], 3),
-            ("slow_loop_cycles", corner["slow_loop_cycles"], 3),
-            ("well_filter_cycles", corner["well_filter_cycles"], 3),
-            ("pushing_ppm", corner["pushing_ppm"], 3),
-            ("gm_change_percent", corner["gm_change_percent"], 3),
-        ])
+        _figures(lines, f"corner.{name}", [(key, corner[key]) for key in CORNER_FIGURES])
         if "low" in corner:
-            _section(lines, f"corner.{name}.low", [
-                ("vdd", sizer.low_vdd),
-                ("current_ua", corner["low"]["current_ua"]),
-                ("margin", corner["low"]["margin"]),
-                ("source_vds_v", corner["low"]["source_vds_v"]),
-            ])
-    highest = max(corner["margin"] for corner in figures.values())
-    change = max(corner["gm_change_percent"] for corner in figures.values())
-    _section(lines, "pushing", [
-        ("largest_ppm", max(corner["pushing_ppm"] for corner in figures.values()), 3),
-        ("largest_margin", highest),
-        ("largest_gm_change_percent", change, 3),
-        ("margin_squared_times_change", highest ** 2 * change, 3),
+            lines += ["", f"[corner.{name}.low]", f"vdd = {_toml_value(sizer.low_vdd)}"]
+            lines += [f"{key} = {_figure(corner['low'][key], key)}" for key in LOW_FIGURES]
+    summary = pushing_summary(figures)
+    _figures(lines, "pushing", [
+        ("largest_ppm", summary["largest_ppm"], "pushing_ppm"),
+        ("largest_margin", summary["largest_margin"], "margin"),
+        ("largest_gm_change_percent", summary["largest_gm_change_percent"], "gm_change_percent"),
+        ("margin_squared_times_change", summary["margin_squared_times_change"]),
     ])
     device, corner, margin = costliest(halved)
-    _section(lines, "halved", [("costliest", device), ("least_margin", margin), ("least_corner", corner)])
+    lines += ["", "[halved]", f"costliest = {_toml_value(device)}", f"least_margin = {_figure(margin, 'margin')}",
+              f"least_corner = {_toml_value(corner)}"]
     for device, margins in halved.items():
-        _section(lines, f"halved.{device}", list(margins.items()))
+        _figures(lines, f"halved.{device}", [(name, value, "margin") for name, value in margins.items()])
     for count, text in outcomes.items():
         _section(lines, f"choice.n{count}", [("stages", count), ("outcome", text)])
     for row in power:
         lines.append("")
         lines.append("[[power]]")
         for key, value in row.items():
-            lines.append(f"{key} = {_toml_value(value)}")
+            if isinstance(value, (bool, int)):
+                lines.append(f"{key} = {_toml_value(value)}")
+            else:
+                lines.append(f"{key} = {_figure(value, 'power_ua' if key.endswith('_ua') else key)}")
     return "\n".join(lines) + "\n"
 
 

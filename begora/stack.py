@@ -18,8 +18,11 @@ GATE_SHARE_ONE_END = 1.0 / 3.0
 VDS_MIN_V = 0.05
 VGS_MAX_V = 3.3
 FORWARD_MAX_V = -VSB_V[0]
-NEWTON_STEPS = 60
-VOLTAGE_TOLERANCE_V = 1e-6
+SOLVE_STEPS = 100
+
+# The diode solve runs until its step is below a picovolt, so that the path it took, which a last-place
+# change in exp or log can switch, moves no written figure.
+VOLTAGE_TOLERANCE_V = 1e-12
 
 
 @dataclass(frozen=True)
@@ -110,9 +113,9 @@ class StackPoint:
 
 
 def diode(tables, device, corner, length_um, current_per_um, body, strict=True):
-    # VGS = VDS of a diode-connected device, where body(v) gives its VSB at that voltage. Newton steps in
-    # the logarithm of the current, with a bisection wherever a step leaves the bracket. A point that the
-    # tables cannot hold is NaN, or fails when strict.
+    # VGS = VDS of a diode-connected device, where body(v) gives its VSB at that voltage. Secant steps in
+    # the logarithm of the current, the first from the tables' gm/ID, with a bisection wherever a step leaves
+    # the bracket or shrinks too slowly. A point that the tables cannot hold is NaN, or fails when strict.
     target = np.log(np.asarray(current_per_um, dtype=float))
     low = np.full(target.shape, VDS_MIN_V)
     high = np.minimum(np.broadcast_to(body.highest, target.shape), VGS_MAX_V)
@@ -135,20 +138,28 @@ def diode(tables, device, corner, length_um, current_per_um, body, strict=True):
     usable = usable & ~short
     target = np.where(usable, target, error + target - 1.0)
     v = 0.5 * (low + high)
-    width = high - low
-    for _ in range(NEWTON_STEPS):
+    step = older = high - low
+    before = None
+    for _ in range(SOLVE_STEPS):
         error, slope = read(v)
+        if before is not None:
+            # the secant through the last two points also holds the slope of a body that follows VGS, which
+            # the tables' gm/ID leaves out
+            with np.errstate(divide="ignore", invalid="ignore"):
+                secant = (error - before[1]) / (v - before[0])
+            slope = np.where(np.isfinite(secant) & (secant > 0), secant, slope)
+        before = v, error
         low = np.where(error < 0, v, low)
         high = np.where(error < 0, high, v)
-        step = v - error / slope
-        # a step that lands outside the bracket, or one that shrank it by less than half, bisects instead
-        inside = (step > low) & (step < high) & (high - low < 0.5 * width)
-        width = high - low
-        following = np.where(inside, step, 0.5 * (low + high))
-        if np.all(np.abs(following - v) < VOLTAGE_TOLERANCE_V):
-            return following, usable
-        v = following
-    raise RangeError(f"{device} at {corner}: the diode voltage did not settle in {NEWTON_STEPS} steps")
+        proposed = error / slope
+        # a step that leaves the bracket, or that is not half the one before last, bisects instead
+        taken = (v - proposed > low) & (v - proposed < high) & (np.abs(proposed) < 0.5 * np.abs(older))
+        older = step
+        step = np.where(taken, proposed, v - 0.5 * (low + high))
+        v = v - step
+        if np.all(np.abs(step) < VOLTAGE_TOLERANCE_V):
+            return v, usable
+    raise RangeError(f"{device} at {corner}: the diode voltage did not settle in {SOLVE_STEPS} steps")
 
 
 class Body:

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first table holds the fourteen findings of the design review of the plan, and the second the four findings of the review of the revised plan. Each row gives the case that failed, how much it mattered, the fix that the project adopted in the architecture and the locked specification, and the test or run that covers it now. Where a finding is not covered yet, the row names the part of the architecture's order of work that will cover it.
+The first table holds the fourteen findings of the design review of the plan, and the second the four findings of the review of the revised plan. The last table holds defects that were found by running the tool. Each row gives the case that failed, how much it mattered, the fix that the project adopted in the architecture and the locked specification, and the test or run that covers it now. Where a finding is not covered yet, the row names the part of the architecture's order of work that will cover it.
 
 Findings
 --------
@@ -140,3 +140,28 @@ Review of the revised plan
      - misreads a stretch row
      - The CI form of the noise bench fits a white phase floor and a diffusion term, and a long form outside CI is compared with it at both offsets.
      - not covered yet; the noise bench and its long form, which come with start-up, phase noise and FoM
+
+Defects found in use
+--------------------
+
+These defects were found by running the tool, after the reviews. Each row names the test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - On a machine without AVX-512 the sizer wrote three figures of designs/xo39m25/sizes.toml with another last digit, and CI failed on the committed bytes. numpy's float64 exp and log run their own kernels only on CPUs with AVX-512F and differ from the C library's in the last place. The stack model's diode solve stopped at 1 µV and its guard compared the bracket with exactly half its former width, so a last-place change could switch a Newton step for a bisection and move a predicted pushing by up to 0.4 %.
+     - fails CI on some machines
+     - Secant steps to 1 pV, so that the path does not show in any figure. Every Python package pinned in constraints.txt. The generators run with numpy's dispatch held to its baseline and OpenBLAS to one kernel set. Every figure written on a fixed step of its kind, at least ten times what a one-unit change of every table value moves it (see Reruns and resolution).
+     - Covered by ``tests/test_sizer.py``, whose tests rerun both designs to the committed bytes in the test process, rerun xo39m25 with numpy's dispatch held to its baseline, and check that the held settings switch off every dispatch target and match the Makefile, and by ``make resolution`` outside CI, whose tests are in ``tests/test_resolution.py``. The held rerun on this machine is not a machine of another kind, since its numpy finds no AVX-512 either.
+   * - D2
+     - A crystal for which the sizer picks one stage stopped with a division by zero while the sizes file was written, because the high-pass ratio of the gate coupling divides by CCG, which a single stage does not have. No test had sized a one-stage design.
+     - blocks every one-stage design
+     - The sizes file of a single stage holds no high-pass ratio and gives CCG and CCD as zero. The views and the margin bench of one stage are written without them.
+     - Covered by ``tests/test_one_stage.py``, which sizes tests/cases/sizer/xtal_39m25_rm50.toml to one stage, writes and netlists its schematics and bench, runs the bench at tt within 25 % of the prediction, and stops on tests/cases/sizer/xtal_39m25_rm60.toml, just past what one stage serves within ``core_current``.

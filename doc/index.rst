@@ -7,6 +7,7 @@ Begora reference manual
    crystal
    gmid_tables
    stack_model
+   reruns
    xo_amp
    xo_core
    simulation_cost

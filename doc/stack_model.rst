@@ -6,7 +6,7 @@ Design
 
 ``begora size`` turns a case and the locked limits into a sizes file. It models the amplifier as N self-biased inverter stages stacked on one current, after §II-A of A Low-Power CMOS Crystal Oscillator Using a Stacked-Amplifier Architecture (eq. 3 to 5), with every device read from the gm/ID tables at each locked corner. The model is begora/stack.py and the sizer begora/sizer.py.
 
-A stage's feedback resistor carries no DC current, so its gate sits at its drain and both devices are diode-connected. Each device's VGS is the one at which it carries the stack current with VDS = VGS, found by Newton steps in the logarithm of the current. The stage voltage is VGS of the NMOS plus VSG of the PMOS, and the stack voltage is the sum over the stages. The bottom NMOS has its body on its source. Each upper NMOS has its body on the substrate, so its VSB is the voltage of the stages below it. Each PMOS well sits a fraction of its own VSG below TOP, as the well divider sets it, or a fixed voltage below TOP, as the stack bench sets it.
+A stage's feedback resistor carries no DC current, so its gate sits at its drain and both devices are diode-connected. Each device's VGS is the one at which it carries the stack current with VDS = VGS, found by secant steps in the logarithm of the current that run until a step is below 1 pV (see Reruns and resolution). The stage voltage is VGS of the NMOS plus VSG of the PMOS, and the stack voltage is the sum over the stages. The bottom NMOS has its body on its source. Each upper NMOS has its body on the substrate, so its VSB is the voltage of the stages below it. Each PMOS well sits a fraction of its own VSG below TOP, as the well divider sets it, or a fixed voltage below TOP, as the stack bench sets it.
 
 The tables hold devices of 10 µm fingers. A wider finger needs a higher VGS at the same current per µm, by 16 mV for an NMOS finger of 62.5 µm at ss_cold, and its gm/ID is slightly lower. The model therefore reads each device at the VGS that carries its current in the tables, adds the VGS shift of a finger-width table (described under gm/ID tables) at the device's VSB, and scales its gm by that table's ratio of gm/ID. Where the well bias follows VSG, VSB is first found without the shift.
 
@@ -80,6 +80,8 @@ For each N the sizer first checks that the stack can fit at all: if the stack at
 For the first five candidates in that order the sizer sets the divider tap, finds the least current again with that tap, rounds the current up to 10 nA and sizes everything else. It then predicts every corner with the current that the source delivers there, raises the design current where a margin falls below 3, and checks every rule. The first candidate that holds them all is that N's design, and the design with the least current among all N is written. The sizes file records each N's outcome.
 
 A case that no N serves within the core current stops with a message that names ``core_current`` and the best worst-corner margin reached at 100 µA, and writes nothing. For a copy of the 39.25 MHz record with Rm = 400 Ω (tests/cases/sizer/xtal_39m25_rm400.toml) the best is N = 2 with a worst-corner margin of 0.756.
+
+A case for which two stages miss a rule gets one stage. In the sizer runs of the same session, for a copy of the 39.25 MHz record with Rm = 50 Ω (tests/cases/sizer/xtal_39m25_rm50.toml), two stages leave the source 0.134 V at 2.82 V and ss_cold, below the 0.15 V that it needs, and one stage holds with 81.96 µA. The sizes file of a single stage gives CCG and CCD as zero and holds no high-pass ratio, since there is no gate coupling to divide by, and ``begora views`` and ``begora benches`` write a core of one stage without CCG and CCD and its margin bench. Run at tt in the development session of 2026-12-24, that bench gave a margin of 3.670 against the predicted 3.472, 5.7 % above it as for two stages, and drew the predicted 82.26 µA. With Rm = 60 Ω (tests/cases/sizer/xtal_39m25_rm60.toml) no N serves: two stages still miss the headroom, and one stage reaches a worst-corner margin of 2.939 at 100 µA. A unit test sizes both records, and for the first it writes the schematics and bench and runs the bench at tt.
 
 Results
 -------
@@ -168,4 +170,4 @@ well swing                                 an ngspice .ac of one stage's PMOS wi
 
 At 2.82 V and ss_cold the ngspice stack draws 32.37 µA and leaves 0.163 V for the source, against 32.46 µA and 0.163 V in the sizes file, and the test allows 2 % and 20 mV. The well swing is estimated as the drain junction over the junctions on both sides and CFBB, and so leaves out the gate-to-body capacitance, which holds the well too. At ss_cold the ngspice .ac gives 10.6 % for a PMOS of one finger, whose junctions per µm are the tables', and 6.0 % for the drawn four fingers, against the model's 13.9 %. The estimate is therefore high, and CFBB larger than it needs to be.
 
-The tests also hold the headroom just past 0.25 V at 2.97 V and just past 0.15 V at 2.82 V, the two pushing designs above, the choice of the least current among unequal candidates given in both orders, the impossible case, and reruns of both designs to the committed bytes. Run on this machine with one core, ``begora size`` takes 33 s for xo39m25 and 19 s for xo24m.
+The tests also hold the headroom just past 0.25 V at 2.97 V and just past 0.15 V at 2.82 V, the two pushing designs above, the choice of the least current among unequal candidates given in both orders, the impossible case, the one-stage case, and reruns of both designs to the committed bytes, for xo39m25 also with numpy's dispatch held to its baseline. In the development session of 2026-12-24, on one core of an 8-core machine, ``begora size`` took 72 s for xo39m25 and 41 s for xo24m.

@@ -1,5 +1,8 @@
 import copy
 import math
+import os
+import subprocess
+import sys
 from dataclasses import replace
 
 import numpy as np
@@ -8,7 +11,7 @@ import pytest
 from begora import pierce, spice, stack
 from begora.__main__ import main
 from begora.limits import LimitsError, load_specs
-from begora.sizer import Sizer, SizerError, Source, costliest, least_first, load_design, write
+from begora.sizer import Sizer, SizerError, Source, _figure, costliest, least_first, load_design, write
 from conftest import CASES, ROOT, SIZES
 
 LIMITS = ROOT / "signoff" / "xo39m25.limits.toml"
@@ -179,6 +182,35 @@ def test_rerun_gives_the_committed_bytes(tmp_path, name, case):
     finally:
         os.chdir(here)
     assert out.read_bytes() == (ROOT / "designs" / name / "sizes.toml").read_bytes()
+
+
+# numpy's dispatch and OpenBLAS's kernels at their baseline, as the Makefile holds them for the generators
+HELD = {"NPY_DISABLE_CPU_FEATURES": "X86_V3 X86_V4 AVX512_ICL AVX512_SPR", "OPENBLAS_CORETYPE": "Nehalem",
+        "OPENBLAS_NUM_THREADS": "1"}
+
+
+def held_environment():
+    return {key: value for key, value in os.environ.items() if key not in HELD} | HELD
+
+
+def test_held_environment_is_the_makefiles_and_holds_the_baseline():
+    line = [line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith("HELD :=")][0]
+    assert line == "HELD := " + " ".join(f'{key}="{value}"' if " " in value else f"{key}={value}"
+                                         for key, value in HELD.items())
+    probe = ("import numpy._core._multiarray_umath as umath; "
+             "print(sorted(name for name in umath.__cpu_dispatch__ if umath.__cpu_features__.get(name)))")
+    done = subprocess.run([sys.executable, "-c", probe], env=held_environment(), capture_output=True, text=True)
+    assert done.returncode == 0 and done.stdout.strip() == "[]", done.stderr
+
+
+def test_rerun_at_baseline_dispatch_gives_the_committed_bytes(tmp_path):
+    # stands in for a machine of another kind: the same sizer with numpy's SIMD paths held to the baseline
+    out = tmp_path / "sizes.toml"
+    command = [sys.executable, "-m", "begora", "size", "tests/cases/xtal_39m25.toml", "signoff/xo39m25.limits.toml",
+               "--out", str(out), "--runs", str(tmp_path / "runs")]
+    done = subprocess.run(command, cwd=ROOT, env=held_environment(), capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert out.read_bytes() == SIZES.read_bytes()
 
 
 def test_missing_or_garbled_spec_fails(tmp_path):
@@ -370,3 +402,54 @@ def test_halved_device_against_ngspice(sizer, design, tmp_path):
     model_loss = 1 - model[1] / model[0]
     measured_loss = 1 - measured[1] / measured[0]
     assert model_loss == pytest.approx(measured_loss, rel=0.2)
+
+
+@pytest.mark.parametrize("value, kind, text", [
+    (0.035049, "pushing_ppm", "0.0350"),
+    (0.035051, "pushing_ppm", "0.0351"),
+    (3.0004999, "margin", "3.000"),
+    (-0.00004, "margin", "0.0"),
+    (55.149, "power_ua", "55.1"),
+    (float("nan"), "stack_v", "nan"),
+    ([1.2344, 1.2346], "stage_v", "[1.234, 1.235]"),
+])
+def test_figures_are_written_on_their_steps(value, kind, text):
+    assert _figure(value, kind) == text
+
+
+def test_a_figure_of_a_kind_without_a_step_fails():
+    with pytest.raises(SizerError, match="no step is set for figures of kind nokit_ohm"):
+        _figure(1.0, "nokit_ohm")
+
+
+class LastPlaceDown:
+    # numpy with every float64 exp and log one unit lower, as another machine's SIMD code may round them
+    def __getattr__(self, name):
+        return getattr(np, name)
+
+    @staticmethod
+    def exp(value):
+        return np.nextafter(np.exp(value), -np.inf)
+
+    @staticmethod
+    def log(value):
+        return np.nextafter(np.log(value), -np.inf)
+
+
+def test_last_place_of_exp_and_log_moves_no_pushing_figure(sizer, design, figures, monkeypatch):
+    # with the solve that stopped at 1 uV these moved by up to 0.4 %, which changed written digits
+    from begora import gmid
+    monkeypatch.setattr(stack, "np", LastPlaceDown())
+    monkeypatch.setattr(gmid, "np", LastPlaceDown())
+    for name in ("ss_hot", "ff_hot"):
+        moved = sizer.corner_figures(design, name)
+        assert moved["pushing_ppm"] == pytest.approx(figures[name]["pushing_ppm"], rel=1e-8)
+        assert moved["margin"] == pytest.approx(figures[name]["margin"], rel=1e-10)
+
+
+def test_diode_solve_that_does_not_settle_fails(sizer, monkeypatch):
+    from begora.gmid import RangeError
+    monkeypatch.setattr(stack, "SOLVE_STEPS", 4)
+    body = stack.Body(lambda v: 0 * v, fixed=True)
+    with pytest.raises(RangeError, match="did not settle in 4 steps"):
+        stack.diode(sizer.tables, stack.NMOS, "tt", 0.45, np.array([0.1e-6]), body)

@@ -1,0 +1,22 @@
+# A copy of the 39.25 MHz case with Rm raised to 60 ohm, just past what one stage serves within the core current.
+
+[crystal]
+name = "xtal_39m25"
+frequency_hz = 39.25e6
+load_capacitance_f = 8.0e-12
+motional_resistance_ohm = 60.0
+motional_capacitance_f = 4.0e-15
+motional_inductance_h = 4.112291e-3
+shunt_capacitance_f = 1.5e-12
+
+[board]
+c1_f = 12.0e-12   # OUT, the amplifier input
+c2_f = 15.0e-12   # DRIVE, the amplifier output
+
+[supply]
+nominal_v = 3.3
+tolerance = 0.10
+
+[temperature]
+min_c = -30.0
+max_c = 80.0

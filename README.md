@@ -11,11 +11,11 @@ The tool reads a case and its crystal record, sweeps gm/ID tables of the kit's H
 | `make` | the main job for the default design, xo39m25: gm/ID tables, sizes of both designs, schematics, netlists and benches, layout, then `signoff run signoff/xo39m25.toml` |
 | `make test` | everything that CI runs: the same build, the unit tests, the whole signoff run, and the prediction check on its report |
 
-Both commands set up a virtual environment in `.venv` with the Python packages that Begora imports, so they run on a fresh machine that has the tools below. `.ci/run` installs any missing tool from Debian's packages, makes an empty HOME with a `.xschem` folder, builds the set-up targets one by one, calls `make test`, and prints signoff/pending and the wall time of each step.
+Both commands set up a virtual environment in `.venv` with the Python packages that Begora imports, each at the exact version of `constraints.txt`, so they run on a fresh machine that has the tools below. `.ci/run` installs any missing tool from Debian's packages, makes an empty HOME with a `.xschem` folder, builds the set-up targets one by one, calls `make test`, and prints signoff/pending and the wall time of each step.
 
 `make tables` sweeps the gm/ID tables alone, and sweeps again only those whose models or sweep have changed. `make sizes` runs the sizer for both designs into build/sizes, for example `python -m begora size tests/cases/xtal_39m25.toml signoff/xo39m25.limits.toml`, and `make update-sizes` copies its output to the committed designs/NAME/sizes.toml, from which the views and layout are made. `make doc-figures` writes the generated tables and plot of the reference manual, and `make stack-bench` collects the extracted stack bench's figures of the last signoff run for the model's test. `make views` writes the schematics of xo_amp and xo_core with the stage's symbol, netlists them with xschem, and writes the core's margin bench (`python -m begora views` and `python -m begora benches`), and `make update-views` copies them to designs/xo39m25. `python -m begora check prediction signoff/xo39m25.toml` compares the sizer's predicted margin with the last signoff run at every corner. `make core-doc` writes the manual's tables of the core's margin bench from the last signoff run. `python -m begora case tests/cases/xtal_39m25.toml` reads a case and prints the crystal's derived figures.
 
-Two studies run outside CI. `make cycle-cost` measures the simulation cost of a stand-in core, as described in the reference manual under Simulation cost. `make gmid-accuracy` compares table lookups with direct ngspice runs at random points, as described under gm/ID tables.
+Three studies run outside CI. `make cycle-cost` measures the simulation cost of a stand-in core, as described in the reference manual under Simulation cost. `make gmid-accuracy` compares table lookups with direct ngspice runs at random points, as described under gm/ID tables. `make resolution` measures how far each figure of the sizer moves when every table value moves by one unit in its last place, as described under Reruns and resolution.
 
 ## Tools
 
