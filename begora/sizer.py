@@ -778,19 +778,6 @@ def pushing_summary(figures):
             "largest_gm_change_percent": change, "margin_squared_times_change": highest ** 2 * change}
 
 
-def design_sizes(design):
-    # the sizes that the sizer chooses, each on its grid
-    stage, couplings, source = design.stage, design.couplings, design.source
-    return {"stages": design.count, "length_um": stage.length_um, "nmos_width_um": stage.nmos_width_um,
-            "nmos_fingers": design.nmos_fingers, "pmos_width_um": stage.pmos_width_um,
-            "pmos_fingers": design.pmos_fingers, "feedback_length_um": design.feedback_length_um,
-            "feedback_segments": design.feedback_segments, "stack_current_ua": round(design.current * 1e6, 6),
-            "gate_coupling_pf": round(couplings.gate_f * 1e12, 6), "drain_coupling_pf": round(couplings.drain_f * 1e12, 6),
-            "decoupling_pf": round(couplings.decoupling_f * 1e12, 6), "divider_tap": design.divider_tap,
-            "segment_length_um": design.divider_length_um, "filter_pf": round(design.filter_f * 1e12, 6),
-            "source_width_um": source.width_um, "source_fingers": source.fingers}
-
-
 def sizes_text(sizer, design, figures, outcomes, power, halved):
     stage = design.stage
     couplings = design.couplings

@@ -34,16 +34,16 @@ The C library's own exp and log, which ngspice uses for the tables and numpy use
 Solves
 ------
 
-The stack model finds each diode-connected device's VGS by secant steps in the logarithm of the current, the first step from the tables' gm/ID, with a bisection wherever a step leaves the bracket or is not half the step before last. The solve ends when a step is below 1 pV. The secant also carries the slope of a PMOS well that follows VGS through the divider, which the tables' gm/ID leaves out, and brings most solves to an end within ten table reads.
+The stack model finds each diode-connected device's VGS by secant steps in the logarithm of the current, the first step from the tables' gm/ID, with a bisection wherever a step leaves the bracket or is not half the step before last. The solve ends when a step is below 1 pV. The secant also carries the slope of a PMOS well that follows VGS through the divider, which the tables' gm/ID leaves out, In the development session of 2026-12-24 three in five of the solves of one prediction of xo39m25 ended within ten table reads.
 
-The solve used to end once a step fell below 1 µV, and its guard compared the bracket with exactly half its former width. A change in the last place of exp or log could then turn one Newton step into a bisection and move the returned VGS by up to 1 µV. That moved the predicted pushing, which is a frequency difference of a few parts in 10⁸, by up to 0.4 % of itself. The prediction of the committed design with every float64 exp and log moved one unit down, on this machine, gave 0.0350367 ppm at ss_hot and 0.0248682 ppm at ff_hot and an M² · δ of 5.625951, against 0.0350683 ppm, 0.0249558 ppm and 5.624826 with exact results. Written to three digits these are the 0.035, 0.0249 and 5.63 of the committed file of that time, against the 0.0351, 0.025 and 5.62 that this machine and the reporting machine wrote. With the solve as it is now, the same shifts up and down leave every pushing figure unchanged to 10⁻⁷ ppm and move M² · δ by 7 × 10⁻¹¹.
+The solve used to end once a step fell below 1 µV, and its guard compared the bracket with exactly half its former width. A change in the last place of exp or log could then turn one Newton step into a bisection and move the returned VGS by up to 1 µV. That moved the predicted pushing, which is a frequency difference of a few parts in 10⁸, by up to 0.4 % of itself. In the development session of 2026-12-24, on a machine without AVX-512, the prediction of the committed design with every float64 exp and log moved one unit down gave 0.0350367 ppm at ss_hot and 0.0248682 ppm at ff_hot and an M² · δ of 5.625951, against 0.0350683 ppm, 0.0249558 ppm and 5.624826 with exact results. Written to three digits these are the 0.035, 0.0249 and 5.63 of the committed file of that time, against the 0.0351, 0.025 and 5.62 that this machine and the reporting machine wrote. With the solve as it is now, the same shifts up and down leave every pushing figure unchanged to 10⁻⁷ ppm and move M² · δ by 7 × 10⁻¹¹.
 
 The other iterations of the sizer run a fixed number of steps. The least current is a bisection of 13 steps in the logarithm of the current, and the design current is rounded up to 10 nA. The source's knee is a bisection of 24 steps in VSD.
 
 Resolution of each figure
 -------------------------
 
-Each kind of figure is written on a fixed step. A step is four significant digits of the figure's usual value, or three where the sizes file has always given three, and it is at least ten times the most that the figure moves when every table value moves by one unit in its last place. ``make resolution`` measures that movement. It writes copies of every table with each 32-bit value moved one unit up, one unit down, or up or down by four seeded draws, moves the finger-width tables' VGS and gm/ID by their rounding units of 0.1 µV and 10⁻⁶, and runs the whole sizer of both designs on each copy and on the tables themselves. The table below is its output, and it names the figure and the draw that moved most for each kind.
+Each kind of figure is written on a fixed step. A step is four significant digits of the figure's usual value, or three where the sizes file has always given three, and it is at least ten times the most that the figure moves when every table value moves by one unit in its last place. ``make resolution`` measures that movement. It writes copies of every table with each 32-bit value moved one unit up, one unit down, or up or down by four seeded draws, moves the finger-width tables' VGS and gm/ID by their rounding units of 0.1 µV and 10⁻⁶, and runs the whole sizer of both designs on each copy and on the tables themselves. The table below is the output of its run in the development session of 2026-12-24, and it names the figure and the draw that moved most for each kind.
 
 .. include:: generated/resolution.rst
 

@@ -83,6 +83,19 @@ def flatten(found, key, value):
         found[key] = float(value)
 
 
+def design_sizes(design):
+    # the sizes that the sizer chooses, each on its grid, which a draw may move to a neighbour
+    stage, couplings, source = design.stage, design.couplings, design.source
+    return {"stages": design.count, "length_um": stage.length_um, "nmos_width_um": stage.nmos_width_um,
+            "nmos_fingers": design.nmos_fingers, "pmos_width_um": stage.pmos_width_um,
+            "pmos_fingers": design.pmos_fingers, "feedback_length_um": design.feedback_length_um,
+            "feedback_segments": design.feedback_segments, "stack_current_ua": round(design.current * 1e6, 6),
+            "gate_coupling_pf": round(couplings.gate_f * 1e12, 6), "drain_coupling_pf": round(couplings.drain_f * 1e12, 6),
+            "decoupling_pf": round(couplings.decoupling_f * 1e12, 6), "divider_tap": design.divider_tap,
+            "segment_length_um": design.divider_length_um, "filter_pf": round(design.filter_f * 1e12, 6),
+            "source_width_um": source.width_um, "source_fingers": source.fingers}
+
+
 def size(design, tables, folder):
     # the whole sizer on one set of tables, with its figures before they are rounded
     os.chdir(ROOT)
@@ -100,7 +113,7 @@ def size(design, tables, folder):
     flatten(found, "power", {str(row["stages"]): row for row in power})
     flatten(found, "pushing", sizer.pushing_summary(figures))
     sizes = {}
-    flatten(sizes, "", sizer.design_sizes(chosen))
+    flatten(sizes, "", design_sizes(chosen))
     return {"figures": found, "sizes": sizes}
 
 
