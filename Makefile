@@ -8,9 +8,9 @@ export PDK_ROOT ?= /opt/pdk
 
 DESIGNS := xo39m25 xo24m
 SIZER := begora/sizer.py begora/stack.py begora/gmid.py begora/pierce.py begora/spice.py begora/limits.py \
-	begora/case.py begora/crystal.py begora/sizes.py begora/files.py
+	begora/case.py begora/crystal.py begora/sizes.py begora/files.py begora/bias.py
 
-.PHONY: all tables sizes views layout signoff test update-sizes update-views doc-figures core-doc stack-bench cycle-cost \
+.PHONY: all tables sizes views layout signoff test update-sizes update-views doc-figures core-doc block-doc stack-bench cycle-cost \
 	gmid-accuracy resolution clean
 
 all: tables sizes signoff
@@ -27,11 +27,13 @@ $(VENV)/installed: pyproject.toml constraints.txt
 # rerun of the sizer there stands in for a machine of another kind.
 HELD := NPY_DISABLE_CPU_FEATURES="X86_V3 X86_V4 AVX512_ICL AVX512_SPR" OPENBLAS_CORETYPE=Nehalem OPENBLAS_NUM_THREADS=1
 
-VIEWS := build/views/xo_amp.sch build/views/xo_amp.sym build/views/xo_core.sch
-NETLISTS := build/netlist/xo_amp.spice build/netlist/xo_core.spice
-BENCHES := build/benches/$(DESIGN)/core_margin.sp
+CELLS := xo_amp xo_core xo_bias xo_buf $(DESIGN)
+VIEWS := $(CELLS:%=build/views/%.sch) $(patsubst %,build/views/%.sym,xo_amp xo_core xo_bias xo_buf)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BENCHES := $(patsubst %,build/benches/$(DESIGN)/%.sp,core_margin margin current enable lowpass)
 
-$(VIEWS) $(NETLISTS) &: $(SIZES) begora/xschem.py begora/sizes.py begora/files.py $(VENV)/installed
+$(VIEWS) $(NETLISTS) &: $(SIZES) begora/xschem.py begora/sizes.py begora/files.py begora/bias.py begora/buffer.py \
+		$(VENV)/installed
 	$(HELD) $(PYTHON) -m begora views $(SIZES)
 
 CASE := tests/cases/xtal_$(patsubst xo%,%,$(DESIGN)).toml
@@ -41,6 +43,10 @@ $(BENCHES) &: $(SIZES) $(CASE) begora/benches.py begora/sizes.py begora/case.py 
 
 build/gds/xo_amp.gds: $(SIZES) begora/layout/__init__.py begora/layout/xo_amp.py begora/sizes.py begora/files.py $(VENV)/installed
 	$(HELD) $(PYTHON) -m begora layout $(SIZES) $@
+
+build/gds/xo_bias.gds: $(SIZES) begora/layout/__init__.py begora/layout/xo_bias.py begora/bias.py begora/sizes.py \
+		begora/files.py $(VENV)/installed
+	$(HELD) $(PYTHON) -m begora layout $(SIZES) $@ --cell xo_bias
 
 # begora tables sweeps again only the tables whose models or sweep have changed
 tables: $(VENV)/installed
@@ -57,7 +63,7 @@ update-sizes: sizes
 
 views: $(VIEWS) $(NETLISTS) $(BENCHES)
 
-layout: build/gds/xo_amp.gds
+layout: build/gds/xo_amp.gds build/gds/xo_bias.gds
 
 # the committed views and benches are the ones that signoff's rebuilt check compares
 update-views: views
@@ -80,6 +86,10 @@ doc-figures: tables
 # the core margin bench's tables of the last signoff run, with the hand comparison at tt
 core-doc: views
 	$(HELD) $(PYTHON) studies/core_margin/tabulate.py
+
+# the block's rows of the last signoff run beside the sizer's figures
+block-doc:
+	$(PYTHON) studies/block/tabulate.py
 
 # the extracted stack bench's figures of the last signoff run, for the model's test
 stack-bench:

@@ -50,8 +50,12 @@ def document(args):
 def views(args):
     from begora import xschem
     folder = Path(args.views)
-    written = [xschem.write_stage(args.sizes, folder / "xo_amp.sch"), xschem.write_core(args.sizes, folder)]
-    print(f"wrote {folder / 'xo_amp.sym'}")
+    sizes = Path(args.sizes)
+    top = args.top or (sizes.parent.name if sizes.name == "sizes.toml" else sizes.stem)
+    written = [xschem.write_stage(args.sizes, folder / "xo_amp.sch"), xschem.write_core(args.sizes, folder),
+               *xschem.write_block(args.sizes, folder, top)]
+    for name in ("xo_amp", "xo_core", "xo_bias", "xo_buf"):
+        print(f"wrote {folder / (name + '.sym')}")
     for sch in written:
         print(f"wrote {sch}")
         print(f"wrote {xschem.netlist(sch, Path(args.netlist) / (sch.stem + '.spice'), _rcfile())}")
@@ -59,7 +63,9 @@ def views(args):
 
 def benches(args):
     from begora import benches
-    for path in benches.write(args.sizes, args.case, args.folder):
+    sizes = Path(args.sizes)
+    top = args.top or (sizes.parent.name if sizes.name == "sizes.toml" else sizes.stem)
+    for path in benches.write(args.sizes, args.case, args.folder, top):
         print(f"wrote {path}")
 
 
@@ -72,8 +78,9 @@ def check(args):
 
 
 def layout(args):
-    from begora.layout import xo_amp
-    path = xo_amp.write(args.sizes, args.gds)
+    from begora.layout import xo_amp, xo_bias
+    generator = {"xo_amp": xo_amp, "xo_bias": xo_bias}[args.cell]
+    path = generator.write(args.sizes, args.gds)
     print(f"wrote {path}")
 
 
@@ -109,25 +116,29 @@ def main(argv=None):
     command.add_argument("sizes")
     command.add_argument("--views", default="build/views")
     command.add_argument("--netlist", default="build/netlist")
+    command.add_argument("--top", help="the top cell's name; the design's folder or the sizes file's name by default")
     command.set_defaults(run=views)
 
     command = commands.add_parser("benches", help="write the core's benches from a sizes file and its case")
     command.add_argument("sizes")
     command.add_argument("case")
     command.add_argument("folder")
+    command.add_argument("--top", help="the top cell's name; the design's folder or the sizes file's name by default")
     command.set_defaults(run=benches)
 
     command = commands.add_parser("check", help="compare the sizer's predictions with the last signoff run")
     command.add_argument("name", choices=["prediction"])
     command.add_argument("config", help="the signoff configuration, such as signoff/xo39m25.toml")
-    command.add_argument("--row", default="core_margin", help="the row whose figure the margin predictions meet")
+    command.add_argument("--row", default="gm_margin", help="the row whose figure the margin predictions meet")
     command.add_argument("--sizes", help="the sizes file; designs/NAME/sizes.toml by default")
     command.add_argument("--build", default="build/signoff", help="the folder of signoff's reports")
     command.set_defaults(run=check)
 
-    command = commands.add_parser("layout", help="draw the amplifier stage from a sizes file")
+    command = commands.add_parser("layout", help="draw a cell from a sizes file")
     command.add_argument("sizes")
     command.add_argument("gds")
+    command.add_argument("--cell", choices=["xo_amp", "xo_bias"], default="xo_amp",
+                         help="the amplifier stage or the bias generator")
     command.set_defaults(run=layout)
 
     args = parser.parse_args(argv)

@@ -5,10 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from begora import gmid, pierce, spice, stack
+from begora import bias, buffer, gmid, pierce, spice, stack
 from begora.case import load_case
 from begora.limits import load_corners, load_specs, spec
-from begora.sizes import GRID_UM, RHIGH_WIDTH_MIN_UM, rhigh_ohm
+from begora.sizes import GRID_UM, RHIGH_WIDTH_MIN_UM, SizesError, rhigh_ohm
 
 GENERATOR = "begora size"
 PMOS = stack.PMOS
@@ -58,6 +58,19 @@ SETTLE_STEPS = 6
 CANDIDATES_TRIED = 5
 POWER_CORNERS = ("tt", "ss_hot")
 
+# the bias generator: its current is set at the nominal corner, and the low-pass is sized with room below
+# the plan's 100 Hz for the hand estimate of eq. 11, which read 18 % high against the device's own gds
+NOMINAL_CORNER = "tt"
+LOWPASS_MAX_HZ = 100.0
+LOWPASS_TARGET_HZ = 60.0
+BIAS_RESISTOR_STEP_UM = 0.05
+BIAS_FILTER_STEP_F = 0.1e-12
+BIAS_FILTER_TRIAL_F = 4.0e-12
+BIAS_GATE_TOLERANCE_V = 0.2e-3
+BIAS_SOLVE_STEPS = 12
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
 # The step to which each kind of figure is written: four significant digits of its usual value, or three
 # where the sizes file has always given three, and at least ten times the most that the figure moved when
 # every table value moved by one unit in its last place (reference manual, Reruns and resolution). The
@@ -83,13 +96,18 @@ STEPS = {
     "pushing_ppm": 0.0001,
     "gm_change_percent": 0.001,
     "margin_squared_times_change": 0.01,
+    "bias_ua": 0.01,
+    "core_ua": 0.01,
+    "source_gate_v": 0.0001,
+    "lowpass_hz": 0.1,
 }
 
 # the figures of each corner that the sizes file holds
 CORNER_FIGURES = ("current_ua", "margin", "gm_ms", "c1_pf", "c2_pf", "stack_v", "stage_v", "stage_gm_ms",
                   "stage_gate_pf", "source_vds_v", "source_knee_v", "well_bias_v", "well_swing", "divider_share",
-                  "slow_loop_cycles", "well_filter_cycles", "pushing_ppm", "gm_change_percent")
-LOW_FIGURES = ("current_ua", "margin", "source_vds_v")
+                  "slow_loop_cycles", "well_filter_cycles", "pushing_ppm", "gm_change_percent", "bias_ua", "core_ua",
+                  "source_gate_v", "lowpass_hz")
+LOW_FIGURES = ("current_ua", "margin", "source_vds_v", "source_gate_v")
 
 
 class SizerError(RuntimeError):
@@ -118,6 +136,7 @@ class Design:
     divider_tap: int
     divider_length_um: float
     filter_f: float
+    bias: bias.BiasSizes
 
 
 def _round_up(value, step):
@@ -148,7 +167,9 @@ class Sizer:
     def __init__(self, case_path, limits_path, tables_folder, runs_folder):
         self.case_path = Path(case_path)
         self.limits_path = Path(limits_path)
-        self.case = load_case(case_path)
+        # the output buffer loads OUT beside the board's C1, so the sizer counts it there
+        case = load_case(case_path)
+        self.case = replace(case, c1_f=case.c1_f + buffer.input_capacitance_f())
         self.corners = load_corners(limits_path)
         self.names = [corner.name for corner in self.corners]
         self.by_name = {corner.name: corner for corner in self.corners}
@@ -168,6 +189,10 @@ class Sizer:
         self.omega = 2 * math.pi * self.case.crystal.frequency_hz
         self.cycle_s = 1.0 / self.case.crystal.frequency_hz
         self.scales = resistor_scales(self.corners, Path(runs_folder) / "rhigh")
+        if NOMINAL_CORNER not in self.by_name:
+            raise SizerError(f"{limits_path}: the bias current is set at corner {NOMINAL_CORNER}, which is missing")
+        self.runs_folder = Path(runs_folder)
+        self.bias_points = {}
 
     # stack and pins
 
@@ -324,19 +349,86 @@ class Sizer:
         finger = _round_up(high / fingers, 1.0)
         return Source(SOURCE_LENGTH_UM, fingers * finger, fingers)
 
+    # bias generator
+
+    def pushing_supplies(self):
+        return [self.pushing_vdd * factor for factor in PUSHING_SUPPLIES]
+
+    def bias_supplies(self, name):
+        supplies = {float(f"{supply:.6g}") for supply in self.pushing_supplies() + [self.by_name[name].vdd]}
+        if name in self.low_corners:
+            supplies.add(float(f"{self.low_vdd:.6g}"))
+        return sorted(supplies)
+
+    def bias_point(self, design, name, supply):
+        # the bias's operating point, simulated once for every corner and supply that the predictions read
+        points = self.bias_points.get(design.bias)
+        if points is None:
+            supplies = {corner.name: self.bias_supplies(corner.name) for corner in self.corners}
+            points = bias.simulate(design.bias, self.corners, supplies, self.runs_folder / "bias")
+            self.bias_points[design.bias] = points
+        found = points.get(name, {}).get(float(f"{supply:.6g}"))
+        if found is None:
+            raise SizerError(f"the bias was not simulated at {name} and {supply:g} V")
+        return found
+
+    def size_bias(self, current, source):
+        # the generator's resistor so that PBIAS at the nominal corner is the gate at which the source carries
+        # the design current, then the smallest CLPF that keeps the low-pass at its target at every corner
+        nominal = self.by_name[NOMINAL_CORNER]
+        target = float(self.source_gate(NOMINAL_CORNER, source, current))
+        unit = current / source.fingers
+        sizes = bias.BiasSizes(source.fingers, round(source.width_um / source.fingers, 6), source.length_um,
+                               bias.RPPD_WIDTH_UM, 1.0, bias.RPPD_SEGMENTS, BIAS_FILTER_TRIAL_F * 1e12)
+        folder = self.runs_folder / "bias_resistor"
+
+        def gate(length):
+            trial = bias.with_resistor(sizes, length)
+            points = bias.simulate(trial, [nominal], {nominal.name: [nominal.vdd]}, folder)
+            return points[nominal.name][float(f"{nominal.vdd:.6g}")].gate_v
+
+        # weak inversion gives I = n UT ln K / R for the first guess
+        thermal = BOLTZMANN * (nominal.temp + 273.15) / CHARGE
+        resistance = 1.4 * thermal * math.log(bias.PAIR_RATIO) / unit
+        lengths = [bias.rppd_length(resistance, bias.RPPD_WIDTH_UM, bias.RPPD_SEGMENTS, 1e-3)]
+        lengths.append(lengths[0] * 1.2)
+        gates = [gate(length) for length in lengths]
+        for _ in range(BIAS_SOLVE_STEPS):
+            if abs(gates[-1] - target) < BIAS_GATE_TOLERANCE_V:
+                break
+            slope = (gates[-1] - gates[-2]) / (math.log(lengths[-1]) - math.log(lengths[-2]))
+            if slope >= 0:
+                raise SizerError(f"PBIAS of the bias does not fall as its resistor grows near {lengths[-1]:.3g} um")
+            step = max(min((target - gates[-1]) / slope, 0.7), -0.7)
+            lengths.append(max(lengths[-1] * math.exp(step), bias.RPPD_LENGTH_MIN_UM))
+            gates.append(gate(lengths[-1]))
+        else:
+            raise SizerError(f"the bias's resistor did not bring PBIAS within {BIAS_GATE_TOLERANCE_V * 1e3:g} mV of "
+                             f"{target:.4f} V in {BIAS_SOLVE_STEPS} steps")
+
+        # rounded down, so that the current is not less than the design current
+        length = max(math.floor(lengths[-1] / BIAS_RESISTOR_STEP_UM + 1e-9) * BIAS_RESISTOR_STEP_UM,
+                     bias.RPPD_LENGTH_MIN_UM)
+        sizes = bias.with_resistor(sizes, round(length, 6))
+
+        supplies = {corner.name: [corner.vdd] for corner in self.corners}
+        points = bias.simulate(sizes, self.corners, supplies, self.runs_folder / "bias_filter")
+        found = [(points[corner.name][float(f"{corner.vdd:.6g}")], corner.cap) for corner in self.corners]
+        return bias.with_filter(sizes, round(filter_capacitance(found) * 1e12, 6))
+
     def delivered(self, corner, design, supplies):
         # the current at which the stack and the source agree, for each supply
         supplies = np.asarray(supplies, dtype=float)
-        grid = design.current * np.geomspace(0.2, 1.3, 96)
+        grid = design.current * np.geomspace(0.2, 2.0, 128)
         point = stack.solve(self.tables, corner, design.stage, design.count, grid, design.well)
-        vsg = self.source_gate(corner, design.source, design.current)
         found = []
         for supply in supplies:
+            vsg = self.bias_point(design, corner, supply).gate_v
             excess = self.source_current(corner, design.source, vsg, supply - point.voltage, design.current) - grid
             crossing = np.nonzero((excess[:-1] > 0) & (excess[1:] <= 0))[0]
             if len(crossing) != 1:
                 raise SizerError(f"at {corner} and {supply:g} V the source and the stack agree on "
-                                 f"{len(crossing)} currents between 0.2 and 1.3 times the design current")
+                                 f"{len(crossing)} currents between 0.2 and 2 times the design current")
             index = crossing[0]
             share = excess[index] / (excess[index] - excess[index + 1])
             found.append(grid[index] * (grid[index + 1] / grid[index]) ** share)
@@ -393,6 +485,7 @@ class Sizer:
         feedback = segments * rhigh_ohm(RHIGH_WIDTH_MIN_UM, feedback_length)
 
         source = self.size_source(current)
+        generator = self.size_bias(current, source)
         points = self.points(stage, count, np.array([current]), well)
 
         # the divider draws at most its share at the lowest rhigh, the filter holds the well's swing
@@ -412,7 +505,7 @@ class Sizer:
         return Design(count=count, stage=stage, nmos_fingers=nmos_fingers, pmos_fingers=pmos_fingers,
                       current=current, well=well, couplings=couplings, source=source,
                       feedback_segments=segments, feedback_length_um=feedback_length, divider_tap=tap,
-                      divider_length_um=divider_length, filter_f=filter_f)
+                      divider_length_um=divider_length, filter_f=filter_f, bias=generator)
 
     def well_junction_f(self, point):
         # the drain-to-well junction of one stage's PMOS; the source side is taken as its equal
@@ -428,8 +521,8 @@ class Sizer:
 
     def corner_figures(self, design, name):
         couplings = self.corner_couplings(design, name)
-        source_gds = self.source_conductance(design, name)
         current, point, vds, network = self.corner_network(design, name)
+        generator = self.bias_point(design, name, self.by_name[name].vdd)
         y = network.ports()
         c1, c2 = self.pin_capacitances(y)
         figures = {
@@ -449,6 +542,10 @@ class Sizer:
             "slow_loop_cycles": float(stack.slowest_time_constant(network, self.case, self.omega)[0]) / self.cycle_s,
             "nmos_gm_ms": max(float(stage.nmos.gm[0]) for stage in point.stages) * 1e3,
             "pmos_gm_ms": max(float(stage.pmos.gm[0]) for stage in point.stages) * 1e3,
+            "bias_ua": generator.bias_ua,
+            "core_ua": current * 1e6 + generator.bias_ua,
+            "source_gate_v": generator.gate_v,
+            "lowpass_hz": generator.lowpass_hz,
         }
         junction = self.well_junction_f(point)
         fraction = design.well.fraction
@@ -469,9 +566,11 @@ class Sizer:
             low = float(self.delivered(name, design, [self.low_vdd])[0])
             point = stack.solve(self.tables, name, design.stage, design.count, np.array([low]), design.well)
             vds = self.low_vdd - float(point.voltage[0])
-            y = stack.core_admittance(point, couplings, self.omega, source_gds(low, max(vds, stack.VDS_MIN_V)))
+            conductance = self.source_conductance(design, name, self.low_vdd)(low, max(vds, stack.VDS_MIN_V))
+            y = stack.core_admittance(point, couplings, self.omega, conductance)
             figures["low"] = {"current_ua": low * 1e6, "margin": float(stack.margin(self.case, y, self.omega)[0]),
-                              "source_vds_v": vds}
+                              "source_vds_v": vds,
+                              "source_gate_v": self.bias_point(design, name, self.low_vdd).gate_v}
         return figures
 
     def halved(self, design):
@@ -494,7 +593,7 @@ class Sizer:
         current = float(self.delivered(name, design, [corner.vdd])[0])
         point = stack.solve(self.tables, name, design.stage, design.count, np.array([current]), design.well)
         vds = corner.vdd - float(point.voltage[0])
-        conductance = self.source_conductance(design, name)(current, vds)
+        conductance = self.source_conductance(design, name, corner.vdd)(current, vds)
         network = stack.core_network(point, self.corner_couplings(design, name), self.omega, conductance)
         return current, point, vds, network
 
@@ -502,10 +601,10 @@ class Sizer:
         y = self.corner_network(design, name)[3].ports()
         return float(stack.margin(self.case, y, self.omega)[0])
 
-    def source_conductance(self, design, name):
-        # gds of the source at a current and VSD, read at the table's VSG for its finger width
+    def source_conductance(self, design, name, supply):
+        # gds of the source at a current and VSD, read at the bias's gate for its finger width
         source = design.source
-        vsg = self.source_gate(name, source, design.current)
+        vsg = self.bias_point(design, name, supply).gate_v
         shift = self.tables.width_shift(PMOS, name, source.length_um, source.width_um / source.fingers,
                                         design.current / source.width_um)
 
@@ -516,11 +615,11 @@ class Sizer:
 
     def supply_points(self, design, name):
         # the stack at the current that the source gives at 0.9, 1.0 and 1.1 times the supply of the pushing row
-        supplies = [self.pushing_vdd * factor for factor in PUSHING_SUPPLIES]
-        conductance = self.source_conductance(design, name)
+        supplies = self.pushing_supplies()
         found = []
         for supply, pushed in zip(supplies, self.delivered(name, design, supplies)):
             point = stack.solve(self.tables, name, design.stage, design.count, np.array([pushed]), design.well)
+            conductance = self.source_conductance(design, name, supply)
             found.append((point, conductance(pushed, supply - float(point.voltage[0]))))
         return found
 
@@ -535,8 +634,11 @@ class Sizer:
             vdd = self.by_name[name].vdd
             if corner["margin"] < self.margin_min:
                 found.append(("gm_margin", f"margin {corner['margin']:.3f} at {name}"))
-            if corner["current_ua"] > self.current_max * 1e6:
-                found.append(("core_current", f"{corner['current_ua']:.2f} uA at {name}"))
+            if corner["core_ua"] > self.current_max * 1e6:
+                found.append(("core_current", f"{corner['core_ua']:.2f} uA at {name}, of which the bias draws "
+                                              f"{corner['bias_ua']:.2f} uA"))
+            if corner["lowpass_hz"] > LOWPASS_MAX_HZ:
+                found.append(("low-pass", f"corner of {corner['lowpass_hz']:.1f} Hz at {name}"))
             floor = max(SOURCE_FLOOR_V, corner["source_knee_v"])
             if corner["source_vds_v"] < floor:
                 found.append(("headroom", f"{corner['source_vds_v']:.3f} V for the source at {name} and {vdd:g} V, "
@@ -680,6 +782,16 @@ class Sizer:
         return rows
 
 
+def filter_capacitance(points):
+    # the typical CLPF that brings the low-pass to its target at the corner that needs most, from
+    # (point, capacitor corner) pairs; the corner divides by the kit's area factor
+    if not points:
+        raise SizerError("no operating point of the bias to size CLPF from")
+    needed = max(point.capacitance_f * point.lowpass_hz / LOWPASS_TARGET_HZ / bias.MIM_AREA_SCALE[cap]
+                 for point, cap in points)
+    return _round_up(needed, BIAS_FILTER_STEP_F)
+
+
 def least_first(candidates):
     # The least current wins. Equal currents go to the smaller devices, then the shorter channel. A candidate
     # is (current, stage, ...) or (current, design, ...).
@@ -719,11 +831,13 @@ def load_design(path):
             source=Source(source["length_um"], source["width_um"], source["fingers"]),
             feedback_segments=amp["feedback_segments"], feedback_length_um=amp["feedback_length_um"],
             divider_tap=well["divider_tap"], divider_length_um=well["segment_length_um"],
-            filter_f=well["filter_pf"] * 1e-12)
+            filter_f=well["filter_pf"] * 1e-12, bias=bias.load_bias(path))
     except KeyError as missing:
         raise SizerError(f"{path}: the sizes file has no {missing.args[0]}") from None
     except (TypeError, ZeroDivisionError):
         raise SizerError(f"{path}: a size of the design is not a number") from None
+    except SizesError as error:
+        raise SizerError(str(error)) from None
 
 
 def _toml_value(value, digits=4):
@@ -785,8 +899,8 @@ def sizes_text(sizer, design, figures, outcomes, power, halved):
     limits = sizer.limits_path.as_posix()
     lines = [
         f"# Generated by {GENERATOR} from {case} and {limits}; edit the sizer, not this file.",
-        "# The bias generator is not sized yet: the stack current is the design current at every corner, and its",
-        "# change over the supply, which sets the predicted pushing, is the current source's own.",
+        "# The stack current at each corner is the current source's at the bias generator's PBIAS, from an",
+        "# operating point of xo_bias at that corner and supply, and the stack at its own voltage.",
     ]
     _section(lines, "xo_amp", [
         ("length_um", stage.length_um, 6),
@@ -828,6 +942,16 @@ def sizes_text(sizer, design, figures, outcomes, power, halved):
         ("length_um", design.source.length_um, 6),
         ("width_um", design.source.width_um, 9),
         ("fingers", design.source.fingers),
+    ])
+    generator = design.bias
+    _section(lines, "bias", [
+        ("mirror_ratio", generator.mirror_ratio),
+        ("unit_width_um", generator.unit_width_um, 9),
+        ("unit_length_um", generator.unit_length_um, 6),
+        ("resistor_width_um", generator.resistor_width_um, 6),
+        ("resistor_length_um", generator.resistor_length_um, 9),
+        ("resistor_segments", generator.resistor_segments),
+        ("filter_pf", generator.filter_pf, 6),
     ])
     for name, corner in figures.items():
         _figures(lines, f"corner.{name}", [(key, corner[key]) for key in CORNER_FIGURES])

@@ -19,7 +19,7 @@ Findings
      - Every oscillator bench began from an operating point with EN already high, although a constant-gm loop can rest at zero current and FAST had no driver. A core whose bias never starts passed every row.
      - blocking
      - A start-up branch in the bias. FAST is driven by the chip, and the core must still start with FAST low. The locked row ``enable_settle`` is measured from an EN-low state, and the fault ``no_bias_startup`` removes the start-up branch.
-     - not covered yet; the enable bench at every corner and the ``no_bias_startup`` fault, which come with the constant-gm bias cell
+     - Covered on the schematic of the block by the enable bench at every corner (row ``enable_settle``), which starts from an .op with EN low and reads a bias that never starts as the whole window, and by the fault ``no_bias_startup``, which reads 199 µs at every corner in signoff's faults check (see Oscillator block xo39m25). A probe of the enable transient also found a held state of the start-up at ss_cold, which the start-up now clears (see Bias generator xo_bias). Not covered yet for the drawn block. The start with FAST held low has no row and was not run at every corner.
    * - 2
      - At ss, -30 °C and 2.97 V a two-stage stack of 1 µm devices leaves only 40 to 110 mV for the current source. The source falls into triode at the lowest supply, and the stack loses current and gm there.
      - fails ``gm_margin`` and ``pushing``
@@ -29,7 +29,7 @@ Findings
      - A one-stage core needs about 60 µA for a margin of 3 at ss and 80 °C, and about 105 µA at ff_hot, before the bias current is counted.
      - fails ``core_current``
      - The sizer reports N = 1 as a miss of ``core_current`` and never chooses it silently.
-     - Partly covered by the sizer's power analysis and its outcome for every N in designs/xo39m25/sizes.toml (see Stack model and sizer). With a stack current that does not change over the corners, N = 1 needs 65.9 µA at ss_hot and meets ``core_current``. The sizer does not choose it, since N = 2 needs half that current, and reports its figure. Not covered yet for the current at ff_hot, which depends on the constant-gm bias and comes with it.
+     - Partly covered by the sizer's power analysis and its outcome for every N in designs/xo39m25/sizes.toml (see Stack model and sizer). With a stack current that does not change over the corners, N = 1 needs 65.9 µA at ss_hot and meets ``core_current``. The sizer does not choose it, since N = 2 needs half that current, and reports its figure. The sizer's choice of N now counts the bias generator's current at every corner. For the locked case N = 1 holds with 63.25 µA. For a crystal of 50 Ω (tests/cases/sizer/xtal_39m25_rm50.toml) N = 1 draws 116.96 µA at ff_hot with the bias, and the sizer stops and names that miss of ``core_current`` (``tests/test_one_stage.py``).
    * - 4
      - Pushing taken from Im(Y)/ω of the core as a load capacitance reads 2.04 ppm where the true spread is 0.38 ppm. Taken from the series capacitance of the core alone it reads zero for a design that really moves 1.06 ppm.
      - false fail or false pass of ``pushing``
@@ -39,7 +39,7 @@ Findings
      - The spread grows with the square of the margin, so the strongest corner caps the margin from above. With the paper's bias, whose RN moves by 3 % over the supply range, the spread reaches 1.3 ppm even when read correctly.
      - fails ``pushing``
      - A cascoded bias generator and a long-channel current source keep the gm change within 2 % from 2.97 to 3.63 V. The sizer predicts the spread at every corner and holds it at 1.0 ppm, as finding 17 of the review of the revised plan corrected the bound.
-     - Partly covered by the sizer, which predicts the spread at every corner by the pushing row's method and holds it at 1.0 ppm, with the bound of finding 17 as a cross-check. ``tests/test_sizer.py`` holds two designs at 0.997 and 1.004 ppm. The gm change of the bias generator is not modelled yet, so the prediction uses the current source's own. Not covered yet for the pushing bench, which comes with the whole core layout.
+     - Partly covered by the sizer, which predicts the spread at every corner by the pushing row's method and holds it at 1.0 ppm, with the bound of finding 17 as a cross-check. ``tests/test_sizer.py`` holds two designs at 0.997 and 1.004 ppm. The prediction reads the bias generator's PBIAS from its operating point at each of the three supplies, and the largest gm change is 0.60 %, at sf_cold. Not covered yet for the pushing bench, which comes with the whole core layout.
    * - 6
      - Swing transients of 300 cycles ended before the self-bias loop had settled, so the bisection landed near twice or half the true amplitude.
      - fails ``swing_out`` in either sense

@@ -10,5 +10,7 @@ Begora reference manual
    reruns
    xo_amp
    xo_core
+   xo_bias
+   xo39m25
    simulation_cost
    design_review

@@ -91,15 +91,15 @@ The sizes of both designs below come from ``make sizes`` in the development sess
 ================================  ==================================  ==================================
 item                              xo39m25                             xo24m
 ================================  ==================================  ==================================
-stack current                     32.68 µA                            22.42 µA
+stack current                     32.73 µA                            22.46 µA
 stage NMOS                        250 µm in 4 fingers, L = 0.45 µm    200 µm in 3 fingers, L = 0.45 µm
 stage PMOS                        375 µm in 4 fingers, L = 0.45 µm    300 µm in 3 fingers, L = 0.45 µm
-feedback resistor                 2 × 159.4 µm of rhigh, 943 kΩ       4 × 107.7 µm of rhigh, 1.28 MΩ
+feedback resistor                 2 × 159.1 µm of rhigh, 941 kΩ       4 × 107.5 µm of rhigh, 1.27 MΩ
 CCG, CCD, CD                      16 pF, 7 pF, 37 pF                  12.5 pF, 6 pF, 42.5 pF
-well divider                      tap 8 of 10, 1.86 MΩ                tap 8 of 10, 2.68 MΩ
+well divider                      tap 8 of 10, 1.85 MΩ                tap 8 of 10, 2.68 MΩ
 CFBB                              0.7 pF                              0.6 pF
 current source                    320 µm in 16 fingers, L = 4 µm      220 µm in 11 fingers, L = 4 µm
-N = 1                             holds with 63.25 µA                 holds with 43.50 µA
+N = 1                             holds with 63.25 µA                 holds with 43.57 µA
 N = 3 and N = 4                   do not fit at ss_cold               do not fit at ss_cold
 ================================  ==================================  ==================================
 
@@ -111,7 +111,7 @@ Predictions of xo24m at every corner:
 
 .. include:: generated/xo24m_corners.rst
 
-The weakest corner is ss_hot, where the margin is 3 by construction. The headroom binds at 2.82 V and ss_cold, where the source keeps 0.163 V of the 0.15 V it needs. The largest predicted pushing is 0.103 ppm, at ss_cold.
+The weakest corner is ss_hot, where the margin is 3 by construction. The headroom binds at 2.82 V and ss_cold, where the source keeps 0.160 V of the 0.15 V it needs. The largest predicted pushing is 0.184 ppm, at ss_cold.
 
 Against the drawn stage
 -----------------------
@@ -137,7 +137,7 @@ For the chosen stage at every N from 1 to 4, the analysis finds the stack curren
 
 The stages run near weak inversion, at about 0.1 µA per µm, where gm/ID hardly changes with the current. The total gm is then nearly proportional to N times the current, and the current follows 1/N rather than the paper's 1/N², while each added stage also adds its gate capacitance on OUT. N = 3 and N = 4 do not fit at ss_cold. N = 4 needs an upper NMOS body more than 3.5 V below its source at ss_hot and at ss_cold, beyond the tables and beyond any corner's supply.
 
-N = 1 needs 65.9 µA at ss_hot, within the core current of 100 µA when the current does not change over the corners. The architecture's estimate that N = 1 needs over 100 µA at ff_hot rests on the constant-gm bias, which raises the current at the fast corners. That bias is not modelled yet, so N = 1 is reported with its figure and not as a miss. The sizer does not choose it, because N = 2 needs half its current.
+N = 1 needs 66.0 µA at ss_hot when the current does not change over the corners. The sizer's choice of N counts the bias generator, which gives the stack 1.28 times its tt current at ff_hot and draws about 9 µA of its own, and N = 1 still holds for xo39m25 with 63.25 µA. The sizer does not choose it, because N = 2 needs half its current. For a crystal of 50 Ω it no longer holds (see Oscillator block xo39m25).
 
 The 24 MHz design gives the same picture:
 
@@ -146,7 +146,7 @@ The 24 MHz design gives the same picture:
 Pushing
 -------
 
-The stack's gm changes by at most 0.34 % over the supply, through the output conductance of the 4 µm source. The full network turns that into 0.103 ppm at ss_cold. Fed with the same real gm and pin capacitances at each supply, the ideal transconductor of pierce.py gives 0.040 ppm. The rest comes from what a pi network of capacitors and a real gm leaves out: the phase of the upper stage's transconductance through CCG, CCD and CD, and the losses of the feedback resistors, the divider and the devices' conductances, all of which move with the current.
+The stack's gm changes by at most 0.60 % over the supply, at sf_cold, through the bias generator's PBIAS and the output conductance of the 4 µm source. The full network turns that into 0.184 ppm at ss_cold. Before the bias was modelled, the source alone gave 0.34 % and 0.103 ppm, and the ideal transconductor of pierce.py fed with the same real gm and pin capacitances at each supply gave 0.040 ppm. The rest comes from what a pi network of capacitors and a real gm leaves out: the phase of the upper stage's transconductance through CCG, CCD and CD, and the losses of the feedback resistors, the divider and the devices' conductances, all of which move with the current.
 
 The cross-check M² · δ ≤ 139 assumes the ideal transconductor and is therefore not conservative for this core. The sizer's test pair shows it. A source of L = 0.6 µm at 34.0 µA and 34.2 µA gives a predicted spread of 0.997 ppm and 1.004 ppm at ss_cold, while M² · δ is about 58. The rule that gates is the predicted spread.
 

@@ -16,6 +16,12 @@ ONE_STAGE = "tests/cases/sizer/xtal_39m25_rm50.toml"
 PAST = CASES / "sizer" / "xtal_39m25_rm60.toml"
 
 
+# With the bias generator's current counted, the Rm = 50 ohm case has no design: one stage draws 117 uA at
+# ff_hot, and two leave 0.131 V for the source at ss_cold and 2.82 V. The two tests of a one-stage design
+# stay as listed misses (signoff/pending, begora:test:one_stage).
+MISS = "one stage at Rm = 50 ohm draws more than core_current at ff_hot once the bias is counted"
+
+
 @pytest.fixture(scope="module")
 def one_stage(tmp_path_factory):
     # the sizes file names its inputs as given, so the run is made from the project's root
@@ -24,13 +30,30 @@ def one_stage(tmp_path_factory):
     os.chdir(ROOT)
     try:
         path, _ = write(ONE_STAGE, LIMITS, folder / "sizes.toml", runs_folder=folder / "runs")
+        return folder, path, None
+    except SizerError as error:
+        return folder, None, error
     finally:
         os.chdir(here)
+
+
+def sized(one_stage):
+    folder, path, error = one_stage
+    if error is not None:
+        raise error
     return folder, path
 
 
+def test_fifty_ohms_stops_and_names_both_misses(one_stage):
+    error = one_stage[2]
+    assert error is not None
+    assert re.search(r"N = 1 misses: core_current, \d+\.\d+ uA at ff_hot, of which the bias draws", str(error))
+    assert re.search(r"N = 2 misses: headroom, 0\.\d+ V for the source at ss_cold and 2\.82 V", str(error))
+
+
+@pytest.mark.xfail(raises=SizerError, strict=True, reason=MISS)
 def test_sizer_picks_one_stage_and_says_why_two_miss(one_stage):
-    data = read_toml(one_stage[1], SizerError, "sizes file")
+    data = read_toml(sized(one_stage)[1], SizerError, "sizes file")
     assert data["core"]["stages"] == 1
     assert data["choice"]["n1"]["outcome"].startswith("holds with")
     assert re.match(r"misses: headroom, 0\.\d+ V for the source at ss_cold and 2\.82 V", data["choice"]["n2"]["outcome"])
@@ -41,8 +64,9 @@ def test_sizer_picks_one_stage_and_says_why_two_miss(one_stage):
         assert len(corner["stage_v"]) == 1 and corner["margin"] >= 3.0
 
 
+@pytest.mark.xfail(raises=SizerError, strict=True, reason=MISS)
 def test_one_stage_core_and_its_margin_at_tt(one_stage):
-    folder, sizes = one_stage
+    folder, sizes = sized(one_stage)
     xschem.write_stage(sizes, folder / "xo_amp.sch")
     core_sch = xschem.write_core(sizes, folder)
     netlists = [xschem.netlist(folder / "xo_amp.sch", folder / "xo_amp.spice", _rcfile()),
@@ -52,7 +76,7 @@ def test_one_stage_core_and_its_margin_at_tt(one_stage):
     assert not any(line.startswith(("XCCG", "XCCD", "x2 ")) for line in lines)
     assert any(line.startswith("XMS top1 PBIAS VDD VDD sg13_hv_pmos") for line in lines)
 
-    (bench,) = benches.write(sizes, ROOT / ONE_STAGE, folder / "benches")
+    bench = benches.write(sizes, ROOT / ONE_STAGE, folder / "benches", "xo39m25")[0]
     assert "drain2" not in bench.read_text()
     found = benches.run_typical(load_case(ROOT / ONE_STAGE), load_core(sizes), netlists, folder / "tt",
                                 ("gm_margin", "source_vds_v"))

@@ -22,10 +22,10 @@ def test_plot_reruns_to_the_same_bytes(tmp_path, monkeypatch):
 
 
 def test_limit_decides_the_core_current_column():
-    # N = 1 needs 65.86 uA at ss_hot
-    rows = [line for line in power.table(SIZES, 65.95).splitlines() if line.startswith("1 ")]
+    # N = 1 needs 66.0 uA at ss_hot in the committed rows
+    rows = [line for line in power.table(SIZES, 66.05).splitlines() if line.startswith("1 ")]
     assert rows[0].endswith("meets")
-    rows = [line for line in power.table(SIZES, 65.85).splitlines() if line.startswith("1 ")]
+    rows = [line for line in power.table(SIZES, 65.95).splitlines() if line.startswith("1 ")]
     assert rows[0].endswith("misses")
 
 

@@ -39,7 +39,7 @@ def project(tmp_path):
         return path
 
     def run(margins):
-        return prediction.check(config, sizes_path=write_sizes(margins), build=build)
+        return prediction.check(config, "core_margin", sizes_path=write_sizes(margins), build=build)
 
     run.build = build / "xo"
     run.config = config
@@ -157,7 +157,7 @@ def test_missing_prediction_fails(project):
 def test_command_exits_nonzero_on_a_miss(project):
     sizes = project.write_sizes(scaled(1.3))
     done = subprocess.run([sys.executable, "-m", "begora", "check", "prediction", str(project.config),
-                           "--sizes", str(sizes), "--build", str(project.build.parent)],
+                           "--row", "core_margin", "--sizes", str(sizes), "--build", str(project.build.parent)],
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 1
     assert "prediction fails" in done.stdout

@@ -77,11 +77,12 @@ def test_knee_above_the_floor_sets_the_headroom(sizer, design, figures):
     assert "headroom" in rules(sizer.misses(design, edited))
 
 
-@pytest.mark.parametrize("current, above", [(34.0e-6, False), (34.2e-6, True)])
+@pytest.mark.parametrize("current, above", [(30.4e-6, False), (30.6e-6, True)])
 def test_pushing_just_below_and_above_the_limit(sizer, design, current, above):
-    # A source of L = 0.6 um gives the stack a gm change of about 3 % over the supply. Its knee also misses
-    # the headroom at ss_cold, which this test leaves aside.
-    pushed = replace(design, current=current, source=Source(0.6, 320.0, 16))
+    # A source of L = 0.6 um, with a bias sized for it, gives the stack a gm change of about 3 % over the
+    # supply. Its knee also misses the headroom at ss_cold, which this test leaves aside.
+    source = Source(0.6, 320.0, 16)
+    pushed = replace(design, current=current, source=source, bias=sizer.size_bias(current, source))
     figures = sizer.predict(pushed)
     worst = max(corner["pushing_ppm"] for corner in figures.values())
     assert worst == pytest.approx(1.0, abs=0.01)
@@ -242,7 +243,8 @@ def test_garbled_sizes_file_fails(tmp_path):
 # each corner rule just inside and just past its limit, on the committed design's own predictions
 @pytest.mark.parametrize("key, inside, past, rule", [
     ("margin", 3.0001, 2.9999, "gm_margin"),
-    ("current_ua", 99.99, 100.01, "core_current"),
+    ("core_ua", 99.99, 100.01, "core_current"),
+    ("lowpass_hz", 99.9, 100.1, "low-pass"),
     ("pushing_ppm", 0.9999, 1.0001, "pushing"),
     ("slow_loop_cycles", 99.9, 100.1, "slow loop"),
     ("well_filter_cycles", 99.9, 100.1, "well filter"),
@@ -311,10 +313,10 @@ def test_missing_tables_fail(tmp_path):
 
 
 def stack_deck(sizer, design, name, vdd):
-    # the two stages, the source and the well dividers as kit devices, at the gate that the model gives the source
+    # the two stages, the source and the well dividers as kit devices, with the source's gate at the bias's PBIAS
     corner = sizer.by_name[name]
     stage, source = design.stage, design.source
-    vsg = float(sizer.source_gate(name, source, design.current))
+    vsg = sizer.bias_point(design, name, vdd).gate_v
     divider = design.couplings.divider_ohm * sizer.scales[name]
     tap = design.divider_tap / 10
     lines = ["* the stack at one supply", *spice.mos_header(corner.process, corner.temp),

@@ -8,7 +8,7 @@ from begora.files import read_toml
 from begora.limits import LimitsError, load_corners
 
 TOLERANCE = 0.25
-ROW = "core_margin"
+ROW = "gm_margin"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 

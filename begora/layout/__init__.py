@@ -15,7 +15,16 @@ LAYERS = {
     "Metal2.pin": (10, 2),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
     "NWell": (31, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
     "ThickGateOx": (44, 0),
     "prBoundary": (189, 4),
 }
@@ -24,6 +33,7 @@ VIA_SIZE = 0.19
 VIA_SPACE = 0.22
 CONT_SIZE = 0.16
 CONT_SPACE = 0.18
+RING_METAL_INSET = 0.14
 
 
 class KitError(RuntimeError):
@@ -92,6 +102,21 @@ class Canvas:
         self.rect(layer + ".pin", x0, y0, x1, y1)
         text = db.Text(net, db.Trans(um((x0 + x1) / 2), um((y0 + y1) / 2)))
         self.top.shapes(self.index[layer + ".pin"]).insert(text)
+
+    def ring(self, inner_x, inner_y, width):
+        # a closed ptap1 ring on VSS with Metal1 over it and the cell's boundary round it, from the origin
+        outer_x, outer_y = inner_x + width, inner_y + width
+        self.pcell("ptap1", 0, 0, w=f"{outer_x:.4f}u", l=f"{width:.4f}u")
+        self.pcell("ptap1", 0, inner_y, w=f"{outer_x:.4f}u", l=f"{width:.4f}u")
+        self.pcell("ptap1", 0, width, w=f"{width:.4f}u", l=f"{inner_y - width:.4f}u")
+        self.pcell("ptap1", inner_x, width, w=f"{width:.4f}u", l=f"{inner_y - width:.4f}u")
+        inset = RING_METAL_INSET
+        self.rect("Metal1", inset, inset, outer_x - inset, width - inset)
+        self.rect("Metal1", inset, inner_y + inset, outer_x - inset, outer_y - inset)
+        self.rect("Metal1", inset, inset, width - inset, outer_y - inset)
+        self.rect("Metal1", inner_x + inset, inset, outer_x - inset, outer_y - inset)
+        self.rect("prBoundary", 0, 0, outer_x, outer_y)
+        return outer_x, outer_y
 
     def write(self, path):
         path = Path(path)

@@ -1,4 +1,4 @@
-from begora.layout import CONT_SIZE, CONT_SPACE, VIA_SIZE, VIA_SPACE, Canvas, KitError, um
+from begora.layout import CONT_SIZE, CONT_SPACE, RING_METAL_INSET, VIA_SIZE, VIA_SPACE, Canvas, KitError, um
 from begora.sizes import load_stage
 
 RING = 0.78
@@ -161,18 +161,7 @@ def build(sizes):
     # substrate ring
     width = x_res + (sizes.feedback_segments - 1) * RES_PITCH + sizes.feedback_width_um + RING_GAP
     height = max(tap_y + TAP + WELL_EDGE, y_res + length + 0.61) + RING_GAP
-    outer_x = width + RING
-    outer_y = height + RING
-    canvas.pcell("ptap1", 0, 0, w=f"{outer_x:.4f}u", l=f"{RING:.4f}u")
-    canvas.pcell("ptap1", 0, height, w=f"{outer_x:.4f}u", l=f"{RING:.4f}u")
-    canvas.pcell("ptap1", 0, RING, w=f"{RING:.4f}u", l=f"{height - RING:.4f}u")
-    canvas.pcell("ptap1", width, RING, w=f"{RING:.4f}u", l=f"{height - RING:.4f}u")
-    inset = 0.14
-    canvas.rect("Metal1", inset, inset, outer_x - inset, RING - inset)
-    canvas.rect("Metal1", inset, height + inset, outer_x - inset, outer_y - inset)
-    canvas.rect("Metal1", inset, inset, RING - inset, outer_y - inset)
-    canvas.rect("Metal1", width + inset, inset, outer_x - inset, outer_y - inset)
-    canvas.rect("prBoundary", 0, 0, outer_x, outer_y)
+    canvas.ring(width, height, RING)
 
     # ports
     canvas.pin("Metal1", "IN", x_dev, gate_y0, x_dev + 2.0, gate_y1)
@@ -180,6 +169,7 @@ def build(sizes):
     canvas.pin("Metal2", "TOP", x_dev, top[0], x_dev + 2.0, top[1])
     canvas.pin("Metal2", "BOT", x_dev, bot[0], x_dev + 2.0, bot[1])
     canvas.pin("Metal1", "NWELL", x_dev, tap_y + 0.16, x_dev + 2.0, tap_y + TAP - 0.16)
+    inset = RING_METAL_INSET
     canvas.pin("Metal1", "VSS", inset, inset, RING - inset, RING - inset + 2.0)
     return canvas
 
