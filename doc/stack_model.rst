@@ -67,10 +67,12 @@ current source          L = 4 µm, the narrowest width whose knee lies at 0.2 V 
 capacitor steps         0.5 pF, and 0.1 pF for CFBB
 rhigh at a corner       an ngspice .op of 100 µm of the kit's model at the corner's resistor corner and
                         temperature, against the kit's formula
-stack current           the design current at every corner
+stack current           the source's current at the bias generator's PBIAS, from an ngspice .op of xo_bias at the
+                        corner and supply, where it meets the stack's own voltage
+output buffer           its estimated input load added to the board's C1
 ======================  ======================================================================================
 
-The bias generator is not sized yet. Until it is, the bias gives the design current at every corner, and the change of the stack's gm over the supply is the current source's own. The sizes file says so in its first lines.
+The bias generator sets the design current at tt, and its operating point gives the current at every other corner and supply, so the change of the stack's gm over the supply is that of the bias and the source together (see Bias generator xo_bias).
 
 Procedure
 ---------
@@ -137,7 +139,7 @@ For the chosen stage at every N from 1 to 4, the analysis finds the stack curren
 
 The stages run near weak inversion, at about 0.1 µA per µm, where gm/ID hardly changes with the current. The total gm is then nearly proportional to N times the current, and the current follows 1/N rather than the paper's 1/N², while each added stage also adds its gate capacitance on OUT. N = 3 and N = 4 do not fit at ss_cold. N = 4 needs an upper NMOS body more than 3.5 V below its source at ss_hot and at ss_cold, beyond the tables and beyond any corner's supply.
 
-N = 1 needs 66.0 µA at ss_hot when the current does not change over the corners. The sizer's choice of N counts the bias generator, which gives the stack 1.28 times its tt current at ff_hot and draws about 9 µA of its own, and N = 1 still holds for xo39m25 with 63.25 µA. The sizer does not choose it, because N = 2 needs half its current. For a crystal of 50 Ω it no longer holds (see Oscillator block xo39m25).
+N = 1 needs 66.0 µA at ss_hot when the current does not change over the corners. The sizer's choice of N counts the bias generator, which gives the stack 1.28 times its tt current at ff_hot and draws about 9 µA of its own, and N = 1 still holds for xo39m25 with 63.25 µA. The sizer does not choose it, because N = 2 needs half its current. For a crystal of 50 Ω (tests/cases/sizer/xtal_39m25_rm50.toml) it no longer holds: one stage draws 116.96 µA at ff_hot with the bias, two stages leave 0.131 V for the source at ss_cold and 2.82 V, and the sizer stops. The two tests of a one-stage design in tests/test_one_stage.py therefore stand as expected failures, since no case under the locked limits was found that picks one stage.
 
 The 24 MHz design gives the same picture:
 

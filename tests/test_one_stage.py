@@ -18,7 +18,7 @@ PAST = CASES / "sizer" / "xtal_39m25_rm60.toml"
 
 # With the bias generator's current counted, the Rm = 50 ohm case has no design: one stage draws 117 uA at
 # ff_hot, and two leave 0.131 V for the source at ss_cold and 2.82 V. The two tests of a one-stage design
-# stay as listed misses (signoff/pending, begora:test:one_stage).
+# stay in as expected failures, and the manual's page on the stack model names the miss.
 MISS = "one stage at Rm = 50 ohm draws more than core_current at ff_hot once the bias is counted"
 
 
