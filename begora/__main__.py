@@ -47,11 +47,16 @@ def document(args):
     print(f"wrote {power.plot(args.sizes, f'{prefix}_power.png')}")
 
 
+def _top(args):
+    # the top cell is named after the design's folder, or after a sizes file outside one
+    sizes = Path(args.sizes)
+    return args.top or (sizes.parent.name if sizes.name == "sizes.toml" else sizes.stem)
+
+
 def views(args):
     from begora import xschem
     folder = Path(args.views)
-    sizes = Path(args.sizes)
-    top = args.top or (sizes.parent.name if sizes.name == "sizes.toml" else sizes.stem)
+    top = _top(args)
     written = [xschem.write_stage(args.sizes, folder / "xo_amp.sch"), xschem.write_core(args.sizes, folder),
                *xschem.write_block(args.sizes, folder, top)]
     for name in ("xo_amp", "xo_core", "xo_bias", "xo_buf"):
@@ -63,9 +68,7 @@ def views(args):
 
 def benches(args):
     from begora import benches
-    sizes = Path(args.sizes)
-    top = args.top or (sizes.parent.name if sizes.name == "sizes.toml" else sizes.stem)
-    for path in benches.write(args.sizes, args.case, args.folder, top):
+    for path in benches.write(args.sizes, args.case, args.folder, _top(args)):
         print(f"wrote {path}")
 
 

@@ -1,11 +1,12 @@
 import concurrent.futures
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from begora import spice
 from begora.files import read_toml
-from begora.sizes import GRID_UM, SizesError, _number, _on_grid, mim_f, mim_units
+from begora.sizes import (GRID_UM, MIM_AREA_F_PER_UM2, MIM_PERIMETER_F_PER_UM, SizesError, _number, _on_grid,
+                          mim_units)
 
 PORTS = ("VDD", "VSS", "EN", "FAST", "PBIAS")
 NMOS = "sg13_hv_nmos"
@@ -223,8 +224,6 @@ def subcircuit(sizes):
 
 # the kit's cap_cmim area capacitance at each capacitor corner; its perimeter term does not move
 MIM_AREA_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
-MIM_AREA_F_PER_UM2 = 1.5e-15
-MIM_PERIMETER_F_PER_UM = 40e-18
 
 POINT_FIGURES = ("supply", "bias_ua", "gate_v", "reference_gm", "reference_gmb", "amplifier_gm", "amplifier_gds",
                  "load_gm", "load_gds", "triode_gds")
@@ -274,6 +273,11 @@ def operating_deck(sizes, corner, supplies):
     return "\n".join(lines) + "\n"
 
 
+def supply_key(supply):
+    # a supply as the runs print it, which keys their operating points
+    return float(f"{supply:.6g}")
+
+
 def mim_capacitance(side_um, cap_corner):
     return MIM_AREA_SCALE[cap_corner] * MIM_AREA_F_PER_UM2 * side_um ** 2 + MIM_PERIMETER_F_PER_UM * 4 * side_um
 
@@ -316,20 +320,10 @@ def simulate(sizes, corners, supplies, folder):
         where = Path(folder) / corner.name
         log = spice.run(operating_deck(sizes, corner, supplies[corner.name]), where, "bias")
         points = parse_points(log, corner, sizes, where / "bias.log")
-        if [point.supply for point in points] != [float(f"{supply:.6g}") for supply in supplies[corner.name]]:
+        if [point.supply for point in points] != [supply_key(supply) for supply in supplies[corner.name]]:
             raise BiasError(f"{where / 'bias.log'}: the run printed {len(points)} of "
                             f"{len(supplies[corner.name])} operating points")
         return {point.supply: point for point in points}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
         return dict(zip((corner.name for corner in corners), pool.map(run, corners)))
-
-
-def with_resistor(sizes, length_um):
-    return BiasSizes(sizes.mirror_ratio, sizes.unit_width_um, sizes.unit_length_um, sizes.resistor_width_um,
-                     length_um, sizes.resistor_segments, sizes.filter_pf)
-
-
-def with_filter(sizes, filter_pf):
-    return BiasSizes(sizes.mirror_ratio, sizes.unit_width_um, sizes.unit_length_um, sizes.resistor_width_um,
-                     sizes.resistor_length_um, sizes.resistor_segments, filter_pf)

@@ -1,4 +1,5 @@
 from begora.bias import Capacitor, Device, Resistor
+from begora.sizes import mim_f
 
 PORTS = ("VDDB", "VSS", "EN", "OUT", "CLK")
 NMOS = "sg13_hv_nmos"
@@ -24,8 +25,6 @@ NAND_LENGTH_UM = 1.0
 # doubling its gate capacitance
 OXIDE_F_PER_UM2 = 4.65e-15
 MILLER_FACTOR = 2.0
-MIM_AREA_F_PER_UM2 = 1.5e-15
-MIM_PERIMETER_F_PER_UM = 40e-18
 
 
 def devices():
@@ -60,5 +59,5 @@ def capacitors():
 def input_capacitance_f():
     # the load on OUT: CIN in series with the first inverter's gates
     gates = OXIDE_F_PER_UM2 * (FIRST_NMOS_WIDTH_UM + FIRST_PMOS_WIDTH_UM) * FIRST_LENGTH_UM * MILLER_FACTOR
-    coupling = MIM_AREA_F_PER_UM2 * INPUT_SIDE_UM ** 2 + MIM_PERIMETER_F_PER_UM * 4 * INPUT_SIDE_UM
+    coupling = mim_f(INPUT_SIDE_UM)
     return coupling * gates / (coupling + gates)

@@ -68,8 +68,6 @@ BIAS_FILTER_STEP_F = 0.1e-12
 BIAS_FILTER_TRIAL_F = 4.0e-12
 BIAS_GATE_TOLERANCE_V = 0.2e-3
 BIAS_SOLVE_STEPS = 12
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 
 # The step to which each kind of figure is written: four significant digits of its usual value, or three
 # where the sizes file has always given three, and at least ten times the most that the figure moved when
@@ -355,9 +353,9 @@ class Sizer:
         return [self.pushing_vdd * factor for factor in PUSHING_SUPPLIES]
 
     def bias_supplies(self, name):
-        supplies = {float(f"{supply:.6g}") for supply in self.pushing_supplies() + [self.by_name[name].vdd]}
+        supplies = {bias.supply_key(supply) for supply in self.pushing_supplies() + [self.by_name[name].vdd]}
         if name in self.low_corners:
-            supplies.add(float(f"{self.low_vdd:.6g}"))
+            supplies.add(bias.supply_key(self.low_vdd))
         return sorted(supplies)
 
     def bias_point(self, design, name, supply):
@@ -367,7 +365,7 @@ class Sizer:
             supplies = {corner.name: self.bias_supplies(corner.name) for corner in self.corners}
             points = bias.simulate(design.bias, self.corners, supplies, self.runs_folder / "bias")
             self.bias_points[design.bias] = points
-        found = points.get(name, {}).get(float(f"{supply:.6g}"))
+        found = points.get(name, {}).get(bias.supply_key(supply))
         if found is None:
             raise SizerError(f"the bias was not simulated at {name} and {supply:g} V")
         return found
@@ -383,12 +381,12 @@ class Sizer:
         folder = self.runs_folder / "bias_resistor"
 
         def gate(length):
-            trial = bias.with_resistor(sizes, length)
+            trial = replace(sizes, resistor_length_um=length)
             points = bias.simulate(trial, [nominal], {nominal.name: [nominal.vdd]}, folder)
-            return points[nominal.name][float(f"{nominal.vdd:.6g}")].gate_v
+            return points[nominal.name][bias.supply_key(nominal.vdd)].gate_v
 
         # weak inversion gives I = n UT ln K / R for the first guess
-        thermal = BOLTZMANN * (nominal.temp + 273.15) / CHARGE
+        thermal = gmid.BOLTZMANN_OVER_Q * (nominal.temp + 273.15)
         resistance = 1.4 * thermal * math.log(bias.PAIR_RATIO) / unit
         lengths = [bias.rppd_length(resistance, bias.RPPD_WIDTH_UM, bias.RPPD_SEGMENTS, 1e-3)]
         lengths.append(lengths[0] * 1.2)
@@ -409,12 +407,12 @@ class Sizer:
         # rounded down, so that the current is not less than the design current
         length = max(math.floor(lengths[-1] / BIAS_RESISTOR_STEP_UM + 1e-9) * BIAS_RESISTOR_STEP_UM,
                      bias.RPPD_LENGTH_MIN_UM)
-        sizes = bias.with_resistor(sizes, round(length, 6))
+        sizes = replace(sizes, resistor_length_um=round(length, 6))
 
         supplies = {corner.name: [corner.vdd] for corner in self.corners}
         points = bias.simulate(sizes, self.corners, supplies, self.runs_folder / "bias_filter")
-        found = [(points[corner.name][float(f"{corner.vdd:.6g}")], corner.cap) for corner in self.corners]
-        return bias.with_filter(sizes, round(filter_capacitance(found) * 1e12, 6))
+        found = [(points[corner.name][bias.supply_key(corner.vdd)], corner.cap) for corner in self.corners]
+        return replace(sizes, filter_pf=round(filter_capacitance(found) * 1e12, 6))
 
     def delivered(self, corner, design, supplies):
         # the current at which the stack and the source agree, for each supply

@@ -183,9 +183,9 @@ def top_sheet(source):
     sheet = Sheet(source)
     for index, net in enumerate(TOP_PORTS):
         sheet.port(-600, index * 40, net)
-    sheet.stage(0, 0, "xcore", ("VDD", "VSS", "OUT", "DRIVE", "PBIAS"), "xo_core")
-    sheet.stage(0, 300, "xbias", ("VDD", "VSS", "EN", "FAST", "PBIAS"), "xo_bias")
-    sheet.stage(0, 600, "xbuf", ("VDDB", "VSS", "EN", "OUT", "CLK"), "xo_buf")
+    sheet.stage(0, 0, "xcore", CORE_PORTS, "xo_core")
+    sheet.stage(0, 300, "xbias", bias.PORTS, "xo_bias")
+    sheet.stage(0, 600, "xbuf", buffer.PORTS, "xo_buf")
     return sheet.text()
 
 
