@@ -10,7 +10,7 @@ DESIGNS := xo39m25 xo24m
 SIZER := begora/sizer.py begora/stack.py begora/gmid.py begora/pierce.py begora/spice.py begora/limits.py \
 	begora/case.py begora/crystal.py begora/sizes.py begora/files.py begora/bias.py
 
-.PHONY: all tables sizes views layout signoff test update-sizes update-views doc-figures core-doc block-doc stack-bench cycle-cost \
+.PHONY: all tables sizes views layout signoff test update-sizes update-views doc-figures core-doc block-doc stack-bench cycle-cost floorplan \
 	gmid-accuracy resolution clean
 
 all: tables sizes signoff
@@ -44,6 +44,10 @@ $(BENCHES) &: $(SIZES) $(CASE) begora/benches.py begora/sizes.py begora/case.py 
 build/gds/xo_amp.gds: $(SIZES) begora/layout/__init__.py begora/layout/xo_amp.py begora/sizes.py begora/files.py $(VENV)/installed
 	$(HELD) $(PYTHON) -m begora layout $(SIZES) $@
 
+build/gds/xo_core.gds: $(SIZES) begora/layout/__init__.py begora/layout/xo_core.py begora/layout/xo_amp.py \
+		begora/sizes.py begora/files.py $(VENV)/installed
+	$(HELD) $(PYTHON) -m begora layout $(SIZES) $@ --cell xo_core
+
 build/gds/xo_bias.gds: $(SIZES) begora/layout/__init__.py begora/layout/xo_bias.py begora/bias.py begora/sizes.py \
 		begora/files.py $(VENV)/installed
 	$(HELD) $(PYTHON) -m begora layout $(SIZES) $@ --cell xo_bias
@@ -63,7 +67,7 @@ update-sizes: sizes
 
 views: $(VIEWS) $(NETLISTS) $(BENCHES)
 
-layout: build/gds/xo_amp.gds build/gds/xo_bias.gds
+layout: build/gds/xo_amp.gds build/gds/xo_core.gds build/gds/xo_bias.gds
 
 # the committed views and benches are the ones that signoff's rebuilt check compares
 update-views: views
@@ -77,6 +81,8 @@ test: tables sizes views layout
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run signoff/$(DESIGN).toml
 	$(PYTHON) -m begora check prediction signoff/$(DESIGN).toml
+	$(PYTHON) -m begora check prediction signoff/$(DESIGN).toml --row core_margin
+	$(PYTHON) -m begora check guard_ring build/gds/xo_amp.gds build/gds/xo_core.gds
 
 # the generated tables and plot of the reference manual
 doc-figures: tables
@@ -95,11 +101,17 @@ block-doc:
 stack-bench:
 	$(PYTHON) studies/stack_model/collect.py
 
+# the core's floorplan picture of the manual, drawn by KLayout from the GDS
+floorplan: build/gds/xo_core.gds
+	$(PYTHON) studies/floorplan/render.py build/gds/xo_core.gds doc/generated/xo_core_floorplan.png
+
+# the drawn core beside its schematic; the stand-in of two stages runs with --deck standin
 cycle-cost: views layout
 	$(SIGNOFF) run signoff/$(DESIGN).toml --only pex
 	mkdir -p build/cycle_cost
-	cp build/signoff/$(DESIGN)/netlists/xo_amp.spice build/cycle_cost/xo_amp.extracted.spice
-	python3 studies/cycle_cost/run.py --schematic build/netlist/xo_amp.spice --extracted build/cycle_cost/xo_amp.extracted.spice
+	cp build/signoff/$(DESIGN)/netlists/xo_core.spice build/cycle_cost/xo_core.extracted.spice
+	python3 studies/cycle_cost/run.py --deck core --schematic build/netlist/xo_amp.spice build/netlist/xo_core.spice \
+		--extracted build/cycle_cost/xo_core.extracted.spice
 
 gmid-accuracy: tables
 	$(PYTHON) studies/gmid_accuracy/run.py

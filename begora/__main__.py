@@ -80,9 +80,27 @@ def check(args):
     return 0 if passed else 1
 
 
+def guard_ring(args):
+    from begora.checks import guard_ring
+    if args.cell and len(args.gds) > 1:
+        raise SystemExit("begora check guard_ring: --cell names the cell of one GDS only")
+    failed = 0
+    for path in args.gds:
+        cell = args.cell or Path(path).stem
+        try:
+            ring = guard_ring.check(path, cell)
+        except guard_ring.GuardRingError as problem:
+            print(f"FAIL {problem}")
+            failed += 1
+            continue
+        print(f"pass {ring.cell}: a closed substrate-tie ring on {guard_ring.NET}, {ring.width_um:.2f} x "
+              f"{ring.height_um:.2f} um, round {ring.devices} active areas")
+    return 1 if failed else 0
+
+
 def layout(args):
-    from begora.layout import xo_amp, xo_bias
-    generator = {"xo_amp": xo_amp, "xo_bias": xo_bias}[args.cell]
+    from begora.layout import xo_amp, xo_bias, xo_core
+    generator = {"xo_amp": xo_amp, "xo_core": xo_core, "xo_bias": xo_bias}[args.cell]
     path = generator.write(args.sizes, args.gds)
     print(f"wrote {path}")
 
@@ -129,19 +147,24 @@ def main(argv=None):
     command.add_argument("--top", help="the top cell's name; the design's folder or the sizes file's name by default")
     command.set_defaults(run=benches)
 
-    command = commands.add_parser("check", help="compare the sizer's predictions with the last signoff run")
-    command.add_argument("name", choices=["prediction"])
+    command = commands.add_parser("check", help="the project's own checks of a signoff run or a layout")
+    checks = command.add_subparsers(dest="name", required=True)
+    command = checks.add_parser("prediction", help="compare the sizer's predictions with the last signoff run")
     command.add_argument("config", help="the signoff configuration, such as signoff/xo39m25.toml")
     command.add_argument("--row", default="gm_margin", help="the row whose figure the margin predictions meet")
     command.add_argument("--sizes", help="the sizes file; designs/NAME/sizes.toml by default")
     command.add_argument("--build", default="build/signoff", help="the folder of signoff's reports")
     command.set_defaults(run=check)
+    command = checks.add_parser("guard_ring", help="a closed substrate-tie ring on VSS round every device of a cell")
+    command.add_argument("gds", nargs="+")
+    command.add_argument("--cell", help="the cell to check; the GDS file's name by default")
+    command.set_defaults(run=guard_ring)
 
     command = commands.add_parser("layout", help="draw a cell from a sizes file")
     command.add_argument("sizes")
     command.add_argument("gds")
-    command.add_argument("--cell", choices=["xo_amp", "xo_bias"], default="xo_amp",
-                         help="the amplifier stage or the bias generator")
+    command.add_argument("--cell", choices=["xo_amp", "xo_core", "xo_bias"], default="xo_amp",
+                         help="the amplifier stage, the oscillator core or the bias generator")
     command.set_defaults(run=layout)
 
     args = parser.parse_args(argv)

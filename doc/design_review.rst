@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first table holds the fourteen findings of the design review of the plan, and the second the four findings of the review of the revised plan. The last table holds defects that were found by running the tool. Each row gives the case that failed, how much it mattered, the fix that the project adopted in the architecture and the locked specification, and the test or run that covers it now. Where a finding is not covered yet, the row names the part of the architecture's order of work that will cover it.
+The first table holds the fourteen findings of the design review of the plan, and the second the four findings of the review of the revised plan. A further table holds defects that were found by running the tool, and the last one the state of the planted faults. Each row gives the case that failed, how much it mattered, the fix that the project adopted in the architecture and the locked specification, and the test or run that covers it now. Where a finding is not covered yet, the row names the part of the architecture's order of work that will cover it.
 
 Findings
 --------
@@ -24,7 +24,7 @@ Findings
      - At ss, -30 °C and 2.97 V a two-stage stack of 1 µm devices leaves only 40 to 110 mV for the current source. The source falls into triode at the lowest supply, and the stack loses current and gm there.
      - fails ``gm_margin`` and ``pushing``
      - N = 2 at every corner with L near the minimum, rppd for the bias resistor, and the headroom held by the sizer as a hard constraint with at least 0.25 V for the source at the largest bias current. Signoff can neither compare nor extract an isolbox, so the upper NMOS body stays on the substrate and each PMOS well takes 0.3 to 0.4 V of forward bias instead.
-     - Partly covered by the stack bench on the drawn and extracted stage ``xo_amp`` (``benches/xo_amp_stack.sp``, rows ``stack_budget``, ``well_current_bottom`` and ``well_current_upper`` of ``signoff/xo39m25.toml``) in the run ``signoff run signoff/xo39m25.toml``, and by the sizer's headroom rule. The bench measures two stacked stages at 30 and 40 µA at the seven locked corners, with each PMOS well on its own TOP and 0.3 V and 0.4 V below it. The sizer holds at least 0.25 V and the source's knee for the source at every corner's own supply, and ``tests/test_sizer.py`` holds the check just past 0.25 V at 2.97 V. The margin bench on the schematic of xo_core measures the source's VDS at every corner (row ``core_source_vds``), 0.312 V at ss_cold at the least, and a margin of 4.29 there (see Oscillator core xo_core). Not covered yet for pushing, which comes with the pushing bench, and for the drawn core.
+     - Partly covered by the stack bench on the drawn and extracted stage ``xo_amp`` (``benches/xo_amp_stack.sp``, rows ``stack_budget``, ``well_current_bottom`` and ``well_current_upper`` of ``signoff/xo39m25.toml``) in the run ``signoff run signoff/xo39m25.toml``, and by the sizer's headroom rule. The bench measures two stacked stages at 30 and 40 µA at the seven locked corners, with each PMOS well on its own TOP and 0.3 V and 0.4 V below it. The sizer holds at least 0.25 V and the source's knee for the source at every corner's own supply, and ``tests/test_sizer.py`` holds the check just past 0.25 V at 2.97 V. The margin bench on the extracted layout of xo_core measures the source's VDS at every corner (row ``core_source_vds``), 0.311 V at ss_cold at the least, and a margin of 4.24 there (see Oscillator core xo_core). Not covered yet for pushing, which comes with the pushing bench.
    * - 3
      - A one-stage core needs about 60 µA for a margin of 3 at ss and 80 °C, and about 105 µA at ff_hot, before the bias current is counted.
      - fails ``core_current``
@@ -69,7 +69,7 @@ Findings
      - A falling trip anywhere in its window of 2.82 to 3.12 V may hold EN high down to 2.82 V, below every oscillator corner.
      - gap between the two blocks
      - The locked row ``gm_margin_low`` asks for a margin of at least 1.5 at 2.82 V at ss_cold, ss_hot and sf_cold, and the sizer centres the trip in its window.
-     - Partly covered by the sizer, which predicts the margin at 2.82 V at ss_cold, ss_hot and sf_cold with the current that the source then gives and holds it at 1.5. The margin bench on the schematic of xo_core measures 4.27, 3.25 and 4.31 at 2.82 V at those corners (row ``core_margin_low``). Not covered yet for the top cell, whose stack current comes from the bias generator, and for the system bench.
+     - Partly covered by the sizer, which predicts the margin at 2.82 V at ss_cold, ss_hot and sf_cold with the current that the source then gives and holds it at 1.5. The margin bench on the extracted layout of xo_core measures 4.23, 3.22 and 4.27 at 2.82 V at those corners (row ``core_margin_low``). Not covered yet for the top cell, whose stack current comes from the bias generator, and for the system bench.
    * - 12
      - The gm/ID tables swept VSB from 0 to 1.5 V and VDS near mid-range only. Forward body bias, a substrate body above 1.5 V and a current source at 70 to 400 mV all lay outside them, and a clamped lookup read the edge without warning.
      - misranks the design options
@@ -84,7 +84,7 @@ Findings
      - Halving the width of one stacked device moves the margin by only 1.7 to 1.9 %, because the source fixes the stack current. The ``gm_margin`` row then fails only if the worst margin lies within 2 % of 3.
      - the required fault is likely missed
      - The sizer predicts the patched margin at every corner, and the device whose halving costs most is the one patched. A fault that is not caught is listed as a miss with those figures. The margin target is never lowered.
-     - Partly covered by the sizer, which writes the margin with each stacked device halved in turn into the [halved] tables of designs/xo39m25/sizes.toml and names the costliest. Halving the bottom stage's NMOS costs 0.6 % at ss_hot, from 3.003 to 2.985 predicted, and ``tests/test_sizer.py`` holds the model's loss of that device's gm against an ngspice .op within a fifth. The margin bench reads 3.25 at ss_hot on the schematic, so the fault is expected to be missed. Not covered yet for the fault run, which comes with the faults on the whole core.
+     - Partly covered by the sizer, which writes the margin with each stacked device halved in turn into the [halved] tables of designs/xo39m25/sizes.toml and names the costliest. Halving the bottom stage's NMOS costs 0.6 % at ss_hot, from 3.003 to 2.985 predicted, and ``tests/test_sizer.py`` holds the model's loss of that device's gm against an ngspice .op within a fifth. The margin bench reads 3.22 at ss_hot on the extracted core, so the fault is expected to be missed. Not covered yet for the fault run, which comes with the layout of the whole block. The two faults of the core's layout, open_gate_bias and broken_guard_ring, are planted and caught (see Planted faults below).
 
 Cases from the second review
 ----------------------------
@@ -165,3 +165,35 @@ These defects were found by running the tool, after the reviews. Each row names 
      - blocks every one-stage design
      - The sizes file of a single stage holds no high-pass ratio and gives CCG and CCD as zero. The views and the margin bench of one stage are written without them.
      - Covered by ``tests/test_one_stage.py``, which sizes tests/cases/sizer/xtal_39m25_rm50.toml to one stage, writes and netlists its schematics and bench, runs the bench at tt within 25 % of the prediction, and stops on tests/cases/sizer/xtal_39m25_rm60.toml, just past what one stage serves within ``core_current``.
+
+Planted faults
+--------------
+
+The architecture plants six faults, each a patch that signoff's faults check applies to a copy of the project. The table gives the state of each in the signoff run of the development session of 2026-12-24 that first judged the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - sum_for_product
+     - C1 + C2 in place of C1·C2 in the critical-gm equation of begora/pierce.py
+     - the tool's own test against the hand calculation, which fails
+   * - no_bias_startup
+     - the start-up branch of xo_bias removed, from its schematic and layout
+     - ``spec:enable_settle``, 199 µs at every corner
+   * - open_gate_bias
+     - the wire from the upper stage's IN, where its feedback resistor meets its gates, to its coupling capacitors CCG removed from the core's layout. The stage cell is placed, not redrawn, so this is the core's part of the net.
+     - ``lvs``, which finds gate2 split into the stage's gates and resistor end and the top plates of CCG2
+   * - broken_guard_ring
+     - a gap of 1 µm in the core's ring
+     - the guard-ring check, which finds active area outside the largest closed ring, a stage's own
+   * - halved_input_width
+     - not planted yet, since it judges the whole block's gm_margin (finding 14)
+     - not run
+   * - divider_off_window
+     - not planted yet, since the brown-out monitor is not built
+     - not run
+

@@ -1,7 +1,32 @@
 Simulation cost of an oscillation cycle
 =======================================
 
-The transient benches are limited by counts of cycles, so their cost follows from the CPU time of one simulated cycle. This page gives that time for a stand-in core built from the drawn amplifier stage xo_amp, once with the schematic netlist and once with the extracted netlist that signoff simulates.
+The transient benches are limited by counts of cycles, so their cost follows from the CPU time of one simulated cycle. This page gives that time for the drawn core xo_core in the crystal's loop, once with its schematic netlist and once with the extracted netlist that signoff simulates. An earlier measurement on a stand-in core of two xo_amp stages follows it.
+
+Drawn core
+----------
+
+The deck ``studies/cycle_cost/core.sp`` places xo_core between VDD at 3.3 V and VSS with the 39.25 MHz crystal's motional arm and C0 between OUT and DRIVE, and the board's 12 pF on OUT and 15 pF on DRIVE. PBIAS comes from a diode-connected PMOS of the source's own size fed with the design current of 32.73 µA, as in the core's margin bench. The schematic run includes build/netlist/xo_amp.spice and build/netlist/xo_core.spice. The extracted run includes the RC-extracted xo_core that signoff's pex check writes, in which both stages, the MIM units, the divider segments and the wiring are flat. Both run at tt with one ngspice thread. The maximum time step is a fortieth of the period, 637 ps, and it set the step throughout, with 40 time points per cycle and 3.0 iterations per point in both runs. The records, the kick into the motional arm and the reading of CPU time are those of the stand-in, given under Method below.
+
+=========  =============  ===============  =============  ===========================
+netlist    CPU per cycle  measured cycles  maximum step   OUT peak-to-peak at the end
+=========  =============  ===============  =============  ===========================
+schematic  10.8 ms        1,000            period / 40    0.588 V
+extracted  85.3 ms        1,000            period / 40    0.597 V
+=========  =============  ===============  =============  ===========================
+
+The extracted core takes 7.9 times as long per cycle as its schematic. Its netlist holds 662 resistors and 368 capacitors of wiring beside 71 devices, each finger of a transistor counted as a device. At this cost 1,000 cycles at each of the seven corners take 10.0 CPU-minutes for the core alone, before the output buffer and the bias generator of the whole block are added. The swing and noise benches of the whole block set their counts of cycles from this figure.
+
+The figures come from one run of ``make cycle-cost`` on 2026-12-24 in a development session on an 8-core machine (AMD EPYC, virtual), with the two netlists run one after the other and no other simulation running. The target runs these commands.
+
+.. code-block:: sh
+
+   signoff run signoff/xo39m25.toml --only pex
+   python3 studies/cycle_cost/run.py --deck core \
+       --schematic build/netlist/xo_amp.spice build/netlist/xo_core.spice \
+       --extracted build/cycle_cost/xo_core.extracted.spice
+
+The extracted netlist is the copy of ``build/signoff/xo39m25/netlists/xo_core.spice`` that the target makes straight after the pex run.
 
 Stand-in core
 -------------
@@ -11,14 +36,14 @@ The stand-in is a two-stage Pierce core made of two copies of xo_amp. The lower 
 The deck is ``studies/cycle_cost/standin.sp`` and its runner is ``studies/cycle_cost/run.py``.
 
 Method
-------
+~~~~~~
 
 Both netlists run at tt (mos_tt, res_typ, cap_typ, 27 °C) in ngspice-45 with its default solver and one thread. The operating point is solved with 1.2 mA forced through Lm by a current source across it, which steps to zero in the first 10 ps. The arm thus starts at the peak of its current with Cm empty, close to the steady amplitude, so the oscillation runs from the first cycle. The maximum time step is one hundredth of the period, 254.8 ps, and it set the step throughout, with about 100 time points per cycle and 3 iterations per point.
 
 Each run simulates a record of 100 cycles and then, on the reloaded circuit, a record of 1,100 cycles. The cost per cycle is the difference of their CPU times divided by 1,000, so set-up, operating point and warm-up cancel. The CPU time is the user and system time of the ngspice process, read from ``/proc`` by the control block before and after each record, because ``rusage`` in this ngspice build reports elapsed time.
 
 Results
--------
+~~~~~~~
 
 =========  =============  ===============  =============  ===========================
 netlist    CPU per cycle  measured cycles  maximum step   OUT peak-to-peak at the end
@@ -36,14 +61,14 @@ CPU time on this machine varies from run to run. Three more runs of the 80-finge
 At the measured extracted cost, the swing bench's 4,000 cycles at each of the seven corners take 1.95 CPU-hours and the noise bench's 20,000 cycles at tt take 1.39 CPU-hours. Together they exceed the whole CI budget of the architecture, 60 minutes on two cores, so the cycle counts or the netlist that those benches simulate must be settled when the benches are built.
 
 Run
----
+~~~
 
-The figures in the table come from one run of ``make cycle-cost`` on 2026-12-24 in a development session on an 8-core machine (AMD EPYC, virtual), with one ngspice thread per netlist and the two netlists run one after the other. The target runs these commands.
+The figures in the table come from one run of the runner on 2026-12-24, before the core was drawn, in a development session on an 8-core machine (AMD EPYC, virtual), with one ngspice thread per netlist and the two netlists run one after the other. The stand-in runs with these commands, its maximum step a hundredth of the period as its deck sets it.
 
 .. code-block:: sh
 
    signoff run signoff/xo39m25.toml --only pex
-   python3 studies/cycle_cost/run.py --schematic build/netlist/xo_amp.spice \
+   python3 studies/cycle_cost/run.py --deck standin --schematic build/netlist/xo_amp.spice \
        --extracted build/cycle_cost/xo_amp.extracted.spice
 
-The extracted netlist is the copy of ``build/signoff/xo39m25/netlists/xo_amp.spice`` that the target makes straight after the pex run, which reported 212.1 fF and 123 resistors of wiring.
+The extracted netlist was a copy of ``build/signoff/xo39m25/netlists/xo_amp.spice`` made straight after the pex run, which reported 212.1 fF and 123 resistors of wiring.

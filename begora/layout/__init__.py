@@ -17,6 +17,7 @@ LAYERS = {
     "Via1": (19, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
     "NWell": (31, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
@@ -34,6 +35,9 @@ VIA_SPACE = 0.22
 CONT_SIZE = 0.16
 CONT_SPACE = 0.18
 RING_METAL_INSET = 0.14
+STRIP = 0.3
+BAR_GAP = 0.3
+BAR = 0.4
 
 
 class KitError(RuntimeError):
@@ -61,6 +65,62 @@ def um(value):
     return int(round(value * 1000))
 
 
+def shapes(cell, layout, layer):
+    index = layout.find_layer(*layer)
+    boxes = []
+    if index is None:
+        return boxes
+    for shape in cell.begin_shapes_rec(index).each():
+        if shape.shape().is_box() or shape.shape().is_polygon():
+            boxes.append(shape.shape().bbox().transformed(shape.trans()))
+    return sorted(boxes, key=lambda box: (box.left, box.bottom))
+
+
+def mos(canvas, name, x, y, finger, fingers, length):
+    cell = canvas.pcell(name, x, y, w=f"{finger * fingers:.4f}u", ng=fingers, l=f"{length:.4f}u")
+    dbu = canvas.layout.dbu
+    contacts = shapes(cell, canvas.layout, (6, 0))
+    gates = [box for box in shapes(cell, canvas.layout, (5, 0)) if box.height() * dbu > finger]
+    if len(gates) != fingers:
+        raise KitError(f"{name}: expected {fingers} gate fingers in the PCell, found {len(gates)}")
+
+    # diffusion strips from the contact columns, which the PCell sets 0.07 um inside each strip
+    columns = sorted({box.left for box in contacts})
+    lefts = []
+    for left in columns:
+        if not lefts or left - lefts[-1] > um(0.3):
+            lefts.append(left)
+    if len(lefts) != fingers + 1:
+        raise KitError(f"{name}: expected {fingers + 1} diffusion strips, found {len(lefts)}")
+    diffusion = [left * dbu - 0.07 + x for left in lefts]
+    gate_x = [(box.left * dbu + x, box.right * dbu + x) for box in gates]
+    return diffusion, gate_x
+
+
+def strips(canvas, lefts, y0, height):
+    for left in lefts:
+        canvas.rect("Metal1", left, y0, left + STRIP, y0 + height)
+
+
+def bus(canvas, lefts, y0, y1, x0, x1):
+    canvas.rect("Metal2", x0, y0, x1, y1)
+    for left in lefts:
+        canvas.cuts("Via1", left + (STRIP - VIA_SIZE) / 2, y0 + 0.05, left + (STRIP + VIA_SIZE) / 2, y1 - 0.05,
+                    VIA_SIZE, VIA_SPACE)
+
+
+def gate_bar(canvas, gates, edge, direction):
+    near = edge + direction * BAR_GAP
+    far = near + direction * BAR
+    for left, right in gates:
+        canvas.rect("GatPoly", left, edge, right, far)
+        centre = (left + right) / 2
+        canvas.cuts("Cont", centre - CONT_SIZE / 2, min(near, far), centre + CONT_SIZE / 2, max(near, far),
+                    CONT_SIZE, CONT_SPACE)
+    canvas.rect("GatPoly", gates[0][0], near, gates[-1][1], far)
+    return min(near, far), max(near, far)
+
+
 class Canvas:
     def __init__(self, name):
         load_kit()
@@ -69,6 +129,8 @@ class Canvas:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+        # the boxes, by net, where a cell that places this one may drop vias on it: (layer, x0, y0, x1, y1)
+        self.reach = {}
 
     def pcell(self, name, x, y, rotation=0, **parameters):
         text = {key: str(value) for key, value in parameters.items()}

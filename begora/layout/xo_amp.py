@@ -1,4 +1,4 @@
-from begora.layout import CONT_SIZE, CONT_SPACE, RING_METAL_INSET, VIA_SIZE, VIA_SPACE, Canvas, KitError, um
+from begora.layout import RING_METAL_INSET, STRIP, VIA_SIZE, Canvas, KitError, bus, gate_bar, mos, strips
 from begora.sizes import load_stage
 
 RING = 0.78
@@ -6,9 +6,6 @@ RING_GAP = 3.0
 CHANNEL = 4.0
 BUS_MARGIN = 0.3
 BUS_HEIGHT = 1.2
-STRIP = 0.3
-BAR_GAP = 0.3
-BAR = 0.4
 RES_PITCH = 2.0
 RES_GAP = 6.0
 TAP = 1.0
@@ -17,62 +14,7 @@ TAP_GAP = 1.0
 TAP_CLEAR = 2.2
 WELL_EDGE = 0.5
 OXIDE_MARGIN = 1.0
-
-
-def _shapes(cell, layout, layer):
-    index = layout.find_layer(*layer)
-    boxes = []
-    if index is None:
-        return boxes
-    for shape in cell.begin_shapes_rec(index).each():
-        if shape.shape().is_box() or shape.shape().is_polygon():
-            boxes.append(shape.shape().bbox().transformed(shape.trans()))
-    return sorted(boxes, key=lambda box: (box.left, box.bottom))
-
-
-def _mos(canvas, name, x, y, finger, fingers, length):
-    cell = canvas.pcell(name, x, y, w=f"{finger * fingers:.4f}u", ng=fingers, l=f"{length:.4f}u")
-    dbu = canvas.layout.dbu
-    contacts = _shapes(cell, canvas.layout, (6, 0))
-    gates = [box for box in _shapes(cell, canvas.layout, (5, 0)) if box.height() * dbu > finger]
-    if len(gates) != fingers:
-        raise KitError(f"{name}: expected {fingers} gate fingers in the PCell, found {len(gates)}")
-
-    # diffusion strips from the contact columns, which the PCell sets 0.07 um inside each strip
-    columns = sorted({box.left for box in contacts})
-    lefts = []
-    for left in columns:
-        if not lefts or left - lefts[-1] > um(0.3):
-            lefts.append(left)
-    if len(lefts) != fingers + 1:
-        raise KitError(f"{name}: expected {fingers + 1} diffusion strips, found {len(lefts)}")
-    diffusion = [left * dbu - 0.07 + x for left in lefts]
-    gate_x = [(box.left * dbu + x, box.right * dbu + x) for box in gates]
-    return diffusion, gate_x
-
-
-def _strips(canvas, lefts, y0, height):
-    for left in lefts:
-        canvas.rect("Metal1", left, y0, left + STRIP, y0 + height)
-
-
-def _bus(canvas, lefts, y0, y1, x0, x1):
-    canvas.rect("Metal2", x0, y0, x1, y1)
-    for left in lefts:
-        canvas.cuts("Via1", left + (STRIP - VIA_SIZE) / 2, y0 + 0.05, left + (STRIP + VIA_SIZE) / 2, y1 - 0.05,
-                    VIA_SIZE, VIA_SPACE)
-
-
-def _gate_bar(canvas, gates, edge, direction):
-    near = edge + direction * BAR_GAP
-    far = near + direction * BAR
-    for left, right in gates:
-        canvas.rect("GatPoly", left, edge, right, far)
-        centre = (left + right) / 2
-        canvas.cuts("Cont", centre - CONT_SIZE / 2, min(near, far), centre + CONT_SIZE / 2, max(near, far),
-                    CONT_SIZE, CONT_SPACE)
-    canvas.rect("GatPoly", gates[0][0], near, gates[-1][1], far)
-    return min(near, far), max(near, far)
+REACH_CLEAR = 0.3
 
 
 def build(sizes):
@@ -88,19 +30,19 @@ def build(sizes):
     y_p = y_n + finger_n + CHANNEL
 
     # transistors
-    n_lefts, n_gates = _mos(canvas, "nmosHV", x_dev, y_n, finger_n, sizes.nmos_fingers, sizes.length_um)
-    p_lefts, p_gates = _mos(canvas, "pmosHV", x_dev, y_p, finger_p, sizes.pmos_fingers, sizes.length_um)
+    n_lefts, n_gates = mos(canvas, "nmosHV", x_dev, y_n, finger_n, sizes.nmos_fingers, sizes.length_um)
+    p_lefts, p_gates = mos(canvas, "pmosHV", x_dev, y_p, finger_p, sizes.pmos_fingers, sizes.length_um)
     right = max(n_lefts[-1], p_lefts[-1]) + STRIP
-    _strips(canvas, n_lefts, y_n, finger_n)
-    _strips(canvas, p_lefts, y_p, finger_p)
+    strips(canvas, n_lefts, y_n, finger_n)
+    strips(canvas, p_lefts, y_p, finger_p)
 
     # thick oxide over both rows and the gate bars
     canvas.rect("ThickGateOx", x_dev - OXIDE_MARGIN, y_n - OXIDE_MARGIN, right + OXIDE_MARGIN,
                 y_p + finger_p + OXIDE_MARGIN)
 
     # gates joined in the channel
-    n_bar = _gate_bar(canvas, n_gates, y_n + finger_n + 0.18, +1)
-    p_bar = _gate_bar(canvas, p_gates, y_p - 0.18, -1)
+    n_bar = gate_bar(canvas, n_gates, y_n + finger_n + 0.18, +1)
+    p_bar = gate_bar(canvas, p_gates, y_p - 0.18, -1)
     gate_y0 = n_bar[0] + 0.05
     gate_y1 = p_bar[1] - 0.05
     canvas.rect("Metal1", x_dev, gate_y0, right, gate_y1)
@@ -110,10 +52,10 @@ def build(sizes):
     n_out = (y_n + finger_n - BUS_MARGIN - BUS_HEIGHT, y_n + finger_n - BUS_MARGIN)
     p_out = (y_p + BUS_MARGIN, y_p + BUS_MARGIN + BUS_HEIGHT)
     top = (y_p + finger_p - BUS_MARGIN - BUS_HEIGHT, y_p + finger_p - BUS_MARGIN)
-    _bus(canvas, n_lefts[0::2], *bot, x_dev, right)
-    _bus(canvas, n_lefts[1::2], *n_out, x_dev, right)
-    _bus(canvas, p_lefts[1::2], *p_out, x_dev, right)
-    _bus(canvas, p_lefts[0::2], *top, x_dev, right)
+    bus(canvas, n_lefts[0::2], *bot, x_dev, right)
+    bus(canvas, n_lefts[1::2], *n_out, x_dev, right)
+    bus(canvas, p_lefts[1::2], *p_out, x_dev, right)
+    bus(canvas, p_lefts[0::2], *top, x_dev, right)
     canvas.rect("Metal2", x_dev, n_out[0], right, p_out[1])
 
     # feedback resistor chain, both ends at the bottom
@@ -171,6 +113,18 @@ def build(sizes):
     canvas.pin("Metal1", "NWELL", x_dev, tap_y + 0.16, x_dev + 2.0, tap_y + TAP - 0.16)
     inset = RING_METAL_INSET
     canvas.pin("Metal1", "VSS", inset, inset, RING - inset, RING - inset + 2.0)
+
+    # Each box is clear of the stage's other metal on its layer. IN is the gate's metal right of the devices,
+    # above the drain's M2, and OUT the drain's M2 down to the chain. NWELL_SIDE is the well strip right of
+    # the PMOS, which joins the top one.
+    canvas.reach = {
+        "IN": ("Metal1", right + REACH_CLEAR, max(gate_y0, out_y0 + 1.0 + REACH_CLEAR), x_in + 0.5, gate_y1),
+        "OUT": ("Metal2", last[0] - 0.05, pad_low[0], last[1] + 0.05, out_y0 + 1.0),
+        "TOP": ("Metal2", x_dev, top[0], right, top[1]),
+        "BOT": ("Metal2", x_dev, bot[0], right, bot[1]),
+        "NWELL": ("Metal1", tap_left + 0.08, tap_y + 0.16, tap_right + TAP - 0.08, tap_y + TAP - 0.16),
+        "NWELL_SIDE": ("Metal1", tap_right + 0.08, y_p + 0.16, tap_right + TAP - 0.08, tap_y + TAP - 0.16),
+    }
     return canvas
 
 

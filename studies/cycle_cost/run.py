@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-DECK = Path(__file__).with_name("standin.sp")
+DECKS = {name: Path(__file__).with_name(f"{name}.sp") for name in ("standin", "core")}
 RUNS = ROOT / "build" / "cycle_cost"
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|failed!|no such variable"
@@ -47,33 +47,36 @@ def cost_ms(short_start, short_end, long_start, long_end, cycles, path):
     return cost
 
 
-def run(name, netlist, kit):
-    folder = RUNS / name
+def run(name, deck, netlists, kit):
+    folder = RUNS / deck / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
 
-    stage = folder / "xo_amp.spice"
-    shutil.copyfile(netlist, stage)
-    (folder / "standin.sp").write_text(DECK.read_text().replace("STAGE_NETLIST", str(stage)))
+    includes = []
+    for netlist in netlists:
+        copy = folder / netlist.name
+        shutil.copyfile(netlist, copy)
+        includes.append(f'.include "{copy}"')
+    (folder / "run.sp").write_text(DECKS[deck].read_text().replace("NETLISTS", "\n".join(includes)))
     init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
 
     # The shell hands its pid to ngspice by exec, so the deck can read its own CPU time.
     # Line buffering keeps ngspice from flushing half a line just before a mark is written.
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    command = "export NGSPICE_PID=$$; exec stdbuf -oL ngspice -b standin.sp"
+    command = "export NGSPICE_PID=$$; exec stdbuf -oL ngspice -b run.sp"
     done = subprocess.run(["sh", "-c", command], cwd=folder, env=env, capture_output=True, text=True,
                           errors="replace", stdin=subprocess.DEVNULL)
-    log_path = folder / "standin.log"
+    log_path = folder / "run.log"
     log_path.write_text(done.stdout)
-    (folder / "standin.err").write_text(done.stderr)
+    (folder / "run.err").write_text(done.stderr)
     log = done.stdout
     if done.returncode != 0:
-        fail(f"ngspice exited with code {done.returncode} on {netlist}; see {log_path}")
+        fail(f"ngspice exited with code {done.returncode} on {name}; see {log_path}")
     errors = [line.strip() for line in (log + done.stderr).splitlines() if ERROR.search(line)]
     if errors:
-        fail(f"ngspice reported {errors[0]!r} on {netlist}; see {log_path}")
+        fail(f"ngspice reported {errors[0]!r} on {name}; see {log_path}")
 
     short_start, short_end, long_start, long_end = cpu_seconds(log, log_path)
     cycles = figure(log, "cycles", log_path)
@@ -82,12 +85,15 @@ def run(name, netlist, kit):
     cost = cost_ms(short_start, short_end, long_start, long_end, cycles, log_path)
     print(f"{name}: {cost:.1f} ms CPU per cycle over {cycles:.0f} cycles, max step T/{steps:.0f}, "
           f"OUT {swing:.3f} V peak-to-peak")
+    return cost
 
 
 def main():
-    parser = argparse.ArgumentParser(description="CPU cost of one oscillation cycle of the stand-in core")
-    parser.add_argument("--schematic", required=True, type=Path)
-    parser.add_argument("--extracted", required=True, type=Path)
+    parser = argparse.ArgumentParser(description="CPU cost of one oscillation cycle of a core in the crystal's loop")
+    parser.add_argument("--deck", choices=sorted(DECKS), default="standin",
+                        help="the stand-in of two stages, or the drawn core xo_core")
+    parser.add_argument("--schematic", required=True, nargs="+", type=Path)
+    parser.add_argument("--extracted", required=True, nargs="+", type=Path)
     args = parser.parse_args()
 
     if not shutil.which("ngspice"):
@@ -95,12 +101,13 @@ def main():
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     if not (kit / "libs.tech" / "ngspice" / ".spiceinit").is_file():
         fail(f"no ngspice start-up file in {kit}; set PDK_ROOT to the kit's folder")
-    for netlist in (args.schematic, args.extracted):
+    for netlist in args.schematic + args.extracted:
         if not netlist.is_file():
             fail(f"no netlist at {netlist}")
 
-    run("schematic", args.schematic.resolve(), kit)
-    run("extracted", args.extracted.resolve(), kit)
+    schematic = run("schematic", args.deck, [path.resolve() for path in args.schematic], kit)
+    extracted = run("extracted", args.deck, [path.resolve() for path in args.extracted], kit)
+    print(f"extracted over schematic: {extracted / schematic:.2f}")
 
 
 if __name__ == "__main__":

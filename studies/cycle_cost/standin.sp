@@ -5,7 +5,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .temp 27
-.include "STAGE_NETLIST"
+NETLISTS
 
 * 1.2 mA is close to the steady motional current of the schematic core, which grew by less than 2 % in 3,000 cycles from there
 .param vdd=3.3 imotion=1.2m
