@@ -74,7 +74,16 @@ def test_gap_of_one_grid_step_fails(tmp_path):
 def test_device_outside_ring_fails(tmp_path):
     drawing = closed()
     drawing.device(25, 5, 28, 8)
-    with pytest.raises(GuardRingError, match="outside the largest closed ring \\(20.00 x 20.00 um\\), 1 shapes, first near \\(26.500, 6.500\\)"):
+    message = "outside the largest closed ring \\(20.00 x 20.00 um\\), 1 shapes"
+    with pytest.raises(GuardRingError, match=message):
+        guard_ring.check(drawing.write(tmp_path / "cell.gds"), "cell")
+
+
+def test_first_of_several_outside_devices_is_named(tmp_path):
+    drawing = closed()
+    drawing.device(40, 5, 43, 8)
+    drawing.device(25, 5, 28, 8)
+    with pytest.raises(GuardRingError, match="2 shapes, the first with its lower left corner at \\(25.000, 5.000\\)"):
         guard_ring.check(drawing.write(tmp_path / "cell.gds"), "cell")
 
 

@@ -120,11 +120,12 @@ def check(gds_path, cell_name):
         raise GuardRingError(f"{cell_name}: the ring surrounds no device")
     outside = devices - inside
     if not outside.is_empty():
-        box = outside.bbox()
+        shapes = sorted((polygon.bbox() for polygon in outside.merged().each()), key=lambda box: (box.left, box.bottom))
         size = ring.bbox()
         raise GuardRingError(f"{cell_name}: active area outside the largest closed ring "
                              f"({size.width() * layout.dbu:.2f} x {size.height() * layout.dbu:.2f} um), "
-                             f"{outside.count()} shapes, first near {_where(layout, box.center())}")
+                             f"{len(shapes)} shapes, the first with its lower left corner at "
+                             f"{_where(layout, shapes[0].p1)}")
 
     contact = next((db.Region(ring) & contacted).each()).bbox().center()
     names = _ring_net(layout, cell, labels, contact)
