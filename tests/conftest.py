@@ -1,11 +1,39 @@
+import re
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "designs" / "xo39m25" / "sizes.toml"
 CASES = ROOT / "tests" / "cases"
 FIRST_STAGE = CASES / "sizes" / "first_stage.toml"
+METAL_NUMBERS = {8, 10, 30, 50, 67, 126}
+PIN_DATATYPE = 2
+
+
+def edited_sizes(tmp_path, section, key, value):
+    # the design's sizes file with one key of one section set to a new text
+    head, rest = SIZES.read_text().split(f"[{section}]\n", 1)
+    rest = re.sub(rf"^{key} = .*$", f"{key} = {value}", rest, count=1, flags=re.M)
+    path = tmp_path / "sizes.toml"
+    path.write_text(f"{head}[{section}]\n{rest}")
+    return path
+
+
+def top_labels(gds_path):
+    # the top cell's name and the texts on its metal pin layers, with the layer number of each
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    top = layout.top_cell()
+    labels = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.layer in METAL_NUMBERS and info.datatype == PIN_DATATYPE:
+            for shape in top.shapes(index).each():
+                if shape.is_text():
+                    labels[shape.text_string] = info.layer
+    return top.name, labels
 
 
 @pytest.fixture

@@ -1,12 +1,10 @@
-import klayout.db as db
 import pytest
 
 from begora.layout import KitError, xo_amp
 from begora.sizes import SizesError, load_stage
-from conftest import SIZES
+from conftest import SIZES, top_labels
 
 PORTS = {"IN", "OUT", "TOP", "BOT", "NWELL", "VSS"}
-PIN_LAYERS = {(8, 2), (10, 2)}
 
 
 @pytest.fixture(scope="module")
@@ -23,19 +21,10 @@ def test_rerun_gives_same_bytes(drawn):
 
 
 def test_ports_labelled_on_metal_in_top_cell(drawn):
-    layout = db.Layout()
-    layout.read(str(drawn[0]))
-    top = layout.top_cell()
-    assert top.name == "xo_amp"
-    labels = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if (info.layer, info.datatype) not in PIN_LAYERS:
-            continue
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                labels[shape.text_string] = (info.layer, info.datatype)
+    name, labels = top_labels(drawn[0])
+    assert name == "xo_amp"
     assert set(labels) == PORTS
+    assert set(labels.values()) <= {8, 10}
 
 
 def test_finger_too_short_for_two_buses(edit_sizes):

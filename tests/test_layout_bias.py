@@ -1,14 +1,12 @@
 import re
 
-import klayout.db as db
 import pytest
 
 from begora.bias import PORTS, capacitors, load_bias
 from begora.layout import xo_bias
 from begora.sizes import SizesError
-from conftest import SIZES
+from conftest import SIZES, edited_sizes, top_labels
 
-PIN_LAYERS = {(8, 2), (10, 2), (50, 2)}
 
 
 @pytest.fixture(scope="module")
@@ -19,40 +17,19 @@ def drawn(tmp_path_factory):
     return first, second
 
 
-@pytest.fixture
-def bias_text():
-    return SIZES.read_text()
-
-
-def _edited(tmp_path, text, key, value):
-    head, bias = text.split("[bias]\n", 1)
-    bias = re.sub(rf"^{key} = .*$", f"{key} = {value}", bias, count=1, flags=re.M)
-    path = tmp_path / "sizes.toml"
-    path.write_text(f"{head}[bias]\n{bias}")
-    return path
-
-
 def test_rerun_gives_same_bytes(drawn):
     first, second = drawn
     assert first.read_bytes() == second.read_bytes()
 
 
 def test_ports_labelled_on_metal_in_top_cell(drawn):
-    layout = db.Layout()
-    layout.read(str(drawn[0]))
-    top = layout.top_cell()
-    assert top.name == "xo_bias"
-    labels = set()
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if (info.layer, info.datatype) not in PIN_LAYERS:
-            continue
-        labels |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
-    assert labels == set(PORTS)
+    name, labels = top_labels(drawn[0])
+    assert name == "xo_bias"
+    assert set(labels) == set(PORTS)
 
 
-def test_resistors_and_capacitor_follow_the_sizes(tmp_path, bias_text):
-    sizes = load_bias(_edited(tmp_path, bias_text, "resistor_length_um", 31.5))
+def test_resistors_and_capacitor_follow_the_sizes(tmp_path):
+    sizes = load_bias(edited_sizes(tmp_path, "bias", "resistor_length_um", 31.5))
     canvas = xo_bias.build(sizes)
     drawn = {}
     for instance in canvas.top.each_inst():
@@ -70,16 +47,16 @@ def test_resistors_and_capacitor_follow_the_sizes(tmp_path, bias_text):
     ("unit_width_um", "20.0\nunit_depth_um = 3.0", r"\[bias\] unit_depth_um is not a size of the bias"),
     ("mirror_ratio", "= 16", "not readable as TOML"),
 ])
-def test_garbled_bias_stops_the_generator(tmp_path, bias_text, key, value, message):
-    path = _edited(tmp_path, bias_text, key, value)
+def test_garbled_bias_stops_the_generator(tmp_path, key, value, message):
+    path = edited_sizes(tmp_path, "bias", key, value)
     with pytest.raises(SizesError, match=message):
         xo_bias.write(path, tmp_path / "xo_bias.gds")
     assert not (tmp_path / "xo_bias.gds").exists()
 
 
-def test_missing_bias_stops_the_generator(tmp_path, bias_text):
+def test_missing_bias_stops_the_generator(tmp_path):
     path = tmp_path / "sizes.toml"
-    path.write_text(re.sub(r"^\[bias\]\n(?:[^\[\n].*\n)*", "", bias_text, flags=re.M))
+    path.write_text(re.sub(r"^\[bias\]\n(?:[^\[\n].*\n)*", "", SIZES.read_text(), flags=re.M))
     with pytest.raises(SizesError, match=r"\[bias\] is missing"):
         xo_bias.write(path, tmp_path / "xo_bias.gds")
     assert not (tmp_path / "xo_bias.gds").exists()

@@ -1,15 +1,12 @@
-import re
 from collections import Counter
 
-import klayout.db as db
 import pytest
 
 from begora.layout import KitError, xo_core
 from begora.sizes import load_core, mim_units
 from begora.xschem import CORE_PORTS
-from conftest import SIZES
+from conftest import SIZES, edited_sizes, top_labels
 
-PIN_LAYERS = {(8, 2), (30, 2), (50, 2)}
 
 
 @pytest.fixture(scope="module")
@@ -18,14 +15,6 @@ def drawn(tmp_path_factory):
     first = xo_core.write(SIZES, folder / "first.gds")
     second = xo_core.write(SIZES, folder / "second.gds")
     return first, second
-
-
-def _edited(tmp_path, section, key, value):
-    head, rest = SIZES.read_text().split(f"[{section}]\n", 1)
-    rest = re.sub(rf"^{key} = .*$", f"{key} = {value}", rest, count=1, flags=re.M)
-    path = tmp_path / "sizes.toml"
-    path.write_text(f"{head}[{section}]\n{rest}")
-    return path
 
 
 def _devices(canvas):
@@ -57,21 +46,14 @@ def test_rerun_gives_same_bytes(drawn):
 
 
 def test_ports_labelled_on_metal_in_top_cell(drawn):
-    layout = db.Layout()
-    layout.read(str(drawn[0]))
-    top = layout.top_cell()
-    assert top.name == "xo_core"
-    labels = set()
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if (info.layer, info.datatype) in PIN_LAYERS:
-            labels |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
-    assert labels == set(CORE_PORTS)
+    name, labels = top_labels(drawn[0])
+    assert name == "xo_core"
+    assert set(labels) == set(CORE_PORTS)
 
 
 @pytest.mark.parametrize("section, key, value", [("core", "decoupling_pf", 20.0), ("well", "segment_length_um", 50.0)])
 def test_capacitors_and_dividers_follow_the_sizes(tmp_path, section, key, value):
-    core = load_core(_edited(tmp_path, section, key, value))
+    core = load_core(edited_sizes(tmp_path, section, key, value))
     stages, parameters = _devices(xo_core.build(core))
     assert stages == core.stages == 2
     assert Counter(parameters["cmim"]) == _mims(core)
@@ -80,7 +62,7 @@ def test_capacitors_and_dividers_follow_the_sizes(tmp_path, section, key, value)
 
 
 def test_one_stage_has_no_coupling_capacitors(tmp_path):
-    core = load_core(_edited(tmp_path, "core", "stages", 1))
+    core = load_core(edited_sizes(tmp_path, "core", "stages", 1))
     stages, parameters = _devices(xo_core.build(core))
     assert stages == 1
     assert Counter(parameters["cmim"]) == _mims(core)
@@ -89,4 +71,4 @@ def test_one_stage_has_no_coupling_capacitors(tmp_path):
 
 def test_three_stages_stop_the_generator(tmp_path):
     with pytest.raises(KitError, match="one or two stages, not 3"):
-        xo_core.build(load_core(_edited(tmp_path, "core", "stages", 3)))
+        xo_core.build(load_core(edited_sizes(tmp_path, "core", "stages", 3)))
