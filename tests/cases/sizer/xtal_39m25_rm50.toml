@@ -1,5 +1,6 @@
 # A copy of the 39.25 MHz case with Rm raised to 50 ohm. Two stages then leave the source too little headroom at
-# 2.82 V and ss_cold, so the sizer picks one stage.
+# 2.82 V and ss_cold, and one stage draws more than core_current at ff_hot once the bias is counted, so the sizer
+# stops and names both misses.
 
 [crystal]
 name = "xtal_39m25"
