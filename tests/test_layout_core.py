@@ -1,12 +1,18 @@
+import math
+import tomllib
 from collections import Counter
 
 import pytest
 
+from begora import sizer
+from begora.case import FREQUENCY_RANGE_HZ
+from begora.gmid import BOLTZMANN_OVER_Q
 from begora.layout import KitError, xo_core
-from begora.sizes import load_core, mim_units
+from begora.sizes import RHIGH_WIDTH_MIN_UM, load_core, mim_units, rhigh_ohm
 from begora.xschem import CORE_PORTS
-from conftest import SIZES, edited_sizes, top_labels
+from conftest import ROOT, SIZES, edited_sizes, top_labels
 
+LIMITS = ROOT / "signoff" / "xo39m25.limits.toml"
 
 
 @pytest.fixture(scope="module")
@@ -59,6 +65,70 @@ def test_capacitors_and_dividers_follow_the_sizes(tmp_path, section, key, value)
     assert Counter(parameters["cmim"]) == _mims(core)
     width, length = f"{core.segment_width_um:.4f}u", f"{core.segment_length_um:.4f}u"
     assert parameters["rhigh"] == [(width, length)] * (core.divider_segments * core.stages)
+
+
+def _pieces(parameters, core):
+    # the divider's pieces, each drawn length in um
+    lengths = [float(length[:-1]) for width, length in parameters["rhigh"] if width == f"{core.segment_width_um:.4f}u"]
+    return lengths
+
+
+def test_a_segment_longer_than_the_stage_is_drawn_in_pieces(tmp_path):
+    core = load_core(edited_sizes(tmp_path, "well", "segment_length_um", 250.0))
+    plan = xo_core.Plan(core)
+    _, parameters = _devices(xo_core.build(core))
+    assert len(plan.pieces) == 3 and max(plan.pieces) <= plan.divider_room()
+    assert math.isclose(sum(plan.pieces), 250.0)
+    assert sorted(_pieces(parameters, core)) == sorted(plan.pieces * core.divider_segments * core.stages)
+
+
+def test_pieces_differ_by_one_grid_step_at_most():
+    pieces = xo_core.divider_pieces(100.01, 40.0)
+    assert pieces == [33.34, 33.335, 33.335]
+    assert xo_core.divider_pieces(40.0, 40.0) == [40.0]
+
+
+def test_a_room_shorter_than_a_piece_stops_the_generator():
+    with pytest.raises(KitError, match="too short for a divider piece"):
+        xo_core.divider_pieces(100.0, 0.5)
+
+
+def _longest_segment_um(limits):
+    # The divider at the search's least current, with a stage voltage of the whole highest supply and rhigh at
+    # half its nominal value, which lies below every corner of the kit.
+    supply = max(corner["vdd"] for corner in limits["corner"]) * max(sizer.PUSHING_SUPPLIES)
+    segment = supply / (sizer.DIVIDER_TARGET * sizer.CURRENT_FLOOR_A) / 0.5 / sizer.DIVIDER_SEGMENTS
+    reference = sizer.RHIGH_REFERENCE_UM
+    end = rhigh_ohm(RHIGH_WIDTH_MIN_UM, 0.0)
+    return round(reference * (segment - end) / (rhigh_ohm(RHIGH_WIDTH_MIN_UM, reference) - end), 1)
+
+
+def _most_decoupling_pf(limits):
+    # No device's gm/ID passes 1/UT, so a rail of two devices' gm and gds stays below 2.5 I/UT at the coldest
+    # corner, with the whole core current in the stack and the lowest frequency of a crystal record.
+    current = next(row["max"] for row in limits["spec"] if row["name"] == "core_current") * 1e-6
+    thermal = BOLTZMANN_OVER_Q * (min(corner["temp"] for corner in limits["corner"]) + 273.15)
+    rail = 2.5 * current / thermal
+    return round(sizer.DECOUPLING_RATIO * rail / (2 * math.pi * FREQUENCY_RANGE_HZ[0]) * 1e12, 1)
+
+
+def test_the_longest_divider_and_most_decoupling_that_the_search_can_ask_for(tmp_path):
+    limits = tomllib.loads(LIMITS.read_text())
+    length, decoupling = _longest_segment_um(limits), _most_decoupling_pf(limits)
+    assert length > 20000.0 and decoupling > 9000.0
+    sizes = edited_sizes(tmp_path, "well", "segment_length_um", length)
+    text = sizes.read_text()
+    sizes.write_text(text.replace(f"decoupling_pf = {load_core(SIZES).decoupling_pf}",
+                                  f"decoupling_pf = {decoupling}", 1))
+    core = load_core(sizes)
+    assert core.segment_length_um == length and core.decoupling_pf == decoupling
+    plan = xo_core.Plan(core)
+    stages, parameters = _devices(xo_core.build(core))
+    assert stages == core.stages == 2
+    assert Counter(parameters["cmim"]) == _mims(core)
+    assert max(plan.pieces) <= plan.divider_room()
+    assert math.isclose(sum(plan.pieces), length)
+    assert len(_pieces(parameters, core)) == len(plan.pieces) * core.divider_segments * core.stages
 
 
 def test_one_stage_has_no_coupling_capacitors(tmp_path):

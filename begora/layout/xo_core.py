@@ -5,7 +5,7 @@ import klayout.db as db
 
 from begora.layout import (LAYERS, RING_METAL_INSET, STRIP, VIA_SIZE, Canvas, KitError, bus, gate_bar, mos, strips,
                            um, xo_amp)
-from begora.sizes import load_core, mim_units
+from begora.sizes import RHIGH_LENGTH_MIN_UM, load_core, mim_units
 
 RING = 0.78
 RING_GAP = 1.0
@@ -50,6 +50,12 @@ LANDING = PLATE_MARGIN + PLATE_SPACE + ISLAND_LENGTH + STRAP_END
 CORNER = 1.0
 JOIN = 10.0
 TIE_INSET = 2.0
+
+# Metal5 outside a MIM may be 30 um wide at most without slits (Slt.c.M5). A link of the VSS sheet wider than
+# SHEET_FREE both ways is drawn as strips of SHEET with SHEET_SPACE between them.
+SHEET_FREE = 20.0
+SHEET = 10.0
+SHEET_SPACE = 1.0
 
 # OUT's capacitors sit above DRIVE's, with this much between their bottom plates
 SEPARATION = 5.0
@@ -105,6 +111,20 @@ def _snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
+def divider_pieces(length_um, room_um):
+    # A segment longer than the room beside the stage is drawn as the fewest rhigh pieces in series that fit,
+    # their lengths on the grid and at most one step apart. Netgen adds up the lengths of resistors in series, so
+    # the pieces match the schematic's one resistor of the segment's length.
+    if length_um <= room_um:
+        return [length_um]
+    steps = round(length_um / GRID)
+    count = -(-steps // math.floor(room_um / GRID + 1e-6))
+    base, extra = divmod(steps, count)
+    if base * GRID < RHIGH_LENGTH_MIN_UM:
+        raise KitError(f"the room of {room_um:.3f} um beside the stage is too short for a divider piece")
+    return [_snap((base + 1) * GRID)] * extra + [_snap(base * GRID)] * (count - extra)
+
+
 def _units(name, capacitance_pf, top, bottom):
     count, side = mim_units(capacitance_pf * 1e-12)
     return [Unit(name if count == 1 else f"{name}_{index + 1}", top, bottom, side) for index in range(count)]
@@ -125,6 +145,24 @@ def _stack(canvas, box, low, high):
         _box(canvas, METALS[level], box)
     for level in range(first, last):
         _cuts(canvas, VIAS[level], box)
+
+
+def _sheet(canvas, box, vertical):
+    # strips along the link, the first and last flush with its edges
+    across = box.width() if vertical else box.height()
+    if min(box.width(), box.height()) <= SHEET_FREE:
+        _box(canvas, "Metal5", box)
+        return
+    count = math.ceil((across + SHEET_SPACE) / (SHEET + SHEET_SPACE))
+    width = math.floor((across - (count - 1) * SHEET_SPACE) / count / GRID) * GRID
+    start, end = (box.left, box.right) if vertical else (box.bottom, box.top)
+    for index in range(count):
+        low = _snap(start + index * (across - width) / (count - 1))
+        high = end if index == count - 1 else _snap(low + width)
+        if vertical:
+            _box(canvas, "Metal5", db.DBox(low, box.bottom, high, box.top))
+        else:
+            _box(canvas, "Metal5", db.DBox(box.left, low, box.right, high))
 
 
 def _mim(canvas, unit):
@@ -167,8 +205,8 @@ def _join(canvas, one, other):
     else:
         lower, upper = sorted((one, other), key=lambda unit: unit.y)
         x0, x1 = max(lower.x, upper.x), min(lower.mim.right, upper.mim.right)
-        _box(canvas, "Metal5", db.DBox(max(lower.plate.left, upper.plate.left), lower.plate.top,
-                                       min(lower.plate.right, upper.plate.right), upper.plate.bottom))
+        _sheet(canvas, db.DBox(max(lower.plate.left, upper.plate.left), lower.plate.top,
+                               min(lower.plate.right, upper.plate.right), upper.plate.bottom), True)
         middle = _snap((x0 + x1) / 2)
         _box(canvas, "TopMetal1", db.DBox(middle - JOIN / 2, lower.mim.top - STRAP_DEPTH, middle + JOIN / 2,
                                            upper.mim.bottom + STRAP_DEPTH))
@@ -203,8 +241,11 @@ class Plan:
             self.filters.append(units[0])
         self.decoupling = [_units(f"CD{piece.index}", core.decoupling_pf, piece.top, "VSS") for piece in self.slices]
 
+        # each segment of the divider in as many pieces as its length needs beside the stage
+        self.pieces = divider_pieces(core.segment_length_um, self.divider_room())
         pitch = core.segment_width_um + SEGMENT_SPACE
-        self.divider_width = (core.divider_segments - 1) * pitch + core.segment_width_um + 2 * SEGMENT_EDGE
+        self.divider_count = core.divider_segments * len(self.pieces)
+        self.divider_width = (self.divider_count - 1) * pitch + core.segment_width_um + 2 * SEGMENT_EDGE
         self.slice_width = self.width + STAGE_GAP + self.divider_width + TRUNK_GAP + TRUNK + SLICE_MARGIN
         self.source_width = SOURCE_LEFT + OXIDE_MARGIN + WELL_EDGE + self.source_active() + GATE_LANE[1] + RING_GAP
 
@@ -267,13 +308,20 @@ class Plan:
 
         for piece in self.slices:
             _, top = self.divider_rows(piece)
-            if top > self.box(piece, "TOP").bottom - WIRE:
-                raise KitError(f"the divider of {self.core.segment_length_um} um segments runs past the stage's TOP")
+            if top > self.box(piece, "TOP").bottom - WIRE + 1e-6:
+                raise KitError(f"the divider's pieces of {max(self.pieces)} um run past the stage's TOP")
 
     def divider_rows(self, piece):
         gate, _ = self.bands(piece)
         y = gate[1] + WELL_CLEAR - WELL_RISE
-        return y, y + self.core.segment_length_um + PAD_ROW[1] + 0.2
+        return y, y + max(self.pieces) + PAD_ROW[1] + 0.2
+
+    def divider_room(self):
+        # the longest piece whose top row stays clear of the stage's TOP, the same for every slice
+        piece = Slice(0)
+        gate, _ = self.bands(piece)
+        y = gate[1] + WELL_CLEAR - WELL_RISE
+        return self.box(piece, "TOP").bottom - WIRE - (y + PAD_ROW[1] + 0.2)
 
     def place_decoupling(self):
         # The units fill a grid beside the slices, the upper stage's from the top left and the lower one's from the
@@ -348,28 +396,40 @@ def _stages(canvas, plan):
 
 
 def _divider(canvas, plan, piece):
-    # The segments stand side by side with the drain's nearest the stage, linked alternately along the top and
-    # the bottom rows. Returns the drain's pad, the tap's link and the pad at TOP's end.
+    # The pieces stand side by side with the drain's nearest the stage, each segment's next to each other, linked
+    # alternately along the top and the bottom rows. Returns the drain's pad, the tap's link and the pad at TOP's
+    # end.
     core = plan.core
-    count, width, length = core.divider_segments, core.segment_width_um, core.segment_length_um
+    width = core.segment_width_um
+    lengths = plan.pieces * core.divider_segments
+    count = len(lengths)
     pitch = width + SEGMENT_SPACE
     x0 = piece.x + plan.width + STAGE_GAP + SEGMENT_EDGE
     y, _ = plan.divider_rows(piece)
-    rows = {"low": (y - PAD_ROW[1], y - PAD_ROW[0]), "high": (y + length + PAD_ROW[0], y + length + PAD_ROW[1])}
+    low = (y - PAD_ROW[1], y - PAD_ROW[0])
     pads = []
-    for position in range(count):
+    for position, length in enumerate(lengths):
         x = x0 + position * pitch
         canvas.pcell("rhigh", x, y, w=f"{width:.4f}u", l=f"{length:.4f}u", b=0)
-        pads.append((x + 0.02, x + width - 0.02))
+        pads.append((x + 0.02, x + width - 0.02, y + length))
+
+    def row(position, high):
+        # the pad row at the piece's top or bottom end
+        return (pads[position][2] + PAD_ROW[0], pads[position][2] + PAD_ROW[1]) if high else low
+
+    # the link after each piece, counted in pieces from TOP's end
     links = {}
     for position in range(count - 1):
-        row = rows["high" if position % 2 == 0 else "low"]
-        links[count - 1 - position] = db.DBox(pads[position][0], row[0], pads[position + 1][1], row[1])
-        _box(canvas, "Metal1", links[count - 1 - position])
-    drain = db.DBox(pads[0][0], rows["low"][0], pads[0][1], rows["low"][1])
-    end = rows["low" if count % 2 == 0 else "high"]
+        high = position % 2 == 0
+        near, far = row(position, high), row(position + 1, high)
+        link = db.DBox(pads[position][0], min(near[0], far[0]), pads[position + 1][1], max(near[1], far[1]))
+        links[count - 1 - position] = link
+        # pieces one grid step apart in length meet on a link that spans both pads
+        _box(canvas, "Metal1", link)
+    drain = db.DBox(pads[0][0], low[0], pads[0][1], low[1])
+    end = row(count - 1, count % 2 == 1)
     top = db.DBox(pads[-1][0], end[0], pads[-1][1], end[1])
-    return drain, links[core.divider_tap], top
+    return drain, links[core.divider_tap * len(plan.pieces)], top
 
 
 def _slice(canvas, plan, piece, trunk_low, trunk_high):
@@ -503,22 +563,30 @@ def _decoupling(canvas, plan):
             elif slot == right:
                 _box(canvas, "Metal5", db.DBox(unit.plate.right, unit.plate.bottom, other.plate.left, unit.plate.top))
             else:
-                _box(canvas, "Metal5", db.DBox(unit.plate.left, unit.plate.top, unit.plate.right, other.plate.bottom))
+                _sheet(canvas, db.DBox(unit.plate.left, unit.plate.top, unit.plate.right, other.plate.bottom), True)
         if right in grid and above in grid and corner in grid:
             _box(canvas, "Metal5", db.DBox(unit.plate.right, unit.plate.top, grid[corner].plate.left,
                                            grid[corner].plate.bottom))
 
+        # ties to the ring, with the link to the plate in strips where it is long
         ties = []
         if row == 0:
-            ties.append(db.DBox(unit.mim.left + TIE_INSET, inset, unit.mim.right - TIE_INSET, RING - inset))
+            tie = db.DBox(unit.mim.left + TIE_INSET, inset, unit.mim.right - TIE_INSET, RING - inset)
+            ties.append((tie, db.DBox(tie.left, tie.top, tie.right, unit.plate.bottom), True))
         if row == plan.rows - 1:
             y = plan.top + inset
-            ties.append(db.DBox(unit.mim.left + TIE_INSET, y, unit.mim.right - TIE_INSET, y + RING - 2 * inset))
+            tie = db.DBox(unit.mim.left + TIE_INSET, y, unit.mim.right - TIE_INSET, y + RING - 2 * inset)
+            ties.append((tie, db.DBox(tie.left, unit.plate.top, tie.right, tie.bottom), True))
         if column == plan.columns - 1:
             x = plan.right + inset
-            ties.append(db.DBox(x, unit.mim.bottom + TIE_INSET, x + RING - 2 * inset, unit.mim.top - TIE_INSET))
-        for tie in ties:
-            _box(canvas, "Metal5", tie + unit.plate)
+            tie = db.DBox(x, unit.mim.bottom + TIE_INSET, x + RING - 2 * inset, unit.mim.top - TIE_INSET)
+            ties.append((tie, db.DBox(unit.plate.right, tie.bottom, tie.left, tie.top), False))
+        for tie, link, vertical in ties:
+            if min(link.width(), link.height()) <= SHEET_FREE:
+                _box(canvas, "Metal5", tie + unit.plate)
+            else:
+                _box(canvas, "Metal5", tie)
+                _sheet(canvas, link, vertical)
             _stack(canvas, tie, "Metal1", "Metal5")
 
 
