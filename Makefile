@@ -7,8 +7,8 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 
 DESIGNS := xo39m25 xo24m
-SIZER := begora/sizer.py begora/stack.py begora/gmid.py begora/pierce.py begora/spice.py begora/limits.py \
-	begora/case.py begora/crystal.py begora/sizes.py begora/files.py begora/bias.py
+SIZER := begora/sizer.py begora/stack.py begora/source.py begora/predict.py begora/gmid.py begora/pierce.py \
+	begora/spice.py begora/limits.py begora/case.py begora/crystal.py begora/sizes.py begora/files.py begora/bias.py
 
 .PHONY: all tables sizes views layout signoff test update-sizes update-views doc-figures core-doc block-doc stack-bench cycle-cost floorplan \
 	gmid-accuracy resolution clean

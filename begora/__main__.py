@@ -8,8 +8,7 @@ from begora.checks.prediction import PredictionError
 from begora.gmid import GmidError
 from begora.layout import KitError
 from begora.limits import LimitsError
-from begora.sizer import SizerError
-from begora.sizes import SizesError
+from begora.sizes import SizerError, SizesError
 from begora.spice import SpiceError
 from begora.xschem import NetlistError
 

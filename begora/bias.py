@@ -3,10 +3,12 @@ import math
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from begora import spice
+from begora import gmid, spice
 from begora.files import read_toml
-from begora.sizes import (GRID_UM, MIM_AREA_F_PER_UM2, MIM_PERIMETER_F_PER_UM, SizesError, _number, _on_grid,
-                          mim_units)
+from begora.sizes import (GRID_UM, MIM_AREA_F_PER_UM2, MIM_PERIMETER_F_PER_UM, SizerError, SizesError, _number,
+                          _on_grid, mim_units)
+from begora.source import source_gate
+from begora.stack import _round_up
 
 PORTS = ("VDD", "VSS", "EN", "FAST", "PBIAS")
 NMOS = "sg13_hv_nmos"
@@ -327,3 +329,97 @@ def simulate(sizes, corners, supplies, folder):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
         return dict(zip((corner.name for corner in corners), pool.map(run, corners)))
+
+
+# the bias generator: its current is set at the nominal corner, and the low-pass is sized with room below
+# the plan's 100 Hz for the hand estimate of eq. 11, which read 18 % high against the device's own gds
+NOMINAL_CORNER = "tt"
+LOWPASS_MAX_HZ = 100.0
+LOWPASS_TARGET_HZ = 60.0
+BIAS_RESISTOR_STEP_UM = 0.05
+BIAS_FILTER_STEP_F = 0.1e-12
+BIAS_FILTER_TRIAL_F = 4.0e-12
+BIAS_GATE_TOLERANCE_V = 0.2e-3
+BIAS_SOLVE_STEPS = 12
+
+# the supplies of the pushing row, as factors of its supply (a rule of the plan)
+PUSHING_SUPPLIES = (0.9, 1.0, 1.1)
+
+
+def pushing_supplies(sizer):
+    return [sizer.pushing_vdd * factor for factor in PUSHING_SUPPLIES]
+
+
+def bias_supplies(sizer, name):
+    supplies = {supply_key(supply) for supply in pushing_supplies(sizer) + [sizer.by_name[name].vdd]}
+    if name in sizer.low_corners:
+        supplies.add(supply_key(sizer.low_vdd))
+    return sorted(supplies)
+
+
+def bias_point(sizer, design, name, supply):
+    # the bias's operating point, simulated once for every corner and supply that the predictions read
+    points = sizer.bias_points.get(design.bias)
+    if points is None:
+        supplies = {corner.name: bias_supplies(sizer, corner.name) for corner in sizer.corners}
+        points = simulate(design.bias, sizer.corners, supplies, sizer.runs_folder / "bias")
+        sizer.bias_points[design.bias] = points
+    found = points.get(name, {}).get(supply_key(supply))
+    if found is None:
+        raise SizerError(f"the bias was not simulated at {name} and {supply:g} V")
+    return found
+
+
+def size_bias(sizer, current, source):
+    # the generator's resistor so that PBIAS at the nominal corner is the gate at which the source carries
+    # the design current, then the smallest CLPF that keeps the low-pass at its target at every corner
+    nominal = sizer.by_name[NOMINAL_CORNER]
+    target = float(source_gate(sizer.tables, NOMINAL_CORNER, source, current))
+    unit = current / source.fingers
+    sizes = BiasSizes(source.fingers, round(source.width_um / source.fingers, 6), source.length_um,
+                      RPPD_WIDTH_UM, 1.0, RPPD_SEGMENTS, BIAS_FILTER_TRIAL_F * 1e12)
+    folder = sizer.runs_folder / "bias_resistor"
+
+    def gate(length):
+        trial = replace(sizes, resistor_length_um=length)
+        points = simulate(trial, [nominal], {nominal.name: [nominal.vdd]}, folder)
+        return points[nominal.name][supply_key(nominal.vdd)].gate_v
+
+    # weak inversion gives I = n UT ln K / R for the first guess
+    thermal = gmid.BOLTZMANN_OVER_Q * (nominal.temp + 273.15)
+    resistance = 1.4 * thermal * math.log(PAIR_RATIO) / unit
+    lengths = [rppd_length(resistance, RPPD_WIDTH_UM, RPPD_SEGMENTS, 1e-3)]
+    lengths.append(lengths[0] * 1.2)
+    gates = [gate(length) for length in lengths]
+    for _ in range(BIAS_SOLVE_STEPS):
+        if abs(gates[-1] - target) < BIAS_GATE_TOLERANCE_V:
+            break
+        slope = (gates[-1] - gates[-2]) / (math.log(lengths[-1]) - math.log(lengths[-2]))
+        if slope >= 0:
+            raise SizerError(f"PBIAS of the bias does not fall as its resistor grows near {lengths[-1]:.3g} um")
+        step = max(min((target - gates[-1]) / slope, 0.7), -0.7)
+        lengths.append(max(lengths[-1] * math.exp(step), RPPD_LENGTH_MIN_UM))
+        gates.append(gate(lengths[-1]))
+    else:
+        raise SizerError(f"the bias's resistor did not bring PBIAS within {BIAS_GATE_TOLERANCE_V * 1e3:g} mV of "
+                         f"{target:.4f} V in {BIAS_SOLVE_STEPS} steps")
+
+    # rounded down, so that the current is not less than the design current
+    length = max(math.floor(lengths[-1] / BIAS_RESISTOR_STEP_UM + 1e-9) * BIAS_RESISTOR_STEP_UM,
+                 RPPD_LENGTH_MIN_UM)
+    sizes = replace(sizes, resistor_length_um=round(length, 6))
+
+    supplies = {corner.name: [corner.vdd] for corner in sizer.corners}
+    points = simulate(sizes, sizer.corners, supplies, sizer.runs_folder / "bias_filter")
+    found = [(points[corner.name][supply_key(corner.vdd)], corner.cap) for corner in sizer.corners]
+    return replace(sizes, filter_pf=round(filter_capacitance(found) * 1e12, 6))
+
+
+def filter_capacitance(points):
+    # the typical CLPF that brings the low-pass to its target at the corner that needs most, from
+    # (point, capacitor corner) pairs; the corner divides by the kit's area factor
+    if not points:
+        raise SizerError("no operating point of the bias to size CLPF from")
+    needed = max(point.capacitance_f * point.lowpass_hz / LOWPASS_TARGET_HZ / MIM_AREA_SCALE[cap]
+                 for point, cap in points)
+    return _round_up(needed, BIAS_FILTER_STEP_F)

@@ -2,7 +2,7 @@ import math
 from pathlib import Path
 
 from begora.files import read_toml
-from begora.sizer import GENERATOR as SIZER, SizerError
+from begora.sizes import GENERATOR as SIZER, SizerError
 
 GENERATOR = "begora document"
 CORNERS = ("tt", "ss_hot")

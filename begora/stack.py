@@ -1,10 +1,11 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 from begora import pierce
 from begora.gmid import VSB_V, WIDTH_UM, RangeError
+from begora.sizes import GRID_UM, RHIGH_WIDTH_MIN_UM, SizerError
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -367,3 +368,180 @@ def stack_bench(tables, corner, stage, currents=(30e-6, 40e-6), below_top_v=0.4)
     return {"stack_v": [float(value) for value in point.voltage],
             "gm_bottom_ms": float(point.stages[0].gm[-1]) * 1e3,
             "gm_upper_ms": float(point.stages[1].gm[-1]) * 1e3}
+
+
+# The choice of N and the stage sizes. The rules of the plan (architecture, Headroom sets N, Sizing method and
+# Benches) come first, then the choices of the sizer within them.
+STAGE_COUNTS = (1, 2, 3, 4)
+CURRENT_FLOOR_A = 1e-6
+TYPICAL_GM_ID = 25.0
+SEARCH_STEPS = 13
+SOURCE_FLOOR_V = 0.25
+HIGH_PASS_RATIO = 50.0
+GATE_RESISTANCE_GM = 0.1
+WELL_BIAS_COLD_V = 0.4
+WELL_BIAS_CORNER = "ss_cold"
+FEEDBACK_LOSS_TARGET = 0.018
+COUPLING_RATIO = 19.0
+DECOUPLING_RATIO = 5.0
+DIVIDER_SEGMENTS = 10
+RESISTOR_STEP_UM = 0.1
+POWER_CORNERS = ("tt", "ss_hot")
+
+
+def _round_up(value, step):
+    return math.ceil(value / step - 1e-9) * step
+
+
+def _on_grid(value):
+    return round(round(value / GRID_UM) * GRID_UM, 6)
+
+
+def corner_points(sizer, stage, count, current, well, strict=True, names=None):
+    return [solve(sizer.tables, name, stage, count, current, well, strict) for name in names or sizer.names]
+
+
+def rule_couplings(sizer, points, feedback_ohm, divider_ohm=math.inf):
+    # each capacitor passes the signal with an impedance a fixed ratio below what it feeds
+    upper = [point.stages[1:] for point in points]
+    if upper[0]:
+        gate = np.fmax.reduce([np.maximum.reduce([s.gate_f for s in stages]) for stages in upper], axis=0)
+        drain = np.fmax.reduce([np.maximum.reduce([s.drain_f for s in stages]) for stages in upper], axis=0)
+    else:
+        gate = drain = np.zeros(np.shape(points[0].current))
+    rails = []
+    for point in points:
+        rail = [stage.pmos.gm + stage.pmos.gds + (above.nmos.gm + above.nmos.gds)
+                for stage, above in zip(point.stages, point.stages[1:])] + [point.stages[-1].pmos.gm]
+        rails.append(np.maximum.reduce(rail))
+    rail = np.fmax.reduce(rails, axis=0)
+    gate = np.maximum(COUPLING_RATIO * gate, high_pass_capacitance(sizer, points, feedback_ohm))
+    return Couplings(gate_f=gate, drain_f=COUPLING_RATIO * drain,
+                     decoupling_f=DECOUPLING_RATIO * rail / sizer.omega, feedback_ohm=feedback_ohm,
+                     divider_ohm=divider_ohm)
+
+
+def pin_capacitances(sizer, y):
+    pin = pins(y, sizer.omega)
+    return sizer.case.c1_f + pin.c1_f, sizer.case.c2_f + pin.c2_f
+
+
+def high_pass_capacitance(sizer, points, feedback_ohm):
+    # the upper gate sees its feedback resistor, Miller-reduced by the swing ratio of the pins
+    c1, c2 = sizer.case.c1_f, sizer.case.c2_f
+    resistance = feedback_ohm * min(sizer.scales.values()) / (1 + c1 / c2)
+    return HIGH_PASS_RATIO / (2 * math.pi * sizer.case.crystal.frequency_hz * resistance)
+
+
+def margins(sizer, points, couplings, source_gds=0.0):
+    return np.array([margin(sizer.case, core_admittance(point, couplings, sizer.omega, source_gds),
+                            sizer.omega) for point in points])
+
+
+def least_current(sizer, stage, count, well, feedback_ohm, names=None):
+    # bisection in the logarithm of the current; a point that the tables cannot hold counts as enough
+    shape = np.broadcast(stage.length_um, stage.nmos_width_um, stage.pmos_width_um).shape
+    low = np.full(shape, math.log(CURRENT_FLOOR_A))
+    high = np.full(shape, math.log(sizer.current_max))
+    gm = {"nmos": None, "pmos": None}
+    for _ in range(SEARCH_STEPS):
+        middle = 0.5 * (low + high)
+        points = corner_points(sizer, fingered(stage, gm, np.exp(middle)), count, np.exp(middle), well, False, names)
+        gm = {device: most_gm(points, device) for device in gm}
+        worst = np.min(margins(sizer, points, rule_couplings(sizer, points, feedback_ohm)), axis=0)
+        enough = ~(worst < sizer.margin_min)
+        high = np.where(enough, middle, high)
+        low = np.where(enough, low, middle)
+    current = np.exp(high)
+    points = corner_points(sizer, fingered(stage, gm, current), count, current, well, False, names)
+    worst = np.min(margins(sizer, points, rule_couplings(sizer, points, feedback_ohm)), axis=0)
+    return current, worst
+
+
+def least_current_of(sizer, stage, count, well, names=None):
+    # one stage size, at the named corners or at all of them
+    stage = Stage(np.array([stage.length_um]), np.array([stage.nmos_width_um]), np.array([stage.pmos_width_um]))
+    current, worst = least_current(sizer, stage, count, well, feedback_ohm(sizer, count), names)
+    return float(current[0]), float(worst[0])
+
+
+def fingered(stage, gm, current):
+    # finger widths by the gate-resistance rule, from a transconductance found before or a typical gm/ID
+    widths = {}
+    for device in ("nmos", "pmos"):
+        width = np.asarray(getattr(stage, f"{device}_width_um"), dtype=float)
+        known = gm[device] if gm[device] is not None else TYPICAL_GM_ID * current
+        known = np.where(np.isfinite(known), known, TYPICAL_GM_ID * current)
+        fingers = np.ceil(np.sqrt(GATE_SHEET_OHM * GATE_SHARE_ONE_END * width / stage.length_um
+                                  * known / GATE_RESISTANCE_GM))
+        widths[device] = width / np.maximum(fingers, 1)
+    return replace(stage, nmos_finger_um=widths["nmos"], pmos_finger_um=widths["pmos"])
+
+
+def feedback_ohm(sizer, count):
+    # the resistors of all stages lie across the pins; their loss is held at its target at the lowest rhigh
+    target = FEEDBACK_LOSS_TARGET * sizer.case.crystal.rm_ohm
+    low, high = 1e-9, 1e-3
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        if feedback_loss_ohm(sizer.case, sizer.omega, middle) > target:
+            high = middle
+        else:
+            low = middle
+    return count / low / min(sizer.scales.values())
+
+
+def well_tap(tables, stage, current):
+    # the divider's tap, in tenths of VSG,p below TOP, that gives WELL_BIAS_COLD_V at ss_cold
+    point = solve(tables, WELL_BIAS_CORNER, stage, 1, np.array([current]),
+                  WellBias(below_top_v=WELL_BIAS_COLD_V))
+    tap = round(DIVIDER_SEGMENTS * WELL_BIAS_COLD_V / float(point.stages[0].pmos.vgs[0]))
+    return min(max(tap, 1), DIVIDER_SEGMENTS - 1)
+
+
+def fingers(width, length, gm):
+    for count in range(1, 1000):
+        finger = _on_grid(width / count)
+        if gate_resistance_ohm(finger, count, length) * gm <= GATE_RESISTANCE_GM:
+            return count, finger
+    raise SizerError(f"no finger count keeps Rg * gm at {GATE_RESISTANCE_GM} for {width:g} um")
+
+
+def most_gm(points, device):
+    # the largest of any stage at any corner, for each candidate
+    return np.fmax.reduce([np.fmax.reduce([getattr(stage, device).gm for stage in point.stages])
+                           for point in points])
+
+
+def rhigh_length(resistance, segments):
+    # the kit's formula for one segment, inverted, and rounded up so that the value is not less
+    width = RHIGH_WIDTH_MIN_UM
+    length = (resistance / segments - 1.6e-4 / (width * 1e-6)) * (width - 0.04) * 1e-6 / 1360.0 * 1e6
+    return round(_round_up(max(length, 1.0), RESISTOR_STEP_UM), 6)
+
+
+def power(sizer, design):
+    rows = []
+    for count in STAGE_COUNTS:
+        row = {"stages": count}
+        for name in POWER_CORNERS:
+            if name not in sizer.by_name:
+                raise SizerError(f"{sizer.limits_path}: the power analysis needs corner {name}")
+            current, margin = least_current_of(sizer, design.stage, count, design.well, [name])
+            row[f"{name}_ua"] = current * 1e6 if np.isfinite(margin) and margin >= sizer.margin_min else math.nan
+        needed = max(row[f"{name}_ua"] for name in POWER_CORNERS) * 1e-6
+        corner = sizer.by_name[WELL_BIAS_CORNER]
+        if np.isfinite(needed):
+            point = solve(sizer.tables, corner.name, design.stage, count, np.array([needed]), design.well,
+                          strict=False)
+            row["stack_v"] = float(point.voltage[0])
+        else:
+            row["stack_v"] = math.nan
+        row["fits"] = bool(np.isfinite(row["stack_v"]) and row["stack_v"] + SOURCE_FLOOR_V <= corner.vdd)
+        rows.append(row)
+    for name in POWER_CORNERS:
+        first = rows[0][f"{name}_ua"]
+        for row in rows:
+            row[f"{name}_square_law_ua"] = first / row["stages"] ** 2
+            row[f"{name}_weak_inversion_ua"] = first / row["stages"]
+    return rows

@@ -129,7 +129,7 @@ Review of the revised plan
      - The headroom was checked at 2.97 V only, although ``gm_margin_low`` runs at 2.82 V at ss_cold, ss_hot and sf_cold. A design at the 0.25 V floor at 2.97 V would leave 0.10 V for the source at 2.82 V.
      - fails ``gm_margin_low``
      - The sizer also checks the three corners at 2.82 V, with at least 0.15 V for the source and a predicted margin of at least 1.5 with the current that the source then gives.
-     - Covered for the sizer by ``begora/sizer.py`` and ``tests/test_sizer.py``, which holds the check just past 0.15 V at 2.82 V. For xo39m25 the source keeps 0.163 V at ss_cold and 2.82 V with a predicted margin of 4.00. The margin bench at 2.82 V on the schematic of xo_core gives 0.163 V for the source and a margin of 4.27 at ss_cold (row ``core_margin_low``). Not covered yet on the top cell.
+     - Covered for the sizer by ``begora/predict.py`` and ``tests/test_sizer.py``, which holds the check just past 0.15 V at 2.82 V. For xo39m25 the source keeps 0.163 V at ss_cold and 2.82 V with a predicted margin of 4.00. The margin bench at 2.82 V on the schematic of xo_core gives 0.163 V for the source and a margin of 4.27 at ss_cold (row ``core_margin_low``). Not covered yet on the top cell.
    * - 17
      - The pushing coefficient was twice too large. Ceff of an ideal transconductor moves the frequency by 0.021 ppm × M² for a 3 % rise of gm, and the earlier 0.043 ppm was the spread of a ±3 % change, so the bound M² · δ ≤ 70 stood for 0.49 ppm.
      - wrong sizer bound by a factor of two

@@ -4,7 +4,7 @@ Stack model and sizer
 Design
 ------
 
-``begora size`` turns a case and the locked limits into a sizes file. It models the amplifier as N self-biased inverter stages stacked on one current, after §II-A of A Low-Power CMOS Crystal Oscillator Using a Stacked-Amplifier Architecture (eq. 3 to 5), with every device read from the gm/ID tables at each locked corner. The model is begora/stack.py and the sizer begora/sizer.py.
+``begora size`` turns a case and the locked limits into a sizes file. It models the amplifier as N self-biased inverter stages stacked on one current, after §II-A of A Low-Power CMOS Crystal Oscillator Using a Stacked-Amplifier Architecture (eq. 3 to 5), with every device read from the gm/ID tables at each locked corner. The model and the stage sizes are begora/stack.py, the current source begora/source.py, the bias generator's sizes begora/bias.py, the predictions at every corner begora/predict.py, and the search begora/sizer.py.
 
 A stage's feedback resistor carries no DC current, so its gate sits at its drain and both devices are diode-connected. Each device's VGS is the one at which it carries the stack current with VDS = VGS, found by secant steps in the logarithm of the current that run until a step is below 1 pV (see Reruns and resolution). The stage voltage is VGS of the NMOS plus VSG of the PMOS, and the stack voltage is the sum over the stages. The bottom NMOS has its body on its source. Each upper NMOS has its body on the substrate, so its VSB is the voltage of the stages below it. Each PMOS well sits a fraction of its own VSG below TOP, as the well divider sets it, or a fixed voltage below TOP, as the stack bench sets it.
 

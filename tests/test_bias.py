@@ -4,8 +4,8 @@ from begora import bias, benches, spice, xschem
 from begora.__main__ import _rcfile
 from begora.files import read_toml
 from begora.limits import load_corners
-from begora.sizer import LOWPASS_TARGET_HZ, SizerError, filter_capacitance
-from begora.sizes import SizesError
+from begora.bias import LOWPASS_TARGET_HZ, filter_capacitance
+from begora.sizes import SizerError, SizesError
 from conftest import ROOT, SIZES
 
 LIMITS = ROOT / "signoff" / "xo39m25.limits.toml"

@@ -7,8 +7,8 @@ from begora import benches, xschem
 from begora.__main__ import _rcfile, main
 from begora.case import load_case
 from begora.files import read_toml
-from begora.sizer import SizerError, write
-from begora.sizes import load_core
+from begora.sizer import write
+from begora.sizes import SizerError, load_core
 from conftest import CASES, ROOT
 
 LIMITS = "signoff/xo39m25.limits.toml"

@@ -1,7 +1,7 @@
 import pytest
 
 from begora import power
-from begora.sizer import SizerError
+from begora.sizes import SizerError
 from conftest import ROOT, SIZES
 
 # the generated files name the sizes file as the make target gives it, from the project's root

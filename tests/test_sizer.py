@@ -8,10 +8,13 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from begora import pierce, spice, stack
+from begora import bias, pierce, predict, spice, stack
 from begora.__main__ import main
 from begora.limits import LimitsError, load_specs
-from begora.sizer import Sizer, SizerError, Source, _figure, costliest, least_first, load_design, write
+from begora.predict import costliest, load_design
+from begora.sizer import Sizer, least_first, write
+from begora.sizes import SizerError, _figure
+from begora.source import Source, source_gate, source_knee
 from conftest import CASES, ROOT, SIZES
 
 LIMITS = ROOT / "signoff" / "xo39m25.limits.toml"
@@ -30,7 +33,7 @@ def design():
 
 @pytest.fixture(scope="module")
 def figures(sizer, design):
-    return sizer.predict(design)
+    return predict.predict(sizer, design)
 
 
 def rules(found):
@@ -50,7 +53,7 @@ def test_least_current_wins_in_either_order():
 
 
 def test_committed_design_holds_every_rule(sizer, design, figures):
-    assert sizer.misses(design, figures) == []
+    assert predict.misses(sizer, design, figures) == []
     assert min(corner["margin"] for corner in figures.values()) >= 3.0
 
 
@@ -65,7 +68,7 @@ def test_headroom_just_past_each_floor(sizer, design, figures, corner, key, floo
             edited[corner]["low"]["source_vds_v"] = vds
         else:
             edited[corner]["source_vds_v"] = vds
-        found = [text for rule, text in sizer.misses(design, edited) if rule == "headroom"]
+        found = [text for rule, text in predict.misses(sizer, design, edited) if rule == "headroom"]
         assert bool(found) == missed, (vds, found)
         if missed:
             assert f"{vdd:g} V" in found[0] and corner in found[0]
@@ -74,7 +77,7 @@ def test_headroom_just_past_each_floor(sizer, design, figures, corner, key, floo
 def test_knee_above_the_floor_sets_the_headroom(sizer, design, figures):
     edited = copy.deepcopy(figures)
     edited["ss_cold"]["source_knee_v"] = 0.33
-    assert "headroom" in rules(sizer.misses(design, edited))
+    assert "headroom" in rules(predict.misses(sizer, design, edited))
 
 
 @pytest.mark.parametrize("current, above", [(30.4e-6, False), (30.6e-6, True)])
@@ -82,12 +85,12 @@ def test_pushing_just_below_and_above_the_limit(sizer, design, current, above):
     # A source of L = 0.6 um, with a bias sized for it, gives the stack a gm change of about 3 % over the
     # supply. Its knee also misses the headroom at ss_cold, which this test leaves aside.
     source = Source(0.6, 320.0, 16)
-    pushed = replace(design, current=current, source=source, bias=sizer.size_bias(current, source))
-    figures = sizer.predict(pushed)
+    pushed = replace(design, current=current, source=source, bias=bias.size_bias(sizer, current, source))
+    figures = predict.predict(sizer, pushed)
     worst = max(corner["pushing_ppm"] for corner in figures.values())
     assert worst == pytest.approx(1.0, abs=0.01)
     assert (worst > 1.0) == above
-    assert ("pushing" in rules(sizer.misses(pushed, figures))) == above
+    assert ("pushing" in rules(predict.misses(sizer, pushed, figures))) == above
 
 
 def small_signal_deck(sizer, point, couplings, source_gds):
@@ -125,15 +128,15 @@ def small_signal_deck(sizer, point, couplings, source_gds):
 def test_pushing_against_an_ngspice_ac(sizer, design, tmp_path):
     # the same small-signal network solved by ngspice, at each of the three supplies
     name = "ss_cold"
-    couplings = sizer.corner_couplings(design, name)
+    couplings = predict.corner_couplings(sizer, design, name)
     crystal = sizer.case.crystal
     frequencies = []
-    for index, (point, conductance) in enumerate(sizer.supply_points(design, name)):
+    for index, (point, conductance) in enumerate(predict.supply_points(sizer, design, name)):
         folder = tmp_path / f"supply{index}"
         log = spice.run(small_signal_deck(sizer, point, couplings, conductance), folder, "core")
         ceff = spice.figures(log, ("ceff",), folder / "core.log")["ceff"]
         frequencies.append(pierce.oscillation_frequency(crystal.series_frequency_hz, crystal.cm_f, ceff))
-    predicted = sizer.corner_figures(design, name)["pushing_ppm"]
+    predicted = predict.corner_figures(sizer, design, name)["pushing_ppm"]
     assert pierce.spread_ppm(frequencies) == pytest.approx(predicted, rel=0.02)
 
 
@@ -142,8 +145,8 @@ def test_source_knee_against_ngspice(sizer, design, tmp_path):
     name = "ss_cold"
     corner = sizer.by_name[name]
     source = design.source
-    vsg = float(sizer.source_gate(name, source, design.current))
-    knee = float(sizer.source_knee(name, source, design.current))
+    vsg = float(source_gate(sizer.tables, name, source, design.current))
+    knee = float(source_knee(sizer.tables, name, source, design.current))
     deck = "\n".join([
         "* source knee", *spice.mos_header(corner.process, corner.temp),
         f"vg 0 g dc {vsg:.6f}", "vd 0 d dc 0.1", f"xs d g 0 0 sg13_hv_pmos w={source.width_um:g}u "
@@ -233,7 +236,7 @@ def test_sizes_file_names_its_generator():
 
 
 def test_garbled_sizes_file_fails(tmp_path):
-    from begora.sizer import SizerError
+    from begora.sizes import SizerError
     path = tmp_path / "sizes.toml"
     path.write_text(SIZES.read_text().replace("stack_current_ua", "stack_current"))
     with pytest.raises(SizerError, match="no stack_current_ua"):
@@ -256,14 +259,14 @@ def test_corner_rules_just_past_their_limits(sizer, design, figures, key, inside
     for value, missed in ((inside, False), (past, True)):
         edited = copy.deepcopy(figures)
         edited["ff_hot"][key] = value
-        assert (rule in rules(sizer.misses(design, edited))) == missed, (key, value)
+        assert (rule in rules(predict.misses(sizer, design, edited))) == missed, (key, value)
 
 
 def test_low_supply_margin_just_past_its_limit(sizer, design, figures):
     for value, missed in ((1.5001, False), (1.4999, True)):
         edited = copy.deepcopy(figures)
         edited["sf_cold"]["low"]["margin"] = value
-        assert ("gm_margin_low" in rules(sizer.misses(design, edited))) == missed
+        assert ("gm_margin_low" in rules(predict.misses(sizer, design, edited))) == missed
 
 
 def test_design_rules_just_past_their_limits(sizer, design, figures):
@@ -280,20 +283,20 @@ def test_design_rules_just_past_their_limits(sizer, design, figures):
     for target, missed in ((0.0199, False), (0.0201, True)):
         resistor = design.count / conductance[target] / lowest
         edited = replace(design, couplings=replace(design.couplings, feedback_ohm=resistor))
-        assert ("feedback loss" in rules(sizer.misses(edited, figures))) == missed
+        assert ("feedback loss" in rules(predict.misses(sizer, edited, figures))) == missed
 
-    ratio = sizer.high_pass_ratio(design)
+    ratio = predict.high_pass_ratio(sizer, design)
     for factor, missed in ((50.01 / ratio, False), (49.99 / ratio, True)):
         edited = replace(design, couplings=replace(design.couplings, gate_f=design.couplings.gate_f * factor))
-        assert ("gate coupling" in rules(sizer.misses(edited, figures))) == missed
+        assert ("gate coupling" in rules(predict.misses(sizer, edited, figures))) == missed
 
     # three NMOS fingers of 83.3 um give Rg * gm = 0.150, four of 62.5 um give 0.084
     for fingers, missed in ((4, False), (3, True)):
         edited = replace(design, nmos_fingers=fingers)
-        assert ("gate resistance" in rules(sizer.misses(edited, figures))) == missed
+        assert ("gate resistance" in rules(predict.misses(sizer, edited, figures))) == missed
 
 
-def test_largest_gm_is_picked_in_either_order(sizer):
+def test_largest_gm_is_picked_in_either_order():
     def point(values):
         stages = [stack.StagePoint(bottom_v=np.array([0.0]), nmos=device(value), pmos=device(0.0)) for value in values]
         return stack.StackPoint(current=np.array([1e-5]), stages=stages)
@@ -302,8 +305,8 @@ def test_largest_gm_is_picked_in_either_order(sizer):
         zero = np.array([0.0])
         return stack.Device(vgs=zero, vsb=zero, gm=np.array([gm]), gds=zero, cgg=zero, cgd=zero, cdd=zero)
 
-    assert float(sizer.most_gm([point([1e-3, 2e-3]), point([1.5e-3, 0.5e-3])], "nmos")[0]) == 2e-3
-    assert float(sizer.most_gm([point([1.5e-3, 0.5e-3]), point([2e-3, 1e-3])], "nmos")[0]) == 2e-3
+    assert float(stack.most_gm([point([1e-3, 2e-3]), point([1.5e-3, 0.5e-3])], "nmos")[0]) == 2e-3
+    assert float(stack.most_gm([point([1.5e-3, 0.5e-3]), point([2e-3, 1e-3])], "nmos")[0]) == 2e-3
 
 
 def test_missing_tables_fail(tmp_path):
@@ -316,7 +319,7 @@ def stack_deck(sizer, design, name, vdd):
     # the two stages, the source and the well dividers as kit devices, with the source's gate at the bias's PBIAS
     corner = sizer.by_name[name]
     stage, source = design.stage, design.source
-    vsg = sizer.bias_point(design, name, vdd).gate_v
+    vsg = bias.bias_point(sizer, design, name, vdd).gate_v
     divider = design.couplings.divider_ohm * sizer.scales[name]
     tap = design.divider_tap / 10
     lines = ["* the stack at one supply", *spice.mos_header(corner.process, corner.temp),
@@ -444,7 +447,7 @@ def test_last_place_of_exp_and_log_moves_no_pushing_figure(sizer, design, figure
     monkeypatch.setattr(stack, "np", LastPlaceDown())
     monkeypatch.setattr(gmid, "np", LastPlaceDown())
     for name in ("ss_hot", "ff_hot"):
-        moved = sizer.corner_figures(design, name)
+        moved = predict.corner_figures(sizer, design, name)
         assert moved["pushing_ppm"] == pytest.approx(figures[name]["pushing_ppm"], rel=1e-8)
         assert moved["margin"] == pytest.approx(figures[name]["margin"], rel=1e-10)
 

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from begora import gmid, sizer
+from begora import gmid, predict, sizer, stack
+from begora.sizes import CORNER_FIGURES, LOW_FIGURES, STEPS, pushing_summary
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "resolution"
@@ -101,17 +102,17 @@ def size(design, tables, folder):
     os.chdir(ROOT)
     run = sizer.Sizer(DESIGNS[design], f"signoff/{design}.limits.toml", tables, Path(folder) / "runs")
     chosen, figures, _ = run.size()
-    halved = run.halved(chosen)
-    power = run.power(chosen)
-    written = {name: {key: corner[key] for key in sizer.CORNER_FIGURES} for name, corner in figures.items()}
+    halved = predict.halved(run, chosen)
+    power = stack.power(run, chosen)
+    written = {name: {key: corner[key] for key in CORNER_FIGURES} for name, corner in figures.items()}
     for name, corner in figures.items():
         if "low" in corner:
-            written[name]["low"] = {key: corner["low"][key] for key in sizer.LOW_FIGURES}
+            written[name]["low"] = {key: corner["low"][key] for key in LOW_FIGURES}
     found = {}
     flatten(found, "corner", written)
     flatten(found, "halved", halved)
     flatten(found, "power", {str(row["stages"]): row for row in power})
-    flatten(found, "pushing", sizer.pushing_summary(figures))
+    flatten(found, "pushing", pushing_summary(figures))
     sizes = {}
     flatten(sizes, "", design_sizes(chosen))
     return {"figures": found, "sizes": sizes}
@@ -175,7 +176,7 @@ def table_text(results):
     body = []
     for name in kinds:
         worst = max((row for row in rows if row[0] == name), key=lambda row: row[2])
-        step = sizer.STEPS.get(name)
+        step = STEPS.get(name)
         if step is None:
             raise ResolutionError(f"the sizer writes no step for figures of kind {name}")
         ratio = "any" if worst[2] == 0 else f"{step / worst[2]:.3g}"
@@ -220,7 +221,7 @@ def main():
     print(f"wrote {args.out}")
     moved = [(design, name, distance, step) for design, (largest, _) in results.items()
              for name, (distance, _, _) in largest.items()
-             for step in [sizer.STEPS[name]] if distance * STEP_OVER_MOVEMENT > step]
+             for step in [STEPS[name]] if distance * STEP_OVER_MOVEMENT > step]
     for design, name, distance, step in moved:
         print(f"{design}: {name} moves by {distance:.2g}, more than its step {step:g} allows")
     if moved or any(found for _, found in results.values()):
