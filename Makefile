@@ -7,10 +7,11 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 
 DESIGNS := xo39m25 xo24m
+EDGES := 39m25_rm30 24m_rm50
 SIZER := begora/sizer.py begora/stack.py begora/gmid.py begora/pierce.py begora/spice.py begora/limits.py \
 	begora/case.py begora/crystal.py begora/sizes.py begora/files.py begora/bias.py
 
-.PHONY: all tables sizes views layout signoff test update-sizes update-views doc-figures core-doc block-doc stack-bench cycle-cost floorplan \
+.PHONY: all tables sizes views layout edges signoff test update-sizes update-views doc-figures core-doc block-doc stack-bench cycle-cost floorplan \
 	gmid-accuracy resolution clean
 
 all: tables sizes signoff
@@ -69,6 +70,37 @@ views: $(VIEWS) $(NETLISTS) $(BENCHES)
 
 layout: build/gds/xo_amp.gds build/gds/xo_core.gds build/gds/xo_bias.gds
 
+# the sizer's cases at the layout's edges, for signoff/edge.toml
+EDGE_CELLS := xo_amp xo_core xo_bias
+EDGE_FILES := $(foreach name,$(EDGES),build/edges/$(name)/sizes.toml \
+	$(EDGE_CELLS:%=build/edges/$(name)/netlist/%.spice) $(EDGE_CELLS:%=build/edges/$(name)/gds/%.gds))
+
+edges: $(EDGE_FILES)
+
+.SECONDEXPANSION:
+
+# each copy of a crystal is sized against the limits of the design that it copies, xo39m25 for 39m25_rm30
+build/edges/%/sizes.toml: tests/cases/sizer/xtal_%.toml signoff/xo$$(firstword $$(subst _, ,$$*)).limits.toml $(SIZER) \
+		$(VENV)/installed | tables
+	$(HELD) $(PYTHON) -m begora size $< $(word 2,$^) --out $@ --runs build/edges/$*/sizer
+
+build/edges/%/netlist/xo_amp.spice build/edges/%/netlist/xo_core.spice build/edges/%/netlist/xo_bias.spice &: \
+		build/edges/%/sizes.toml begora/xschem.py begora/sizes.py begora/files.py \
+		begora/bias.py begora/buffer.py $(VENV)/installed
+	$(HELD) $(PYTHON) -m begora views $< --views build/edges/$*/views --netlist build/edges/$*/netlist --top xo$*
+
+build/edges/%/gds/xo_amp.gds: build/edges/%/sizes.toml begora/layout/__init__.py begora/layout/xo_amp.py begora/sizes.py \
+		begora/files.py $(VENV)/installed
+	$(HELD) $(PYTHON) -m begora layout $< $@
+
+build/edges/%/gds/xo_core.gds: build/edges/%/sizes.toml begora/layout/__init__.py begora/layout/xo_core.py \
+		begora/layout/xo_amp.py begora/sizes.py begora/files.py $(VENV)/installed
+	$(HELD) $(PYTHON) -m begora layout $< $@ --cell xo_core
+
+build/edges/%/gds/xo_bias.gds: build/edges/%/sizes.toml begora/layout/__init__.py begora/layout/xo_bias.py begora/bias.py \
+		begora/sizes.py begora/files.py $(VENV)/installed
+	$(HELD) $(PYTHON) -m begora layout $< $@ --cell xo_bias
+
 # the committed views and benches are the ones that signoff's rebuilt check compares
 update-views: views
 	cp $(VIEWS) designs/$(DESIGN)/
@@ -77,12 +109,16 @@ update-views: views
 signoff: sizes views layout
 	$(SIGNOFF) run signoff/$(DESIGN).toml
 
-test: tables sizes views layout
+# Signoff's analog kind counts a configuration without a bench as a failed spec check, so the edge
+# configuration runs its drawn group alone. Every edge case runs even when one before it fails.
+test: tables sizes views layout edges
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run signoff/$(DESIGN).toml
 	$(PYTHON) -m begora check prediction signoff/$(DESIGN).toml
 	$(PYTHON) -m begora check prediction signoff/$(DESIGN).toml --row core_margin
 	$(PYTHON) -m begora check guard_ring build/gds/xo_amp.gds build/gds/xo_core.gds
+	status=0; for design in $(EDGES); do $(SIGNOFF) run signoff/edge.toml -D design=$$design --only drawn || status=1; done; \
+		exit $$status
 
 # the generated tables and plot of the reference manual
 doc-figures: tables

@@ -13,6 +13,7 @@ from conftest import CASES, ROOT
 
 LIMITS = "signoff/xo39m25.limits.toml"
 ONE_STAGE = "tests/cases/sizer/xtal_39m25_rm50.toml"
+THIRTY_OHMS = "tests/cases/sizer/xtal_39m25_rm30.toml"
 PAST = CASES / "sizer" / "xtal_39m25_rm60.toml"
 
 
@@ -35,6 +36,25 @@ def one_stage(tmp_path_factory):
         return folder, None, error
     finally:
         os.chdir(here)
+
+
+@pytest.fixture(scope="module")
+def thirty_ohms(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("thirty_ohms")
+    here = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        return folder, write(THIRTY_OHMS, LIMITS, folder / "sizes.toml", runs_folder=folder / "runs")[0]
+    finally:
+        os.chdir(here)
+
+
+@pytest.fixture(scope="module")
+def thirty_ohms_netlists(thirty_ohms):
+    folder, sizes = thirty_ohms
+    status = main(["views", str(sizes), "--views", str(folder / "views"), "--netlist", str(folder / "netlist"),
+                   "--top", "xo39m25_rm30"])
+    return status, folder / "netlist"
 
 
 def sized(one_stage):
@@ -92,3 +112,34 @@ def test_one_stage_just_past_the_core_current_stops(tmp_path, capsys):
     assert "core_current of 100 uA" in message and "the best is N = 1" in message
     assert 2.9 < float(re.search(r"margin reaches (\d+\.\d+)", message).group(1)) < 3.0
     assert not out.exists()
+
+
+def test_thirty_ohms_picks_one_stage_as_two_miss_the_slow_loop(thirty_ohms):
+    data = read_toml(thirty_ohms[1], SizerError, "sizes file")
+    assert data["core"]["stages"] == 1
+    assert data["choice"]["n1"]["outcome"].startswith("holds with")
+    missed = re.fullmatch(r"misses: slow loop, (\d+) cycles at sf_cold", data["choice"]["n2"]["outcome"])
+    assert missed and int(missed.group(1)) > 100
+    assert data["core"]["gate_coupling_pf"] == 0 and data["core"]["drain_coupling_pf"] == 0
+    for corner in data["corner"].values():
+        assert len(corner["stage_v"]) == 1 and corner["margin"] >= 3.0
+
+
+def test_thirty_ohms_views(thirty_ohms_netlists):
+    status, netlist = thirty_ohms_netlists
+    assert status == 0
+    assert sorted(path.name for path in netlist.iterdir()) == \
+        ["xo39m25_rm30.spice", "xo_amp.spice", "xo_bias.spice", "xo_buf.spice", "xo_core.spice"]
+    lines = (netlist / "xo_core.spice").read_text().splitlines()
+    assert "x1 OUT DRIVE top1 VSS well1 VSS xo_amp" in lines
+    assert not any(line.startswith(("XCCG", "XCCD", "x2 ")) for line in lines)
+
+
+def test_thirty_ohms_margin_at_tt(thirty_ohms, thirty_ohms_netlists):
+    folder, sizes = thirty_ohms
+    netlist = thirty_ohms_netlists[1]
+    found = benches.run_typical(load_case(ROOT / THIRTY_OHMS), load_core(sizes),
+                                [netlist / "xo_amp.spice", netlist / "xo_core.spice"], folder / "tt",
+                                ("gm_margin", "source_vds_v"))
+    predicted = read_toml(sizes, SizerError, "sizes file")["corner"]["tt"]["margin"]
+    assert found["gm_margin"] == pytest.approx(predicted, rel=0.25)
