@@ -4,9 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from begora import bias, pierce, stack
+from begora import bias, buffer, pierce, stack
 from begora.bias import LOWPASS_MAX_HZ, bias_point, pushing_supplies
-from begora.sizes import SizerError, SizesError, rhigh_ohm
+from begora.sizes import MIM_AREA_CHIP_MAX_UM2, SizerError, SizesError, mim_units, rhigh_ohm
 from begora.source import Source, source_current, source_knee
 from begora.stack import GATE_RESISTANCE_GM, HIGH_PASS_RATIO, SOURCE_FLOOR_V, pin_capacitances
 
@@ -258,7 +258,23 @@ def misses(sizer, design, figures):
         product = gate_resistance(design, device) * max(c[f"{device}_gm_ms"] for c in figures.values()) * 1e-3
         if product > GATE_RESISTANCE_GM:
             found.append(("gate resistance", f"Rg * gm = {product:.3f} for the {device.upper()}"))
+    area = mim_area_um2(design)
+    if area > MIM_AREA_CHIP_MAX_UM2:
+        found.append(("MIM area", f"{area:.0f} um2 in the block, above the kit's {MIM_AREA_CHIP_MAX_UM2:.0f} um2 "
+                                  "on a chip (MIM.gR)"))
     return found
+
+
+def mim_area_um2(design):
+    # every MIM unit of the block: the core's, CLPF of the bias generator and CIN of the buffer
+    core = [design.couplings.decoupling_f, design.filter_f] * design.count
+    core += [design.couplings.gate_f, design.couplings.drain_f] * (design.count - 1)
+    area = sum(cap.side_um ** 2 for cap in buffer.capacitors())
+    for capacitance in core + [design.bias.filter_pf * 1e-12]:
+        if capacitance > 0:
+            count, side = mim_units(capacitance)
+            area += count * side ** 2
+    return area
 
 
 def feedback_loss(sizer, design):

@@ -108,10 +108,12 @@ def load_stage(path, section="xo_amp"):
     return sizes
 
 
-# the kit's cap_cmim: area and perimeter capacitance, and the largest device (MIM.g)
+# the kit's cap_cmim: area and perimeter capacitance, the largest device (MIM.g) and the most MIM on a chip
+# (MIM.gR)
 MIM_AREA_F_PER_UM2 = 1.5e-15
 MIM_PERIMETER_F_PER_UM = 40e-18
 MIM_AREA_MAX_UM2 = 5625.0
+MIM_AREA_CHIP_MAX_UM2 = 174800.0
 
 
 def mim_f(side_um):

@@ -1,8 +1,13 @@
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+from begora import predict
+from begora.sizer import CAPACITOR_STEP_F
+from begora.sizes import MIM_AREA_CHIP_MAX_UM2, mim_units
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "designs" / "xo39m25" / "sizes.toml"
@@ -10,6 +15,7 @@ CASES = ROOT / "tests" / "cases"
 FIRST_STAGE = CASES / "sizes" / "first_stage.toml"
 METAL_NUMBERS = {8, 10, 30, 50, 67, 126}
 PIN_DATATYPE = 2
+DECOUPLING_STEP_F = CAPACITOR_STEP_F
 
 
 def edited_sizes(tmp_path, section, key, value):
@@ -19,6 +25,22 @@ def edited_sizes(tmp_path, section, key, value):
     path = tmp_path / "sizes.toml"
     path.write_text(f"{head}[{section}]\n{rest}")
     return path
+
+
+def most_decoupling_f(design):
+    # the largest decoupling on the sizer's step that keeps the block's MIM within MIM.gR, with the rest of the
+    # design as it is
+    rest = predict.mim_area_um2(replace(design, couplings=replace(design.couplings, decoupling_f=0.0)))
+    allowed = (MIM_AREA_CHIP_MAX_UM2 - rest) / design.count
+
+    def area(capacitance):
+        count, side = mim_units(capacitance)
+        return count * side ** 2
+
+    steps = 1
+    while area((steps + 1) * DECOUPLING_STEP_F) <= allowed:
+        steps += 1
+    return steps * DECOUPLING_STEP_F
 
 
 def top_labels(gds_path):

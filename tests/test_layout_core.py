@@ -4,13 +4,14 @@ from collections import Counter
 
 import pytest
 
-from begora import sizer
-from begora.case import FREQUENCY_RANGE_HZ
-from begora.gmid import BOLTZMANN_OVER_Q
+from begora.bias import PUSHING_SUPPLIES
 from begora.layout import KitError, xo_core
+from begora.predict import load_design
+from begora.sizer import DIVIDER_TARGET, RHIGH_REFERENCE_UM
 from begora.sizes import RHIGH_WIDTH_MIN_UM, load_core, mim_units, rhigh_ohm
+from begora.stack import CURRENT_FLOOR_A, DIVIDER_SEGMENTS
 from begora.xschem import CORE_PORTS
-from conftest import ROOT, SIZES, edited_sizes, top_labels
+from conftest import ROOT, SIZES, edited_sizes, most_decoupling_f, top_labels
 
 LIMITS = ROOT / "signoff" / "xo39m25.limits.toml"
 
@@ -96,26 +97,19 @@ def test_a_room_shorter_than_a_piece_stops_the_generator():
 def _longest_segment_um(limits):
     # The divider at the search's least current, with a stage voltage of the whole highest supply and rhigh at
     # half its nominal value, which lies below every corner of the kit.
-    supply = max(corner["vdd"] for corner in limits["corner"]) * max(sizer.PUSHING_SUPPLIES)
-    segment = supply / (sizer.DIVIDER_TARGET * sizer.CURRENT_FLOOR_A) / 0.5 / sizer.DIVIDER_SEGMENTS
-    reference = sizer.RHIGH_REFERENCE_UM
+    supply = max(corner["vdd"] for corner in limits["corner"]) * max(PUSHING_SUPPLIES)
+    segment = supply / (DIVIDER_TARGET * CURRENT_FLOOR_A) / 0.5 / DIVIDER_SEGMENTS
     end = rhigh_ohm(RHIGH_WIDTH_MIN_UM, 0.0)
-    return round(reference * (segment - end) / (rhigh_ohm(RHIGH_WIDTH_MIN_UM, reference) - end), 1)
-
-
-def _most_decoupling_pf(limits):
-    # No device's gm/ID passes 1/UT, so a rail of two devices' gm and gds stays below 2.5 I/UT at the coldest
-    # corner, with the whole core current in the stack and the lowest frequency of a crystal record.
-    current = next(row["max"] for row in limits["spec"] if row["name"] == "core_current") * 1e-6
-    thermal = BOLTZMANN_OVER_Q * (min(corner["temp"] for corner in limits["corner"]) + 273.15)
-    rail = 2.5 * current / thermal
-    return round(sizer.DECOUPLING_RATIO * rail / (2 * math.pi * FREQUENCY_RANGE_HZ[0]) * 1e12, 1)
+    return round(RHIGH_REFERENCE_UM * (segment - end) / (rhigh_ohm(RHIGH_WIDTH_MIN_UM, RHIGH_REFERENCE_UM) - end), 1)
 
 
 def test_the_longest_divider_and_most_decoupling_that_the_search_can_ask_for(tmp_path):
+    # The sizer names a design past MIM.gR as a miss, so the most decoupling that it writes is what the rest of the
+    # committed design leaves of that area.
     limits = tomllib.loads(LIMITS.read_text())
-    length, decoupling = _longest_segment_um(limits), _most_decoupling_pf(limits)
-    assert length > 20000.0 and decoupling > 9000.0
+    length = _longest_segment_um(limits)
+    decoupling = round(most_decoupling_f(load_design(SIZES)) * 1e12, 1)
+    assert length > 20000.0 and decoupling > 50.0
     sizes = edited_sizes(tmp_path, "well", "segment_length_um", length)
     text = sizes.read_text()
     sizes.write_text(text.replace(f"decoupling_pf = {load_core(SIZES).decoupling_pf}",

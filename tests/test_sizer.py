@@ -15,7 +15,7 @@ from begora.predict import costliest, load_design
 from begora.sizer import Sizer, least_first, write
 from begora.sizes import SizerError, _figure
 from begora.source import Source, source_gate, source_knee
-from conftest import CASES, ROOT, SIZES
+from conftest import CASES, DECOUPLING_STEP_F, ROOT, SIZES, most_decoupling_f
 
 LIMITS = ROOT / "signoff" / "xo39m25.limits.toml"
 CASE = CASES / "xtal_39m25.toml"
@@ -294,6 +294,14 @@ def test_design_rules_just_past_their_limits(sizer, design, figures):
     for fingers, missed in ((4, False), (3, True)):
         edited = replace(design, nmos_fingers=fingers)
         assert ("gate resistance" in rules(predict.misses(sizer, edited, figures))) == missed
+
+
+def test_mim_area_past_the_kit_is_a_miss(sizer, design, figures):
+    # decoupling that fills the block's MIM area to just below and just past MIM.gR
+    capacitance = most_decoupling_f(design)
+    for missed, decoupling in ((False, capacitance), (True, capacitance + DECOUPLING_STEP_F)):
+        edited = replace(design, couplings=replace(design.couplings, decoupling_f=decoupling))
+        assert ("MIM area" in rules(predict.misses(sizer, edited, figures))) == missed
 
 
 def test_largest_gm_is_picked_in_either_order():
