@@ -29,7 +29,7 @@ Findings
      - A one-stage core needs about 60 µA for a margin of 3 at ss and 80 °C, and about 105 µA at ff_hot, before the bias current is counted.
      - fails ``core_current``
      - The sizer reports N = 1 as a miss of ``core_current`` and never chooses it silently.
-     - Partly covered by the sizer's power analysis and its outcome for every N in designs/xo39m25/sizes.toml (see Stack model and sizer). With a stack current that does not change over the corners, N = 1 needs 65.9 µA at ss_hot and meets ``core_current``. The sizer does not choose it, since N = 2 needs half that current, and reports its figure. The sizer's choice of N now counts the bias generator's current at every corner. For the locked case N = 1 holds with 63.25 µA. For a crystal of 50 Ω (tests/cases/sizer/xtal_39m25_rm50.toml) N = 1 draws 116.96 µA at ff_hot with the bias, and the sizer stops and names that miss of ``core_current`` (``tests/test_one_stage.py``).
+     - Partly covered by the sizer's power analysis and its outcome for every N in designs/xo39m25/sizes.toml (see Stack model and sizer). With a stack current that does not change over the corners, N = 1 needs 65.9 µA at ss_hot and meets ``core_current``. The sizer does not choose it, since N = 2 needs half that current, and reports its figure. The sizer's choice of N now counts the bias generator's current at every corner. For the locked case N = 1 holds with 63.25 µA. For a crystal of 50 Ω (tests/cases/sizer/xtal_39m25_rm50.toml) N = 1 misses ``core_current`` once the bias is counted, and the sizer stops and names that miss (``tests/test_one_stage.py``, figures in Stack model and sizer).
    * - 4
      - Pushing taken from Im(Y)/ω of the core as a load capacitance reads 2.04 ppm where the true spread is 0.38 ppm. Taken from the series capacitance of the core alone it reads zero for a design that really moves 1.06 ppm.
      - false fail or false pass of ``pushing``
@@ -159,17 +159,22 @@ These defects were found by running the tool, after the reviews. Each row names 
      - On a machine without AVX-512 the sizer wrote three figures of designs/xo39m25/sizes.toml with another last digit, and CI failed on the committed bytes. numpy's float64 exp and log run their own kernels only on CPUs with AVX-512F and differ from the C library's in the last place. The stack model's diode solve stopped at 1 µV and its guard compared the bracket with exactly half its former width, so a last-place change could switch a Newton step for a bisection and move a predicted pushing by up to 0.4 %.
      - fails CI on some machines
      - Secant steps to 1 pV, so that the path does not show in any figure. Every Python package pinned in constraints.txt. The generators run with numpy's dispatch held to its baseline and OpenBLAS to one kernel set. Every figure written on a fixed step of its kind, at least ten times what a one-unit change of every table value moves it (see Reruns and resolution).
-     - Covered by ``tests/test_sizer.py``, whose tests rerun both designs to the committed bytes in the test process, rerun xo39m25 with numpy's dispatch held to its baseline, and check that the held settings switch off every dispatch target and match the Makefile, and by ``make resolution`` outside CI, whose tests are in ``tests/test_resolution.py``. The held rerun on this machine is not a machine of another kind, since its numpy finds no AVX-512 either.
+     - Covered by ``tests/test_sizer.py``, whose tests rerun both designs to the committed bytes in the test process, rerun xo39m25 with numpy's dispatch held to its baseline, and check that the held settings switch off every dispatch target and match the Makefile, and by ``make resolution`` outside CI, whose tests are in ``tests/test_resolution.py``. A fresh clone on a machine whose numpy dispatches AVX-512 (X86_V4) rebuilt both committed sizes files to the same bytes with ``make sizes``, which is the run on a second kind of machine (see Reruns and resolution).
    * - D2
      - A crystal for which the sizer picks one stage stopped with a division by zero while the sizes file was written, because the high-pass ratio of the gate coupling divides by CCG, which a single stage does not have. No test had sized a one-stage design.
      - blocks every one-stage design
      - The sizes file of a single stage holds no high-pass ratio and gives CCG and CCD as zero. The views and the margin bench of one stage are written without them.
-     - Covered by ``tests/test_one_stage.py``, which sizes tests/cases/sizer/xtal_39m25_rm50.toml to one stage, writes and netlists its schematics and bench, runs the bench at tt within 25 % of the prediction, and stops on tests/cases/sizer/xtal_39m25_rm60.toml, just past what one stage serves within ``core_current``.
+     - Covered by ``tests/test_one_stage.py`` and ``make edges``. The test of the copy with Rm = 50 Ω (tests/cases/sizer/xtal_39m25_rm50.toml) checks that the sizer stops and names both misses. The two one-stage tests on that copy are expected failures, listed as begora:miss rows in signoff/pending, and none of their checks runs. The copy with Rm = 30 Ω (tests/cases/sizer/xtal_39m25_rm30.toml) is sized to one stage, its views are written and netlisted, and its core margin bench runs at tt within 25 % of the prediction. ``make edges`` makes its sizes, its views and the layouts of xo_amp, xo_core and xo_bias, which pass signoff's DRC and LVS in CI through the configuration signoff/edge.toml. The test also stops on tests/cases/sizer/xtal_39m25_rm60.toml, just past what one stage serves within ``core_current``.
+   * - D3
+     - A crystal sized to two stages at a low stack current, the copy of the 24 MHz record with Rm = 50 Ω (tests/cases/sizer/xtal_24m_rm50.toml) at 18.29 µA, got well-bias divider segments of 109.7 µm. They are longer than the 91.96 µm of room between the stage's gate band and its TOP, and the core's generator stopped. A one-stage crystal, the copy with Rm = 30 Ω, got three 22 pF decoupling units in a grid of two rows stretched to the core's height. The Metal5 that joins the rows and ties the column to the ring formed plates wider than 30 µm, and the kit's DRC failed Slt.c.M5 twice.
+     - blocks the layout of a design that the sizer writes
+     - A segment longer than the room is drawn as the fewest rhigh pieces in series that fit, at most one grid step apart in length, and Netgen's series merge compares them with the schematic's one resistor of the segment's length. A Metal5 link of the decoupling sheet wider than 20 µm both ways is drawn as separate strips (see Oscillator core xo_core).
+     - Covered by both copies, which ``make edges`` sizes, netlists and draws and which signoff's DRC and LVS judge in CI through signoff/edge.toml. Also covered by ``tests/test_layout_core.py``, which draws a segment of 250 µm in three pieces, and the longest divider and the most decoupling units that the sizer's search can ask for, segments of more than 20 mm and more than 9 nF of decoupling per stage. The test derives both bounds from the search's least current, the highest supply, the ``core_current`` limit and the lowest crystal frequency. The kit's DRC also passed these drawn cores once, outside CI.
 
 Planted faults
 --------------
 
-The architecture plants six faults, each a patch that signoff's faults check applies to a copy of the project. The table gives the state of each in the signoff run of the development session of 2026-12-24 that first judged the drawn core.
+The architecture plants six faults, each a patch that signoff's faults check applies to a copy of the project. The table gives the state of each in the run of ``signoff run signoff/xo39m25.toml`` on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512 that first judged the drawn core.
 
 .. list-table::
    :header-rows: 1

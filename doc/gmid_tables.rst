@@ -66,7 +66,7 @@ Accuracy
 
 The unit tests compare each quantity with a direct ngspice run of the same device at points off the grid on every axis, for an NMOS at tt and two PMOS points at ss_cold, and require 2 %. The run takes the current, gm and gds from an .op, the gate capacitance from an .ac of the gate and the drain capacitances from an .ac of the drain, both at 1 MHz. The second PMOS point is the stage's PMOS with 0.4 V of forward bias on its well, where steps of 0.25 V on the VSB axis read gm/ID 8.5 % high before the forward side was swept more finely. A further test compares the finger-width shift of a 62.5 µm NMOS finger at ss_cold with two diode-connected devices in ngspice, within 2 mV.
 
-``make gmid-accuracy`` runs the study in studies/gmid_accuracy. It compares lookups at 60 random points with seed 1, drawn over the whole range of the tables with VGS above 0.5 V, with the same direct runs as the unit tests. Its run on the tables described here, in the development session of 2026-12-24, gave these deviations.
+``make gmid-accuracy`` runs the study in studies/gmid_accuracy. It compares lookups at 60 random points with seed 1, drawn over the whole range of the tables with VGS above 0.5 V, with the same direct runs as the unit tests. Its run on the tables described here, on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512, gave these deviations.
 
 ============  =======  ===============  ======  ==========================
 quantity      largest  90th percentile  median  lookups in the off state
@@ -84,4 +84,4 @@ The largest gds/ID deviation lies at a long PMOS in weak inversion with 84 mV ac
 Build time
 ----------
 
-``make tables`` from an empty build/tables took 62 s of wall time with two cores, for the 14 tables and the 14 finger-width tables. It was the tables step of ``.ci/run`` on a fresh clone, run on 2026-12-24 in the development session under ``taskset -c 0,1`` on an 8-core AMD EPYC virtual machine, so that only two cores served it.
+``make tables`` from an empty build/tables took 62 s of wall time with two cores, for the 14 tables and the 14 finger-width tables. It was the tables step of ``.ci/run`` on a fresh clone, run on 2026-12-24 under ``taskset -c 0,1`` on an 8-core AMD EPYC virtual machine without AVX-512, so that only two cores served it.

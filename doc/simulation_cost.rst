@@ -17,7 +17,7 @@ extracted  85.3 ms        1,000            period / 40    0.597 V
 
 The extracted core takes 7.9 times as long per cycle as its schematic. Its netlist holds 662 resistors and 368 capacitors of wiring beside 71 devices, each finger of a transistor counted as a device. At this cost 1,000 cycles at each of the seven corners take 10.0 CPU-minutes for the core alone, before the output buffer and the bias generator of the whole block are added. The swing and noise benches of the whole block set their counts of cycles from this figure.
 
-The figures come from one run of ``make cycle-cost`` on 2026-12-24 in a development session on an 8-core machine (AMD EPYC, virtual), with the two netlists run one after the other and no other simulation running. The target runs these commands.
+The figures come from one run of ``make cycle-cost`` on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512, with the two netlists run one after the other and no other simulation running. The target runs these commands.
 
 .. code-block:: sh
 
@@ -56,14 +56,14 @@ The swing is taken over the last 10 cycles of the long record.
 
 The extracted stage holds one device per finger, 32 in each stage, where the schematic holds two devices of 16 fingers, and it carries the extracted wiring. The extracted core therefore takes about 13 times as long per cycle as the schematic core. An earlier layout of the same widths in 80 fingers per device, 160 devices per extracted stage, took 1,558 ms per cycle against 21.2 ms for its schematic in a run of the same runner on the same day, which is why the stage now has 16 fingers per device.
 
-CPU time on this machine varies from run to run. Three more runs of the 80-finger schematic, made while another simulation ran beside them, gave 15.9 to 17.8 ms per cycle against the 21.2 ms above.
+CPU time on that machine varies from run to run. Three more runs of the 80-finger schematic, made while another simulation ran beside them, gave 15.9 to 17.8 ms per cycle against the 21.2 ms above.
 
 At the measured extracted cost, the swing bench's 4,000 cycles at each of the seven corners take 1.95 CPU-hours and the noise bench's 20,000 cycles at tt take 1.39 CPU-hours. Together they exceed the whole CI budget of the architecture, 60 minutes on two cores, so the cycle counts or the netlist that those benches simulate must be settled when the benches are built.
 
 Run
 ~~~
 
-The figures in the table come from one run of the runner on 2026-12-24, before the core was drawn, in a development session on an 8-core machine (AMD EPYC, virtual), with one ngspice thread per netlist and the two netlists run one after the other. The stand-in runs with these commands, its maximum step a hundredth of the period as its deck sets it.
+The figures in the table come from one run of studies/cycle_cost/run.py on 2026-12-24, before the core was drawn, on an 8-core AMD EPYC virtual machine without AVX-512, with one ngspice thread per netlist and the two netlists run one after the other. The stand-in runs with these commands, its maximum step a hundredth of the period as its deck sets it.
 
 .. code-block:: sh
 

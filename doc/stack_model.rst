@@ -83,12 +83,16 @@ For the first five candidates in that order the sizer sets the divider tap, find
 
 A case that no N serves within the core current stops with a message that names ``core_current`` and the best worst-corner margin reached at 100 µA, and writes nothing. For a copy of the 39.25 MHz record with Rm = 400 Ω (tests/cases/sizer/xtal_39m25_rm400.toml) the best is N = 2 with a worst-corner margin of 0.756.
 
-A case for which two stages miss a rule gets one stage. In the sizer runs of the same session, for a copy of the 39.25 MHz record with Rm = 50 Ω (tests/cases/sizer/xtal_39m25_rm50.toml), two stages leave the source 0.134 V at 2.82 V and ss_cold, below the 0.15 V that it needs, and one stage holds with 81.96 µA. The sizes file of a single stage gives CCG and CCD as zero and holds no high-pass ratio, since there is no gate coupling to divide by, and ``begora views`` and ``begora benches`` write a core of one stage without CCG and CCD and its margin bench. Run at tt in the development session of 2026-12-24, that bench gave a margin of 3.670 against the predicted 3.472, 5.7 % above it as for two stages, and drew the predicted 82.26 µA. With Rm = 60 Ω (tests/cases/sizer/xtal_39m25_rm60.toml) no N serves: two stages still miss the headroom, and one stage reaches a worst-corner margin of 2.939 at 100 µA. A unit test sizes both records, and for the first it writes the schematics and bench and runs the bench at tt.
+A case for which two stages miss a rule gets one stage. For a copy of the 39.25 MHz record with Rm = 30 Ω (tests/cases/sizer/xtal_39m25_rm30.toml), two stages need feedback resistors whose self-bias loop takes 106 cycles at sf_cold, past the bound of 100, and the sizer picks N = 1 at 45.60 µA. The sizes file of a single stage gives CCG and CCD as zero and holds no high-pass ratio, since there is no gate coupling to divide by, and ``begora views`` and ``begora benches`` write a core of one stage without CCG and CCD and its margin bench.
+
+Where each N misses a rule of its own, the sizer stops and names every miss. For a copy with Rm = 50 Ω (tests/cases/sizer/xtal_39m25_rm50.toml), one stage draws 117.25 µA at ff_hot, of which the bias generator draws 11.68 µA, and 103.15 µA at fs_hot, against the 100 µA of ``core_current``. Two stages leave the source 0.131 V at 2.82 V and ss_cold, below the 0.15 V that it needs. With Rm = 60 Ω (tests/cases/sizer/xtal_39m25_rm60.toml) no N serves: two stages still miss the headroom, and one stage reaches a worst-corner margin of 2.934 at 100 µA. The figures of these copies come from ``python -m begora size CASE signoff/xo39m25.limits.toml`` on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512.
+
+tests/test_one_stage.py sizes the copy with Rm = 30 Ω, writes and netlists its views and runs its margin bench at tt, and it checks the stops of the copies with Rm = 50 Ω and 60 Ω. Its two tests that expect one stage from the copy with Rm = 50 Ω date from before the bias generator's current was counted. They stay in as expected failures and are listed as begora:miss rows in signoff/pending.
 
 Results
 -------
 
-The sizes of both designs below come from ``make sizes`` in the development session of 2026-12-24, which wrote build/sizes/xo39m25.toml and build/sizes/xo24m.toml, committed as designs/xo39m25/sizes.toml and designs/xo24m/sizes.toml. Both choose N = 2.
+The sizes of both designs below come from ``make sizes`` on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512, which wrote build/sizes/xo39m25.toml and build/sizes/xo24m.toml, committed as designs/xo39m25/sizes.toml and designs/xo24m/sizes.toml. Both choose N = 2.
 
 ================================  ==================================  ==================================
 item                              xo39m25                             xo24m
@@ -118,7 +122,7 @@ The weakest corner is ss_hot, where the margin is 3 by construction. The headroo
 Against the drawn stage
 -----------------------
 
-The stage xo_amp is drawn from designs/xo39m25/sizes.toml, and the stack bench runs two extracted stages on an ideal current source with each well 0.4 V below its TOP (see Amplifier stage xo_amp). The table puts the model, first, beside the extracted bench, second. The bench figures are those of the signoff run of 2026-12-24 in the development session, collected into tests/cases/stack/xo39m25_stack_bench.toml by ``make stack-bench``. The gm is that of one stage at 40 µA and 39.25 MHz.
+The stage xo_amp is drawn from designs/xo39m25/sizes.toml, and the stack bench runs two extracted stages on an ideal current source with each well 0.4 V below its TOP (see Amplifier stage xo_amp). The table puts the model, first, beside the extracted bench, second. The bench figures are those of ``signoff run signoff/xo39m25.toml`` on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512, collected into tests/cases/stack/xo39m25_stack_bench.toml by ``make stack-bench``. The gm is that of one stage at 40 µA and 39.25 MHz.
 
 .. include:: generated/xo39m25_stack_model.rst
 
@@ -139,7 +143,7 @@ For the chosen stage at every N from 1 to 4, the analysis finds the stack curren
 
 The stages run near weak inversion, at about 0.1 µA per µm, where gm/ID hardly changes with the current. The total gm is then nearly proportional to N times the current, and the current follows 1/N rather than the paper's 1/N², while each added stage also adds its gate capacitance on OUT. N = 3 and N = 4 do not fit at ss_cold. N = 4 needs an upper NMOS body more than 3.5 V below its source at ss_hot and at ss_cold, beyond the tables and beyond any corner's supply.
 
-N = 1 needs 66.0 µA at ss_hot when the current does not change over the corners. The sizer's choice of N counts the bias generator, which gives the stack 1.28 times its tt current at ff_hot and draws about 9 µA of its own, and N = 1 still holds for xo39m25 with 63.25 µA. The sizer does not choose it, because N = 2 needs half its current. For a crystal of 50 Ω (tests/cases/sizer/xtal_39m25_rm50.toml) it no longer holds: one stage draws 116.96 µA at ff_hot with the bias, two stages leave 0.131 V for the source at ss_cold and 2.82 V, and the sizer stops. The two tests of a one-stage design in tests/test_one_stage.py therefore stand as expected failures, since no case under the locked limits was found that picks one stage.
+N = 1 needs 66.0 µA at ss_hot when the current does not change over the corners. The sizer's choice of N counts the bias generator, which gives the stack 1.28 times its tt current at ff_hot and draws about 9 µA of its own, and N = 1 still holds for xo39m25 with 63.25 µA. The sizer does not choose it, because N = 2 needs half its current. For the copy with Rm = 50 Ω under Procedure it no longer holds, and the sizer stops.
 
 The 24 MHz design gives the same picture:
 
@@ -172,4 +176,4 @@ well swing                                 an ngspice .ac of one stage's PMOS wi
 
 At 2.82 V and ss_cold the ngspice stack draws 32.37 µA and leaves 0.163 V for the source, against 32.46 µA and 0.163 V in the sizes file, and the test allows 2 % and 20 mV. The well swing is estimated as the drain junction over the junctions on both sides and CFBB, and so leaves out the gate-to-body capacitance, which holds the well too. At ss_cold the ngspice .ac gives 10.6 % for a PMOS of one finger, whose junctions per µm are the tables', and 6.0 % for the drawn four fingers, against the model's 13.9 %. The estimate is therefore high, and CFBB larger than it needs to be.
 
-The tests also hold the headroom just past 0.25 V at 2.97 V and just past 0.15 V at 2.82 V, the two pushing designs above, the choice of the least current among unequal candidates given in both orders, the impossible case, the one-stage case, and reruns of both designs to the committed bytes, for xo39m25 also with numpy's dispatch held to its baseline. In the development session of 2026-12-24, on one core of an 8-core machine, ``begora size`` took 72 s for xo39m25 and 41 s for xo24m.
+The tests also hold the headroom just past 0.25 V at 2.97 V and just past 0.15 V at 2.82 V, the two pushing designs above, the choice of the least current among unequal candidates given in both orders, the impossible case, the one-stage case, and reruns of both designs to the committed bytes, for xo39m25 also with numpy's dispatch held to its baseline. On 2026-12-24, on one core of an 8-core AMD EPYC virtual machine without AVX-512, ``begora size`` took 72 s for xo39m25 and 41 s for xo24m.

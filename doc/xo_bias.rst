@@ -20,7 +20,7 @@ FAST high turns on MF, a PMOS switch across M3, so the bias settles in microseco
 
 EN low turns every branch off. ME1 pulls the mirror's gate and ME2 pulls PBIAS to VDD, and ME3 pulls the NMOS gate to VSS through the inverter MIE1 and MIE2. The current source in the core then carries no current.
 
-A constant-gm loop also rests at zero current. The start-up works in DC. The long PMOS MS1, on while EN is high, pulls the node START up with tens of nA, and MS2, a mirror of MN1, pulls it down once the loop conducts. While START is high, MS3 pulls the PMOS mirror's gate down and MS5 pulls the PMOS cascodes' gate down. MS5 is needed because the cascode gate's own branch is fed by the loop. Without it, the enable bench on the first version of the cell, run at ss_cold on its schematic in the development session of 2026-12-24, rested with START high, the cascode gate near VDD and both branches starved, while PBIAS sat at 1.2 V and the stack drew 195 µA. MS4 holds START low while EN is low.
+A constant-gm loop also rests at zero current. The start-up works in DC. The long PMOS MS1, on while EN is high, pulls the node START up with tens of nA, and MS2, a mirror of MN1, pulls it down once the loop conducts. While START is high, MS3 pulls the PMOS mirror's gate down and MS5 pulls the PMOS cascodes' gate down. MS5 is needed because the cascode gate's own branch is fed by the loop. Without it, the enable bench on the first version of the cell, run by ngspice at ss_cold on its schematic on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512, rested with START high, the cascode gate near VDD and both branches starved, while PBIAS sat at 1.2 V and the stack drew 195 µA. MS4 holds START low while EN is low.
 
 Ports
 -----
@@ -40,7 +40,7 @@ Sizing
 
 ``begora size`` sizes the bias after the current source, for each candidate current. The PMOS unit is one finger of the source, 20 µm wide and 4 µm long for xo39m25, and the mirror ratio is the source's 16 fingers. The resistor is four rppd segments 1 µm wide. Their length is found by secant steps on an ngspice .op of the cell at tt until PBIAS is the gate at which the source carries the design current by the gm/ID tables, and it is then rounded down to 0.05 µm, so that the current is not less. The other devices have fixed sizes, which suit unit currents near 2 µA.
 
-CLPF is the smallest value on a 0.1 pF step that brings the corner of eq. 10 to 60 Hz at every corner, with A, RON3 and the kit's MIM capacitance at that corner. The target lies below the plan's 100 Hz because the hand estimate of eq. 10 and 11 reads the corner low. In a probe .op at tt of an earlier sizing, in the same session, M3's own gds gave a resistance 18 % below the hand value of RON3.
+CLPF is the smallest value on a 0.1 pF step that brings the corner of eq. 10 to 60 Hz at every corner, with A, RON3 and the kit's MIM capacitance at that corner. The target lies below the plan's 100 Hz because the hand estimate of eq. 10 and 11 reads the corner low. In an ngspice .op at tt of an earlier sizing, run on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512, M3's own gds gave a resistance 18 % below the hand value of RON3.
 
 The sizer then reads the bias at every corner and supply that it predicts, from one ngspice run per corner with an .op at 2.97, 3.3 and 3.63 V and at 2.82 V where gm_margin_low applies. The stack current is where the source, with its gate at the simulated PBIAS, meets the stack's own voltage. The sizes file gives PBIAS's VSG as source_gate_v, the bias's own current as bias_ua, the VDD current of the whole block as core_ua, and the corner of eq. 10 as lowpass_hz. Because rppd has a negative temperature coefficient, the generator's current moves little with temperature, and the stack current that designs/xo39m25/sizes.toml predicts lies between 28.5 µA at sf_cold and 42.0 µA at ff_hot.
 
@@ -59,4 +59,4 @@ In the signoff run of this change the cell passed DRC, LVS with 36 devices and 5
 Results
 -------
 
-The low-pass bench drives an AC current into PBIAS with EN high and reads the corner of the impedance, first with FAST low and then with FAST high. Its rows are bias_lowpass, at most 100 Hz, and bias_bypass, at least 10 kHz, and signoff judges both on the extracted cell. The table of the block's rows in :doc:`xo39m25` gives both at every corner beside the hand value of eq. 10. In the signoff run of the development session of 2026-12-24 that first judged the drawn core, the extracted cell gives 50.2 Hz at tt against 43.4 Hz by hand. The unit test of begora/bias.py runs the bench at tt on the schematic, which gives 50.4 Hz, and holds it within 30 % of the hand value, so a factor of two in either RON3 or 1 + A fails.
+The low-pass bench drives an AC current into PBIAS with EN high and reads the corner of the impedance, first with FAST low and then with FAST high. Its rows are bias_lowpass, at most 100 Hz, and bias_bypass, at least 10 kHz, and signoff judges both on the extracted cell. The table of the block's rows in :doc:`xo39m25` gives both at every corner beside the hand value of eq. 10. In the run of ``signoff run signoff/xo39m25.toml`` on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512 that first judged the drawn core, the extracted cell gives 50.2 Hz at tt against 43.4 Hz by hand. The unit test of begora/bias.py runs the bench at tt on the schematic, which gives 50.4 Hz, and holds it within 30 % of the hand value, so a factor of two in either RON3 or 1 + A fails.
