@@ -166,10 +166,10 @@ These defects were found by running the tool, after the reviews. Each row names 
      - The sizes file of a single stage holds no high-pass ratio and gives CCG and CCD as zero. The views and the margin bench of one stage are written without them.
      - Covered by ``tests/test_one_stage.py`` and ``make edges``. The test of the copy with Rm = 50 Ω (tests/cases/sizer/xtal_39m25_rm50.toml) checks that the sizer stops and names both misses. The two one-stage tests on that copy are expected failures, listed as begora:miss rows in signoff/pending, and none of their checks runs. The copy with Rm = 30 Ω (tests/cases/sizer/xtal_39m25_rm30.toml) is sized to one stage, its views are written and netlisted, and its core margin bench runs at tt within 25 % of the prediction. ``make edges`` makes its sizes, its views and the layouts of xo_amp, xo_core and xo_bias, which pass signoff's DRC and LVS in CI through the configuration signoff/edge.toml. The test also stops on tests/cases/sizer/xtal_39m25_rm60.toml, just past what one stage serves within ``core_current``.
    * - D3
-     - A crystal sized to two stages at a low stack current, the copy of the 24 MHz record with Rm = 50 Ω (tests/cases/sizer/xtal_24m_rm50.toml) at 18.29 µA, got well-bias divider segments of 109.7 µm. They are longer than the 91.96 µm of room between the stage's gate band and its TOP, and the core's generator stopped. A one-stage crystal, the copy with Rm = 30 Ω, got three 22 pF decoupling units in a grid of two rows stretched to the core's height. The Metal5 that joins the rows and ties the column to the ring formed plates wider than 30 µm, and the kit's DRC failed Slt.c.M5 twice.
+     - A crystal sized to two stages at a low stack current, the copy of the 24 MHz record with Rm = 50 Ω (tests/cases/sizer/xtal_24m_rm50.toml) at 18.29 µA, got well-bias divider segments of 109.7 µm. They are longer than the 91.96 µm of room between the stage's gate band and its TOP, and the core's generator stopped. A one-stage crystal, the copy with Rm = 30 Ω, got 22 pF of decoupling in three units in a grid of two rows stretched to the core's height. The Metal5 that joins the rows and ties the column to the ring formed plates wider than 30 µm, and the kit's DRC failed Slt.c.M5 twice. A core drawn with the 9.5 nF of decoupling per stage that the sizer's rule gives at 100 µA and 1 MHz failed the kit's MIM.gR, which recommends at most 174,800 µm² of MIM on a chip.
      - blocks the layout of a design that the sizer writes
-     - A segment longer than the room is drawn as the fewest rhigh pieces in series that fit, at most one grid step apart in length, and Netgen's series merge compares them with the schematic's one resistor of the segment's length. A Metal5 link of the decoupling sheet wider than 20 µm both ways is drawn as separate strips (see Oscillator core xo_core).
-     - Covered by both copies, which ``make edges`` sizes, netlists and draws and which signoff's DRC and LVS judge in CI through signoff/edge.toml. Also covered by ``tests/test_layout_core.py``, which draws a segment of 250 µm in three pieces, and the longest divider and the most decoupling units that the sizer's search can ask for, segments of more than 20 mm and more than 9 nF of decoupling per stage. The test derives both bounds from the search's least current, the highest supply, the ``core_current`` limit and the lowest crystal frequency. The kit's DRC also passed these drawn cores once, outside CI.
+     - A segment longer than the room is drawn as the fewest rhigh pieces in series that fit, at most one grid step apart in length, and Netgen's series merge compares them with the schematic's one resistor of the segment's length. A Metal5 link of the decoupling sheet wider than 20 µm both ways is drawn as separate strips (see Oscillator core xo_core). The sizer names a design whose MIM in the block passes MIM.gR as a miss of the rule ``MIM area``.
+     - Covered by both copies, which ``make edges`` sizes, netlists and draws and which signoff's DRC and LVS judge in CI through signoff/edge.toml. Also covered by ``tests/test_sizer.py``, which holds the MIM area just below and just past MIM.gR, and by ``tests/test_layout_core.py``, which draws a segment of 250 µm in three pieces, and the longest divider with the most decoupling that the sizer can write. The test derives the divider's bound from the search's least current, the highest supply and rhigh at half its nominal value, and the decoupling from the MIM that MIM.gR leaves beside the rest of xo39m25. That core, with segments of 30,012.6 µm in 351 pieces and 117 pF of decoupling per stage, passed the kit's DRC outside CI in ``signoff run --only drc`` of a configuration of its own, on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512.
 
 Planted faults
 --------------

@@ -24,7 +24,7 @@ The current source is a long-channel PMOS whose gate the bias sets so that it gi
 Rules
 -----
 
-The sizer holds these rules of the architecture (Headroom sets N, Device count and simulation cost, Sizing method, Benches) and of its review (findings 16 and 17). Each is checked on the final sizes at every corner.
+The sizer holds these rules of the architecture (Headroom sets N, Device count and simulation cost, Sizing method, Benches) and of its review (findings 16 and 17), and the kit's limit on MIM. Each is checked on the final sizes, at every corner where it depends on one.
 
 =============================================  ==============================================================
 rule                                           limit
@@ -41,6 +41,7 @@ high-pass corner of CCG                        at least 50 times below the oscil
 well divider                                   at most 1 % of the stack current
 well swing                                     under 20 % of the drain swing
 forward bias of the well                       at most 0.45 V
+MIM of the whole block                         at most 174,800 µm², the kit's MIM.gR for a chip
 =============================================  ==============================================================
 
 The limits come from the limits file where it holds them. The sizer reads the minimum of ``gm_margin``, the maximum of ``core_current``, the minimum, supply and corners of ``gm_margin_low`` and the maximum and supply of ``pushing``, and stops with the row's name when one is missing.
