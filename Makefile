@@ -48,9 +48,14 @@ build/gds/xo_core.gds: $(SIZES) begora/layout/__init__.py begora/layout/xo_core.
 		begora/sizes.py begora/files.py $(VENV)/installed
 	$(HELD) $(PYTHON) -m begora layout $(SIZES) $@ --cell xo_core
 
-build/gds/xo_bias.gds: $(SIZES) begora/layout/__init__.py begora/layout/xo_bias.py begora/bias.py begora/sizes.py \
-		begora/files.py $(VENV)/installed
+build/gds/xo_bias.gds: $(SIZES) begora/layout/__init__.py begora/layout/rows.py begora/layout/xo_bias.py \
+		begora/bias.py begora/sizes.py begora/files.py $(VENV)/installed
 	$(HELD) $(PYTHON) -m begora layout $(SIZES) $@ --cell xo_bias
+
+# the buffer's sizes are fixed in begora/buffer.py, so the sizes file is no prerequisite
+build/gds/xo_buf.gds: begora/layout/__init__.py begora/layout/rows.py begora/layout/xo_buf.py begora/buffer.py \
+		begora/bias.py $(VENV)/installed
+	$(HELD) $(PYTHON) -m begora layout $(SIZES) $@ --cell xo_buf
 
 # begora tables sweeps again only the tables whose models or sweep have changed
 tables: $(VENV)/installed
@@ -67,7 +72,7 @@ update-sizes: sizes
 
 views: $(VIEWS) $(NETLISTS) $(BENCHES)
 
-layout: build/gds/xo_amp.gds build/gds/xo_core.gds build/gds/xo_bias.gds
+layout: build/gds/xo_amp.gds build/gds/xo_core.gds build/gds/xo_bias.gds build/gds/xo_buf.gds
 
 # the committed views and benches are the ones that signoff's rebuilt check compares
 update-views: views
@@ -82,7 +87,7 @@ test: tables sizes views layout
 	$(SIGNOFF) run signoff/$(DESIGN).toml
 	$(PYTHON) -m begora check prediction signoff/$(DESIGN).toml
 	$(PYTHON) -m begora check prediction signoff/$(DESIGN).toml --row core_margin
-	$(PYTHON) -m begora check guard_ring build/gds/xo_amp.gds build/gds/xo_core.gds
+	$(PYTHON) -m begora check guard_ring build/gds/xo_amp.gds build/gds/xo_core.gds build/gds/xo_buf.gds
 
 # the generated tables and plot of the reference manual
 doc-figures: tables

@@ -99,8 +99,8 @@ def guard_ring(args):
 
 
 def layout(args):
-    from begora.layout import xo_amp, xo_bias, xo_core
-    generator = {"xo_amp": xo_amp, "xo_core": xo_core, "xo_bias": xo_bias}[args.cell]
+    from begora.layout import xo_amp, xo_bias, xo_buf, xo_core
+    generator = {"xo_amp": xo_amp, "xo_core": xo_core, "xo_bias": xo_bias, "xo_buf": xo_buf}[args.cell]
     path = generator.write(args.sizes, args.gds)
     print(f"wrote {path}")
 
@@ -163,8 +163,8 @@ def main(argv=None):
     command = commands.add_parser("layout", help="draw a cell from a sizes file")
     command.add_argument("sizes")
     command.add_argument("gds")
-    command.add_argument("--cell", choices=["xo_amp", "xo_core", "xo_bias"], default="xo_amp",
-                         help="the amplifier stage, the oscillator core or the bias generator")
+    command.add_argument("--cell", choices=["xo_amp", "xo_core", "xo_bias", "xo_buf"], default="xo_amp",
+                         help="the amplifier stage, the oscillator core, the bias generator or the output buffer")
     command.set_defaults(run=layout)
 
     args = parser.parse_args(argv)
