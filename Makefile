@@ -30,7 +30,7 @@ HELD := NPY_DISABLE_CPU_FEATURES="X86_V3 X86_V4 AVX512_ICL AVX512_SPR" OPENBLAS_
 CELLS := xo_amp xo_core xo_bias xo_buf $(DESIGN)
 VIEWS := $(CELLS:%=build/views/%.sch) $(patsubst %,build/views/%.sym,xo_amp xo_core xo_bias xo_buf)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := $(patsubst %,build/benches/$(DESIGN)/%.sp,core_margin margin current enable lowpass)
+BENCHES := $(patsubst %,build/benches/$(DESIGN)/%.sp,core_margin margin current enable lowpass pushing)
 
 $(VIEWS) $(NETLISTS) &: $(SIZES) begora/xschem.py begora/sizes.py begora/files.py begora/bias.py begora/buffer.py \
 		$(VENV)/installed
@@ -38,7 +38,7 @@ $(VIEWS) $(NETLISTS) &: $(SIZES) begora/xschem.py begora/sizes.py begora/files.p
 
 CASE := tests/cases/xtal_$(patsubst xo%,%,$(DESIGN)).toml
 
-$(BENCHES) &: $(SIZES) $(CASE) begora/benches.py begora/sizes.py begora/case.py $(VENV)/installed
+$(BENCHES) &: $(SIZES) $(CASE) begora/benches.py begora/pierce.py begora/sizes.py begora/case.py $(VENV)/installed
 	$(HELD) $(PYTHON) -m begora benches $(SIZES) $(CASE) build/benches/$(DESIGN)
 
 build/gds/xo_amp.gds: $(SIZES) begora/layout/__init__.py begora/layout/xo_amp.py begora/sizes.py begora/files.py $(VENV)/installed

@@ -2,6 +2,9 @@ import math
 
 import numpy as np
 
+# the supply points of the pushing row, as fractions of its supply
+PUSHING_SUPPLIES = (0.9, 1.0, 1.1)
+
 
 def critical_gm(omega, rm, c1, c2, c0):
     return omega ** 2 * rm * (c1 * c2 + c0 * (c1 + c2)) ** 2 / (c1 * c2)

@@ -36,7 +36,6 @@ GATE_RESISTANCE_GM = 0.1
 JUNCTION_MAX_V = 0.45
 WELL_BIAS_COLD_V = 0.4
 WELL_BIAS_CORNER = "ss_cold"
-PUSHING_SUPPLIES = (0.9, 1.0, 1.1)
 
 # choices of this sizer within those rules
 FEEDBACK_LOSS_TARGET = 0.018
@@ -350,7 +349,7 @@ class Sizer:
     # bias generator
 
     def pushing_supplies(self):
-        return [self.pushing_vdd * factor for factor in PUSHING_SUPPLIES]
+        return [self.pushing_vdd * factor for factor in pierce.PUSHING_SUPPLIES]
 
     def bias_supplies(self, name):
         supplies = {bias.supply_key(supply) for supply in self.pushing_supplies() + [self.by_name[name].vdd]}

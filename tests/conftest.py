@@ -4,6 +4,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from begora import xschem
+from begora.__main__ import _rcfile
+
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "designs" / "xo39m25" / "sizes.toml"
 CASES = ROOT / "tests" / "cases"
@@ -34,6 +37,16 @@ def top_labels(gds_path):
                 if shape.is_text():
                     labels[shape.text_string] = info.layer
     return top.name, labels
+
+
+@pytest.fixture(scope="session")
+def block(tmp_path_factory):
+    # every cell's schematic and netlist, as make views writes them
+    folder = tmp_path_factory.mktemp("block")
+    written = [xschem.write_stage(SIZES, folder / "xo_amp.sch"), xschem.write_core(SIZES, folder),
+               *xschem.write_block(SIZES, folder, "xo39m25")]
+    netlists = {path.stem: xschem.netlist(path, folder / f"{path.stem}.spice", _rcfile()) for path in written}
+    return folder, netlists
 
 
 @pytest.fixture

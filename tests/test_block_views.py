@@ -1,7 +1,6 @@
 import pytest
 
-from begora import benches, bias, buffer, spice, xschem
-from begora.__main__ import _rcfile
+from begora import benches, bias, buffer, spice
 from begora.files import read_toml
 from begora.limits import load_corners
 from begora.sizes import SizesError
@@ -9,16 +8,6 @@ from conftest import ROOT, SIZES
 
 DESIGN = ROOT / "designs" / "xo39m25"
 LIMITS = ROOT / "signoff" / "xo39m25.limits.toml"
-
-
-@pytest.fixture(scope="module")
-def block(tmp_path_factory):
-    # every cell's schematic and netlist, as make views writes them
-    folder = tmp_path_factory.mktemp("block")
-    written = [xschem.write_stage(SIZES, folder / "xo_amp.sch"), xschem.write_core(SIZES, folder),
-               *xschem.write_block(SIZES, folder, "xo39m25")]
-    netlists = {path.stem: xschem.netlist(path, folder / f"{path.stem}.spice", _rcfile()) for path in written}
-    return folder, netlists
 
 
 def lines(path):

@@ -4,7 +4,7 @@ from collections import Counter
 
 import pytest
 
-from begora import sizer
+from begora import pierce, sizer
 from begora.case import FREQUENCY_RANGE_HZ
 from begora.gmid import BOLTZMANN_OVER_Q
 from begora.layout import KitError, xo_core
@@ -96,7 +96,7 @@ def test_a_room_shorter_than_a_piece_stops_the_generator():
 def _longest_segment_um(limits):
     # The divider at the search's least current, with a stage voltage of the whole highest supply and rhigh at
     # half its nominal value, which lies below every corner of the kit.
-    supply = max(corner["vdd"] for corner in limits["corner"]) * max(sizer.PUSHING_SUPPLIES)
+    supply = max(corner["vdd"] for corner in limits["corner"]) * max(pierce.PUSHING_SUPPLIES)
     segment = supply / (sizer.DIVIDER_TARGET * sizer.CURRENT_FLOOR_A) / 0.5 / sizer.DIVIDER_SEGMENTS
     reference = sizer.RHIGH_REFERENCE_UM
     end = rhigh_ohm(RHIGH_WIDTH_MIN_UM, 0.0)

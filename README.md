@@ -2,7 +2,7 @@
 
 Begora turns a crystal record and a 3.3 V supply into a sized, simulated, laid-out and signed-off block on IHP SG13G2. The oscillator is a Pierce crystal oscillator whose amplifier is a stack of CMOS inverter stages, after the paper A Low-Power CMOS Crystal Oscillator Using a Stacked-Amplifier Architecture. A brown-out monitor holds the oscillator's enable low until the supply is good.
 
-The tool reads a case and its crystal record, sweeps gm/ID tables of the kit's HV devices at every locked corner, and sizes the oscillator core from them: the number of stacked stages, every device, the coupling, decoupling and feedback parts, the well-bias divider and the current source, with the gm margin, headroom and pushing predicted at every corner. The sizer also sizes the constant-gm bias generator with its start-up branch and active-RC low-pass, and predicts the stack current at every corner from that generator's simulated operating point. The amplifier stage xo_amp, the oscillator core xo_core and the bias generator xo_bias are drawn at the sizer's sizes, and the core's rows are judged on its extracted layout. The output buffer xo_buf and the whole block xo39m25 exist as generated schematics, and the block's margin, current and enable benches hold the locked rows to the schematic at every corner. The rest of the layout and the monitor are not built yet, and signoff/pending lists every part and figure that is still open.
+The tool reads a case and its crystal record, sweeps gm/ID tables of the kit's HV devices at every locked corner, and sizes the oscillator core from them: the number of stacked stages, every device, the coupling, decoupling and feedback parts, the well-bias divider and the current source, with the gm margin, headroom and pushing predicted at every corner. The sizer also sizes the constant-gm bias generator with its start-up branch and active-RC low-pass, and predicts the stack current at every corner from that generator's simulated operating point. The amplifier stage xo_amp, the oscillator core xo_core and the bias generator xo_bias are drawn at the sizer's sizes, and the core's rows are judged on its extracted layout. The output buffer xo_buf and the whole block xo39m25 exist as generated schematics, and the block's margin, current, enable and pushing benches hold the locked rows to the schematic at every corner. The rest of the layout and the monitor are not built yet, and signoff/pending lists every part and figure that is still open.
 
 ## Commands
 
