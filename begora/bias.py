@@ -4,6 +4,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from begora import gmid, spice
+from begora.pierce import PUSHING_SUPPLIES
 from begora.files import read_toml
 from begora.sizes import (GRID_UM, MIM_AREA_F_PER_UM2, MIM_PERIMETER_F_PER_UM, SizerError, SizesError, _number,
                           _on_grid, mim_units)
@@ -341,10 +342,6 @@ BIAS_FILTER_STEP_F = 0.1e-12
 BIAS_FILTER_TRIAL_F = 4.0e-12
 BIAS_GATE_TOLERANCE_V = 0.2e-3
 BIAS_SOLVE_STEPS = 12
-
-# the supplies of the pushing row, as factors of its supply (a rule of the plan)
-PUSHING_SUPPLIES = (0.9, 1.0, 1.1)
-
 
 def pushing_supplies(sizer):
     return [sizer.pushing_vdd * factor for factor in PUSHING_SUPPLIES]

@@ -4,7 +4,7 @@ from collections import Counter
 
 import pytest
 
-from begora.bias import PUSHING_SUPPLIES
+from begora.pierce import PUSHING_SUPPLIES
 from begora.layout import KitError, xo_core
 from begora.predict import load_design
 from begora.sizer import DIVIDER_TARGET, RHIGH_REFERENCE_UM
