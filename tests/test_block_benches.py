@@ -200,22 +200,30 @@ def admittance_probes():
     return lines
 
 
-def test_pushing_against_the_margin_bench_at_tt(block, tmp_path):
-    # Ceff at the nominal supply against Ceff from the margin bench's two-port of the same block, with C0 and the
-    # board. Swapping the board's capacitors moves it by about 1 %, which the tolerance shows.
+@pytest.fixture(scope="module")
+def typical_runs(block, tmp_path_factory):
+    # the pushing and margin benches of the same block at tt, the margin bench also printing its two-port
+    folder = tmp_path_factory.mktemp("typical_runs")
     _, netlists = block
     case = load_case(CASE)
     tt = next(corner for corner in load_corners(LIMITS) if corner.name == "tt")
     header = [*bias.header(tt), f".param vdd={tt.vdd:g}", *(f".include {path}" for path in netlists.values())]
 
     deck = benches.pushing_deck(case, "xo39m25", SOURCES)
-    log = spice.run("\n".join(header) + "\n" + deck.split("\n", 1)[1], tmp_path / "pushing", "pushing")
-    found = spice.figures(log, ["ceff_100_pf"], tmp_path / "pushing" / "pushing.log")
+    log = spice.run("\n".join(header) + "\n" + deck.split("\n", 1)[1], folder / "pushing", "pushing")
+    pushing = spice.figures(log, ["ceff_100_pf"], folder / "pushing" / "pushing.log")
 
     deck = benches.margin_deck(case, "xo39m25", SOURCES).replace(".endc", "\n".join(admittance_probes()) + "\n.endc")
-    log = spice.run("\n".join(header) + "\n" + deck.split("\n", 1)[1], tmp_path / "margin", "margin")
+    log = spice.run("\n".join(header) + "\n" + deck.split("\n", 1)[1], folder / "margin", "margin")
     names = [line.split()[1] for line in admittance_probes() if line.startswith("let")]
-    parts = spice.figures(log, names, tmp_path / "margin" / "margin.log")
+    margin = spice.figures(log, names + ["gm_ms", "c1_pf", "c2_pf", "c3_pf"], folder / "margin" / "margin.log")
+    return case, pushing, margin
+
+
+def test_pushing_against_the_margin_bench_at_tt(typical_runs):
+    # Ceff at the nominal supply against Ceff from the margin bench's two-port of the same block, with C0 and the
+    # board. Swapping the board's capacitors moves it by about 1 %, which the tolerance shows.
+    case, found, parts = typical_runs
     y = np.array([[parts[f"y{row}{column}_real"] + 1j * parts[f"y{row}{column}_imag"] for column in (1, 2)]
                   for row in (1, 2)])
     omega = 2 * math.pi * case.crystal.frequency_hz
@@ -226,3 +234,14 @@ def test_pushing_against_the_margin_bench_at_tt(block, tmp_path):
     swapped[0, 0] += 1j * omega * (case.c2_f - case.c1_f)
     swapped[1, 1] += 1j * omega * (case.c1_f - case.c2_f)
     assert found["ceff_100_pf"] != pytest.approx(-1e12 / (omega * pierce.impedance(swapped).imag), rel=0.005)
+
+
+# The crystal model's formula takes a real gm and pure capacitors, while the block's gm leads by about 6 degrees
+# and DRIVE sees about 0.1 mS, so its Ceff reads about 4 % above the bench's at tt.
+@pytest.mark.xfail(strict=True, reason="the formula's Ceff from C1, C2, C3 and gm reads about 4 % above the bench")
+def test_pushing_against_the_crystal_formula_at_tt(typical_runs):
+    case, found, margin = typical_runs
+    omega = 2 * math.pi * case.crystal.frequency_hz
+    formula_pf = 1e12 * pierce.series_capacitance(margin["gm_ms"] * 1e-3, omega, margin["c1_pf"] * 1e-12,
+                                                  margin["c2_pf"] * 1e-12, margin["c3_pf"] * 1e-12)
+    assert found["ceff_100_pf"] == pytest.approx(formula_pf, rel=0.005)
