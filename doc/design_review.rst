@@ -170,6 +170,11 @@ These defects were found by running the tool, after the reviews. Each row names 
      - blocks the layout of a design that the sizer writes
      - A segment longer than the room is drawn as the fewest rhigh pieces in series that fit, at most one grid step apart in length, and Netgen's series merge compares them with the schematic's one resistor of the segment's length. A Metal5 link of the decoupling sheet wider than 20 µm both ways is drawn as separate strips (see Oscillator core xo_core). The sizer names a design whose MIM in the block passes MIM.gR as a miss of the rule ``MIM area``.
      - Covered by both copies, which ``make edges`` sizes, netlists and draws and which signoff's DRC and LVS judge in CI through signoff/edge.toml. Also covered by ``tests/test_sizer.py``, which holds the MIM area just below and just past MIM.gR, and by ``tests/test_layout_core.py``, which draws a segment of 250 µm in three pieces, and the longest divider with the most decoupling that the sizer can write. The test derives the divider's bound from the search's least current, the highest supply and rhigh at half its nominal value, and the decoupling from the MIM that MIM.gR leaves beside the rest of xo39m25. That core, with segments of 30,012.6 µm in 351 pieces and 117 pF of decoupling per stage, passed the kit's DRC outside CI in ``signoff run --only drc`` of a configuration of its own, on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512.
+   * - D4
+     - The sizer's predicted pushing reads 2.2 to 3.0 times below the pushing bench on the block's schematic at every corner, since it holds the output buffer's load on OUT at a fixed estimate while that load follows VDDB (see Oscillator block xo39m25, Supply pushing). A design predicted just below 1.0 ppm could therefore miss the row.
+     - weakens the sizer's pushing rule
+     - Not fixed yet. The sizer would need the buffer's input capacitance at each of the three supplies.
+     - Not covered by a test of the sizer. The row ``pushing`` itself is judged by the pushing bench at every corner.
 
 Planted faults
 --------------
