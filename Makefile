@@ -59,6 +59,11 @@ build/gds/xo_buf.gds: begora/layout/__init__.py begora/layout/rows.py begora/lay
 		begora/bias.py $(VENV)/installed
 	$(HELD) $(PYTHON) -m begora layout $(SIZES) $@ --cell xo_buf
 
+build/gds/xo39m25.gds: $(SIZES) begora/layout/__init__.py begora/layout/xo39m25.py begora/layout/xo_core.py \
+		begora/layout/xo_amp.py begora/layout/xo_bias.py begora/layout/xo_buf.py begora/layout/rows.py begora/bias.py \
+		begora/buffer.py begora/sizes.py begora/files.py $(VENV)/installed
+	$(HELD) $(PYTHON) -m begora layout $(SIZES) $@ --cell xo39m25
+
 # begora tables sweeps again only the tables whose models or sweep have changed
 tables: $(VENV)/installed
 	$(HELD) $(PYTHON) -m begora tables signoff/$(DESIGN).limits.toml
@@ -74,7 +79,7 @@ update-sizes: sizes
 
 views: $(VIEWS) $(NETLISTS) $(BENCHES)
 
-layout: build/gds/xo_amp.gds build/gds/xo_core.gds build/gds/xo_bias.gds build/gds/xo_buf.gds
+layout: build/gds/xo_amp.gds build/gds/xo_core.gds build/gds/xo_bias.gds build/gds/xo_buf.gds build/gds/xo39m25.gds
 
 # the sizer's cases at the layout's edges, for signoff/edge.toml
 EDGE_CELLS := xo_amp xo_core xo_bias
@@ -122,7 +127,8 @@ test: tables sizes views layout edges
 	$(SIGNOFF) run signoff/$(DESIGN).toml
 	$(PYTHON) -m begora check prediction signoff/$(DESIGN).toml
 	$(PYTHON) -m begora check prediction signoff/$(DESIGN).toml --row core_margin
-	$(PYTHON) -m begora check guard_ring build/gds/xo_amp.gds build/gds/xo_core.gds build/gds/xo_buf.gds
+	$(PYTHON) -m begora check guard_ring build/gds/xo_amp.gds build/gds/xo_core.gds build/gds/xo_buf.gds \
+		build/gds/xo39m25.gds
 	status=0; for design in $(EDGES); do $(SIGNOFF) run signoff/edge.toml -D design=$$design --only drawn || status=1; done; \
 		exit $$status
 

@@ -98,8 +98,9 @@ def guard_ring(args):
 
 
 def layout(args):
-    from begora.layout import xo_amp, xo_bias, xo_buf, xo_core
-    generator = {"xo_amp": xo_amp, "xo_core": xo_core, "xo_bias": xo_bias, "xo_buf": xo_buf}[args.cell]
+    from begora.layout import xo39m25, xo_amp, xo_bias, xo_buf, xo_core
+    generators = {"xo_amp": xo_amp, "xo_core": xo_core, "xo_bias": xo_bias, "xo_buf": xo_buf, "xo39m25": xo39m25}
+    generator = generators[args.cell]
     path = generator.write(args.sizes, args.gds)
     print(f"wrote {path}")
 
@@ -162,8 +163,9 @@ def main(argv=None):
     command = commands.add_parser("layout", help="draw a cell from a sizes file")
     command.add_argument("sizes")
     command.add_argument("gds")
-    command.add_argument("--cell", choices=["xo_amp", "xo_core", "xo_bias", "xo_buf"], default="xo_amp",
-                         help="the amplifier stage, the oscillator core, the bias generator or the output buffer")
+    command.add_argument("--cell", choices=["xo_amp", "xo_core", "xo_bias", "xo_buf", "xo39m25"], default="xo_amp",
+                         help="the amplifier stage, the oscillator core, the bias generator, the output buffer or the "
+                              "whole block")
     command.set_defaults(run=layout)
 
     args = parser.parse_args(argv)

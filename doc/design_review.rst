@@ -84,7 +84,7 @@ Findings
      - Halving the width of one stacked device moves the margin by only 1.7 to 1.9 %, because the source fixes the stack current. The ``gm_margin`` row then fails only if the worst margin lies within 2 % of 3.
      - the required fault is likely missed
      - The sizer predicts the patched margin at every corner, and the device whose halving costs most is the one patched. A fault that is not caught is listed as a miss with those figures. The margin target is never lowered.
-     - Partly covered by the sizer, which writes the margin with each stacked device halved in turn into the [halved] tables of designs/xo39m25/sizes.toml and names the costliest. Halving the bottom stage's NMOS costs 0.6 % at ss_hot, from 3.003 to 2.985 predicted, and ``tests/test_sizer.py`` holds the model's loss of that device's gm against an ngspice .op within a fifth. The margin bench reads 3.22 at ss_hot on the extracted core, so the fault is expected to be missed. Not covered yet for the fault run, which comes with the layout of the whole block. The two faults of the core's layout, open_gate_bias and broken_guard_ring, are planted and caught (see Planted faults below).
+     - Partly covered by the sizer, which writes the margin with each stacked device halved in turn into the [halved] tables of designs/xo39m25/sizes.toml and names the costliest. Halving the bottom stage's NMOS costs 0.6 % at ss_hot, from 3.003 to 2.985 predicted, and ``tests/test_sizer.py`` holds the model's loss of that device's gm against an ngspice .op within a fifth. The margin bench reads 3.22 at ss_hot on the extracted core, so the fault is expected to be missed. Not covered yet for the fault run. The two faults of the core's layout, open_gate_bias and broken_guard_ring, are planted and caught (see Planted faults below).
 
 Cases from the second review
 ----------------------------

@@ -4,23 +4,23 @@ Oscillator block xo39m25
 Design
 ------
 
-xo39m25 is the whole oscillator: the core xo_core, its bias generator xo_bias and the output buffer xo_buf. PBIAS joins the bias to the core's current source, and OUT feeds both the core's gates and the buffer's input. The buffer has its own supply VDDB, so the current into VDD is the core's and the bias's alone. The block exists as a generated schematic, designs/xo39m25/xo39m25.sch, and is not drawn yet, so signoff holds the specification's rows to the schematic.
+xo39m25 is the whole oscillator: the core xo_core, its bias generator xo_bias and the output buffer xo_buf. PBIAS joins the bias to the core's current source, and OUT feeds both the core's gates and the buffer's input. The buffer has its own supply VDDB, so the current into VDD is the core's and the bias's alone. Its schematic, designs/xo39m25/xo39m25.sch, is generated, and begora/layout/xo39m25.py draws the block from the three drawn cells, so signoff judges the specification's rows on the extracted block.
 
 Ports
 -----
 
-=====  =========  ==============================================================
-port   direction  function
-=====  =========  ==============================================================
-VDD    supply     core and bias
-VDDB   supply     output buffer
-VSS    ground     substrate and return
-EN     input      high enables bias, stack and buffer, low gives zero current
-FAST   input      high bypasses the bias low-pass during start-up
-OUT    analog     crystal pin at the amplifier input
-DRIVE  analog     crystal pin at the amplifier output
-CLK    output     square clock on VDDB
-=====  =========  ==============================================================
+=====  =========  ==============================================================  ======================
+port   direction  function                                                        pin
+=====  =========  ==============================================================  ======================
+VDD    supply     core and bias                                                   Metal4, top edge
+VDDB   supply     output buffer                                                   Metal4, top edge
+VSS    ground     substrate and return                                            Metal1, top edge
+EN     input      high enables bias, stack and buffer, low gives zero current     Metal4, top edge
+FAST   input      high bypasses the bias low-pass during start-up                 Metal4, top edge
+OUT    analog     crystal pin at the amplifier input                              Metal4, left edge
+DRIVE  analog     crystal pin at the amplifier output                             Metal3, left edge
+CLK    output     square clock on VDDB                                            Metal4, top edge
+=====  =========  ==============================================================  ======================
 
 Output buffer
 -------------
@@ -40,6 +40,32 @@ drc    no violation                                10 s
 lvs    12 devices and 5 ports match                1 s
 pex    122.1 fF and 166 resistors of wiring        9 s
 =====  ==========================================  ====
+
+Layout
+------
+
+begora/layout/xo39m25.py draws the block with klayout.db, and ``make layout`` writes it to build/gds/xo39m25.gds. The cells are placed, not redrawn. The generator builds xo_core, xo_bias and xo_buf with their own generators, copies each into the block under its own name and places one instance of each. A rerun writes the same bytes.
+
+The core fills the lower part of the block with its crystal pins on the left edge. The bias lies above the core's right end, mirrored so that its pins face down, and the buffer lies above the core's left end, turned half round so that its pins face down as well with OUT nearest the left edge. A channel 6 µm high between the core and the two cells holds the wiring, in rows on Metal3 with drops on Metal4. The risers to the pins at the top edge climb in the room between the buffer and the bias, the buffer's next to the buffer and the bias's next to the bias. A closed ptap1 ring on VSS surrounds the block, and Metal1 fills the gaps between it and the rings of the core and the bias along their shared sides.
+
+The bias is placed so that its PBIAS trunk lies right above the core's PBIAS pin, and PBIAS is one straight Metal4 wire 1 µm wide across the channel. VSS strips on Metal4 run on both sides of it, and a VSS plate on Metal3 lies under it and reaches the right side of the block's ring. The crystal pins are at the other end of the block.
+
+VDDB leaves the buffer along the top row of the channel and climbs to its pin 215 µm from the VDD pin. The buffer's VSS returns on a Metal1 wire 2 µm wide that runs under VDDB to a Metal1 strap, which climbs beside the VDDB riser to the VSS pin and also ties the core's ring to that pin. The bias's VDD runs along the same row from the other end, with a drop 2 µm wide to the core's VDD pin. EN runs the length of the channel from the buffer to the bias on the bottom row, and FAST runs from the bias to its riser.
+
+OUT and DRIVE continue the core's bands to the left edge, OUT on Metal4 and DRIVE on Metal3. OUT also climbs the left margin on Metal4, 1 µm wide, and crosses the end of the channel into the buffer's input. Nothing else runs in the left margin above DRIVE, and CLK runs from the buffer along the channel away from OUT.
+
+Signoff's drawn checks of the block come from the run under Results. Each time is that of the whole check over all five cells.
+
+=====  =====================================================  ====
+check  result for xo39m25                                     time
+=====  =====================================================  ====
+drc    no violation                                           60 s
+lvs    92 devices and 8 ports match, in the configuration's   10 s
+       port order
+pex    1,988 fF and 1,981 resistors of wiring                 56 s
+=====  =====================================================  ====
+
+The block's ring measures 479.34 µm by 299.65 µm, and signoff's area of the block is 143,681 µm², against the stretch row's 88,200 µm². The three cells alone take 119,043 µm², so no placement of them meets that row.
 
 Benches
 -------
@@ -68,11 +94,27 @@ The enable bench reads a settled current below half the stack's design current a
 Results
 -------
 
-The table comes from the signoff run of this change, on the block's schematic and on the extracted xo_bias for the low-pass, and the sizer's figures from designs/xo39m25/sizes.toml. ``make block-doc`` writes it again from the last signoff run.
+Every row of the block holds at every corner on the extracted block but core_current_disabled at ss_cold, whose figure is not a converged operating point. The extracted figures come from ``signoff run signoff/xo39m25.toml -j 2``, run under ``taskset -c 0,1`` on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512, which took 7 min 47 s of wall time. The schematic's figures come from the run of the previous commit, which judged the schematic with the same sizes.
+
+=====================  ============================  ==============  ===========  ===========
+row                    worst figure                  limit           schematic    extracted
+=====================  ============================  ==============  ===========  ===========
+gm_margin              least, ss_hot                 at least 3      3.283        3.222
+gm_margin_low          least, ss_hot at 2.82 V       at least 1.5    3.280        3.219
+core_current           most, ff_hot                  at most 100 µA  53.31 µA     52.56 µA
+core_current_disabled  most of six corners, ff_hot   at most 0.1 µA  3.1 nA       1.2 nA
+core_current_disabled  ss_cold                       at most 0.1 µA  below 1 pA   38.64 µA
+enable_settle          slowest, ss_hot               at most 100 µs  33.2 µs      33.3 µs
+pushing                most, ff_cold                 at most 1 ppm   0.508 ppm    0.243 ppm
+=====================  ============================  ==============  ===========  ===========
+
+The table below gives every corner of the same run beside the sizer's figures from designs/xo39m25/sizes.toml, with the low-pass of the extracted xo_bias. ``make block-doc`` writes it again from the last signoff run.
 
 .. include:: generated/xo39m25_block.rst
 
-The sizer's margin lies 5.3 to 7.7 % below the bench, the most at ss_hot, and the prediction check holds it within 25 % at every corner. The sizer's VDD current agrees with the current bench within 0.05 % at every corner, because both read the same operating point of the bias. With EN low the block draws at most 3.1 nA, at ff_hot.
+The sizer's margin lies 3.2 to 6.0 % below the extracted bench, the most at ss_hot, and the prediction check holds it within 25 % at every corner. The extracted VDD current lies 1.1 to 1.6 % below the sizer's, which reads the operating point of the bias's schematic.
+
+At ss_cold the current bench's second .op, with EN low, does not converge on the extracted block, neither within ngspice's default of 100 iterations nor by gmin or source stepping. ngspice then falls back on a transient op, which signoff notes, and the last point of that transient has not settled. It reads 38.64 µA flowing back into the VDD source, and probe runs of the same deck that go straight to the transient op and stop it at 100 µs and at 1 ms read 2.70 µA and 2.46 µA. A probe run with ``option itl1=1000`` ahead of that .op converges by gmin stepping and reads 0.94 pA. The bench is unchanged, so the row stays on the pending list with the figure of the run.
 
 Supply pushing
 --------------
@@ -111,4 +153,4 @@ The crystal model's ``pierce.series_capacitance`` with the margin bench's gm, C1
 Start-up fault
 --------------
 
-tests/faults/no_bias_startup.patch removes MS1 to MS5 from begora/bias.py. In signoff's faults check the copy's schematic netlist is written again, and enable_settle reads 199 µs at every corner, so the fault is caught.
+tests/faults/no_bias_startup.patch removes MS1 to MS5 from begora/bias.py. In signoff's faults check the copy's schematic netlist and the layouts of xo_bias and the block are written again, and enable_settle on the extracted block reads 199 µs at every corner, so the fault is caught.
