@@ -84,7 +84,7 @@ Findings
      - Halving the width of one stacked device moves the margin by only 1.7 to 1.9 %, because the source fixes the stack current. The ``gm_margin`` row then fails only if the worst margin lies within 2 % of 3.
      - the required fault is likely missed
      - The sizer predicts the patched margin at every corner, and the device whose halving costs most is the one patched. A fault that is not caught is listed as a miss with those figures. The margin target is never lowered.
-     - Partly covered by the sizer, which writes the margin with each stacked device halved in turn into the [halved] tables of designs/xo39m25/sizes.toml and names the costliest. Halving the bottom stage's NMOS costs 0.6 % at ss_hot, from 3.003 to 2.985 predicted, and ``tests/test_sizer.py`` holds the model's loss of that device's gm against an ngspice .op within a fifth. The margin bench reads 3.22 at ss_hot on the extracted core, so the fault is expected to be missed. Not covered yet for the fault run. The two faults of the core's layout, open_gate_bias and broken_guard_ring, are planted and caught (see Planted faults below).
+     - Partly covered by the sizer, which writes the margin with each stacked device halved in turn into the [halved] tables of designs/xo39m25/sizes.toml and names the costliest. Halving the bottom stage's NMOS costs 0.6 % at ss_hot, from 3.029 to 3.010 predicted, and ``tests/test_sizer.py`` holds the model's loss of that device's gm against an ngspice .op within a fifth. The fault halved_input_width plants that halving in the layout and is missed, as Planted faults below gives. The two faults of the core's layout, open_gate_bias and broken_guard_ring, are planted and caught (see Planted faults below).
 
 Cases from the second review
 ----------------------------
@@ -179,7 +179,7 @@ These defects were found by running the tool, after the reviews. Each row names 
 Planted faults
 --------------
 
-The architecture plants six faults, each a patch that signoff's faults check applies to a copy of the project. The table gives the state of each in the run of ``signoff run signoff/xo39m25.toml`` on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512 that first judged the drawn core.
+The architecture plants six faults, each a patch that signoff's faults check applies to a copy of the project. The table gives the state of each in the run of ``signoff run signoff/xo39m25.toml`` on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512 that first judged the drawn core, and for halved_input_width in ``signoff run signoff/xo39m25.toml --only faults`` on 2026-12-25 on the same machine, once the whole block was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -201,8 +201,8 @@ The architecture plants six faults, each a patch that signoff's faults check app
      - a gap of 1 µm in the core's ring
      - the guard-ring check, which finds active area outside the largest closed ring, a stage's own
    * - halved_input_width
-     - not planted yet, since it judges the whole block's gm_margin (finding 14)
-     - not run
+     - the lower stage's NMOS, which the sizer names as costliest, drawn with half its fingers in the core's layout. The copy keeps the stage's frame and pins, since the PMOS row is the wider.
+     - not caught. ``spec:gm_margin`` on the extracted block reads 3.186 at ss_hot, its least, against the sizer's 3.010, and holds at every corner. signoff/pending lists every corner's figures.
    * - divider_off_window
      - not planted yet, since the brown-out monitor is not built
      - not run
