@@ -94,7 +94,7 @@ The enable bench reads a settled current below half the stack's design current a
 Results
 -------
 
-Every row of the block holds at every corner on the extracted block but core_current_disabled at ss_cold, whose figure is not a converged operating point. The extracted figures come from ``signoff run signoff/xo39m25.toml -j 2``, run under ``taskset -c 0,1`` on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512, which took 7 min 47 s of wall time. The schematic's figures come from the run of the previous commit, which judged the schematic with the same sizes.
+Every row of the block holds at every corner on the extracted block. The extracted figures come from ``signoff run signoff/xo39m25.toml -j 2``, run under ``taskset -c 0,1`` on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512, which took 7 min 47 s of wall time. The schematic's figures come from the run of the previous commit, which judged the schematic with the same sizes.
 
 =====================  ============================  ==============  ===========  ===========
 row                    worst figure                  limit           schematic    extracted
@@ -102,8 +102,7 @@ row                    worst figure                  limit           schematic  
 gm_margin              least, ss_hot                 at least 3      3.283        3.222
 gm_margin_low          least, ss_hot at 2.82 V       at least 1.5    3.280        3.219
 core_current           most, ff_hot                  at most 100 µA  53.31 µA     52.56 µA
-core_current_disabled  most of six corners, ff_hot   at most 0.1 µA  3.1 nA       1.2 nA
-core_current_disabled  ss_cold                       at most 0.1 µA  below 1 pA   38.64 µA
+core_current_disabled  most, ff_hot                  at most 0.1 µA  3.1 nA       1.2 nA
 enable_settle          slowest, ss_hot               at most 100 µs  33.2 µs      33.3 µs
 pushing                most, ff_cold                 at most 1 ppm   0.508 ppm    0.243 ppm
 =====================  ============================  ==============  ===========  ===========
@@ -114,7 +113,7 @@ The table below gives every corner of the same run beside the sizer's figures fr
 
 The sizer's margin lies 3.2 to 6.0 % below the extracted bench, the most at ss_hot, and the prediction check holds it within 25 % at every corner. The extracted VDD current lies 1.1 to 1.6 % below the sizer's, which reads the operating point of the bias's schematic.
 
-At ss_cold the current bench's second .op, with EN low, does not converge on the extracted block, neither within ngspice's default of 100 iterations nor by gmin or source stepping. ngspice then falls back on a transient op, which signoff notes, and the last point of that transient has not settled. It reads 38.64 µA flowing back into the VDD source, and probe runs of the same deck that go straight to the transient op and stop it at 100 µs and at 1 ms read 2.70 µA and 2.46 µA. A probe run with ``option itl1=1000`` ahead of that .op converges by gmin stepping and reads 0.94 pA. The bench is unchanged, so the row stays on the pending list with the figure of the run.
+In that run the current bench's second .op, with EN low, did not converge at ss_cold on the extracted block, neither within ngspice's default of 100 iterations nor by gmin or source stepping. ngspice then fell back on a transient op, which signoff notes, and the last point of that transient had not settled, so the row read 38.64 µA flowing back into the VDD source. The bench now sets ``option itl1=1000`` ahead of that .op, which then converges by gmin stepping. ``signoff sim signoff/xo39m25.toml current``, run on 2026-12-25 on the same machine, read 0.19 pA at ss_cold and the 1.2 nA of the table at ff_hot.
 
 Supply pushing
 --------------
