@@ -13,7 +13,7 @@ SIZER := begora/sizer.py begora/stack.py begora/source.py begora/predict.py bego
 	begora/buffer.py
 
 .PHONY: all tables sizes views layout edges signoff test update-sizes update-views doc-figures core-doc block-doc stack-bench cycle-cost floorplan \
-	gmid-accuracy resolution clean
+	gmid-accuracy resolution swing-study clean
 
 all: tables sizes signoff
 
@@ -32,7 +32,7 @@ HELD := NPY_DISABLE_CPU_FEATURES="X86_V3 X86_V4 AVX512_ICL AVX512_SPR" OPENBLAS_
 CELLS := xo_amp xo_core xo_bias xo_buf $(DESIGN)
 VIEWS := $(CELLS:%=build/views/%.sch) $(patsubst %,build/views/%.sym,xo_amp xo_core xo_bias xo_buf)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := $(patsubst %,build/benches/$(DESIGN)/%.sp,core_margin margin current enable lowpass pushing)
+BENCHES := $(patsubst %,build/benches/$(DESIGN)/%.sp,core_margin margin current enable lowpass pushing swing)
 
 $(VIEWS) $(NETLISTS) &: $(SIZES) begora/xschem.py begora/sizes.py begora/files.py begora/bias.py begora/buffer.py \
 		$(VENV)/installed
@@ -154,6 +154,16 @@ cycle-cost: views layout
 	cp build/signoff/$(DESIGN)/netlists/xo_core.spice build/cycle_cost/xo_core.extracted.spice
 	python3 studies/cycle_cost/run.py --deck core --schematic build/netlist/xo_amp.spice build/netlist/xo_core.spice \
 		--extracted build/cycle_cost/xo_core.extracted.spice
+
+# the swing bench at tt against the closed loop of the whole crystal model and against a finer step, and its
+# cost on the extracted cells of the block
+swing-study: views layout
+	$(SIGNOFF) run signoff/$(DESIGN).toml --only pex
+	mkdir -p build/swing_study
+	cp build/signoff/$(DESIGN)/netlists/xo_core.spice build/signoff/$(DESIGN)/netlists/xo_bias.spice \
+		build/signoff/$(DESIGN)/netlists/xo_buf.spice build/swing_study/
+	$(PYTHON) studies/swing/run.py --extracted build/swing_study/xo_core.spice build/swing_study/xo_bias.spice \
+		build/swing_study/xo_buf.spice
 
 gmid-accuracy: tables
 	$(PYTHON) studies/gmid_accuracy/run.py

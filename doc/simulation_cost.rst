@@ -15,7 +15,7 @@ schematic  10.8 ms        1,000            period / 40    0.588 V
 extracted  85.3 ms        1,000            period / 40    0.597 V
 =========  =============  ===============  =============  ===========================
 
-The extracted core takes 7.9 times as long per cycle as its schematic. Its netlist holds 662 resistors and 368 capacitors of wiring beside 71 devices, each finger of a transistor counted as a device. At this cost 1,000 cycles at each of the seven corners take 10.0 CPU-minutes for the core alone, before the output buffer and the bias generator of the whole block are added. The swing and noise benches of the whole block set their counts of cycles from this figure.
+The extracted core takes 7.9 times as long per cycle as its schematic. Its netlist holds 662 resistors and 368 capacitors of wiring beside 71 devices, each finger of a transistor counted as a device. At this cost 1,000 cycles at each of the seven corners take 10.0 CPU-minutes for the core alone, before the output buffer and the bias generator of the whole block are added. The swing bench of the whole block sets its count of cycles from this figure, as given under Steady swing in the manual of xo39m25, and the noise bench is to set its count the same way.
 
 The figures come from one run of ``make cycle-cost`` on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512, with the two netlists run one after the other and no other simulation running. The target runs these commands.
 

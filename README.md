@@ -2,7 +2,7 @@
 
 Begora turns a crystal record and a 3.3 V supply into a sized, simulated, laid-out and signed-off block on IHP SG13G2. The oscillator is a Pierce crystal oscillator whose amplifier is a stack of CMOS inverter stages, after the paper A Low-Power CMOS Crystal Oscillator Using a Stacked-Amplifier Architecture. A brown-out monitor holds the oscillator's enable low until the supply is good.
 
-The tool reads a case and its crystal record, sweeps gm/ID tables of the kit's HV devices at every locked corner, and sizes the oscillator core from them: the number of stacked stages, every device, the coupling, decoupling and feedback parts, the well-bias divider and the current source, with the gm margin, headroom and pushing predicted at every corner. The sizer also sizes the constant-gm bias generator with its start-up branch and active-RC low-pass, and predicts the stack current at every corner from that generator's simulated operating point. The amplifier stage xo_amp, the oscillator core xo_core and the bias generator xo_bias are drawn at the sizer's sizes, the output buffer xo_buf at its fixed sizes, and the core's rows are judged on its extracted layout. The whole block xo39m25 exists as a generated schematic, and the block's margin, current, enable and pushing benches hold the locked rows to the schematic at every corner. The rest of the layout and the monitor are not built yet, and signoff/pending lists every part and figure that is still open.
+The tool reads a case and its crystal record, sweeps gm/ID tables of the kit's HV devices at every locked corner, and sizes the oscillator core from them: the number of stacked stages, every device, the coupling, decoupling and feedback parts, the well-bias divider and the current source, with the gm margin, headroom and pushing predicted at every corner. The sizer also sizes the constant-gm bias generator with its start-up branch and active-RC low-pass, and predicts the stack current at every corner from that generator's simulated operating point. The amplifier stage xo_amp, the oscillator core xo_core and the bias generator xo_bias are drawn at the sizer's sizes, the output buffer xo_buf at its fixed sizes, and the core's rows are judged on its extracted layout. The whole block xo39m25 exists as a generated schematic, and the block's margin, current, enable, pushing and swing benches hold the locked rows to the schematic at every corner. The rest of the layout and the monitor are not built yet, and signoff/pending lists every part and figure that is still open.
 
 ## Commands
 
@@ -15,7 +15,7 @@ Both commands set up a virtual environment in `.venv` with the Python packages t
 
 `make tables` sweeps the gm/ID tables alone, and sweeps again only those whose models or sweep have changed. `make sizes` runs the sizer for both designs into build/sizes, for example `python -m begora size tests/cases/xtal_39m25.toml signoff/xo39m25.limits.toml`, and `make update-sizes` copies its output to the committed designs/NAME/sizes.toml, from which the views and layout are made. `make doc-figures` writes the generated tables and plot of the reference manual, and `make stack-bench` collects the extracted stack bench's figures of the last signoff run for the model's test. `make views` writes the schematics of xo_amp, xo_core, xo_bias, xo_buf and the top cell with the symbols that they place, netlists them with xschem, and writes the core's and the block's benches (`python -m begora views` and `python -m begora benches`), and `make update-views` copies them to designs/xo39m25. `python -m begora check prediction signoff/xo39m25.toml` compares the sizer's predicted margin with the top cell's gm_margin of the last signoff run at every corner, and `--row core_margin` with the core's own row. `make core-doc` writes the manual's tables of the core's margin bench from the last signoff run, and `make block-doc` the table of the block's rows. `python -m begora check guard_ring build/gds/xo_amp.gds build/gds/xo_core.gds build/gds/xo_buf.gds` checks that a closed substrate-tie ring on VSS surrounds every device of each cell, as described in the reference manual under Oscillator core. `make layout` draws xo_amp, xo_core, xo_bias and xo_buf into build/gds, and `make floorplan` draws the core's floorplan picture of the manual from its GDS. `make edges` sizes, netlists and draws xo_amp, xo_core and xo_bias for the sizer's cases at the layout's edges into build/edges/NAME, the one-stage copy of the 39.25 MHz case at Rm = 30 ohm (39m25_rm30) and the 24 MHz copy at Rm = 50 ohm (24m_rm50), each against the limits of the design that it copies. `signoff run signoff/edge.toml -D design=NAME --only drawn` runs DRC, LVS and extraction on one of them, because that configuration holds no bench. `python -m begora case tests/cases/xtal_39m25.toml` reads a case and prints the crystal's derived figures.
 
-Three studies run outside CI. `make cycle-cost` measures the simulation cost of the drawn core, extracted and as a schematic, as described in the reference manual under Simulation cost. `make gmid-accuracy` compares table lookups with direct ngspice runs at random points, as described under gm/ID tables. `make resolution` measures how far each figure of the sizer moves when every table value moves by one unit in its last place, as described under Reruns and resolution.
+Four studies run outside CI. `make cycle-cost` measures the simulation cost of the drawn core, extracted and as a schematic, as described in the reference manual under Simulation cost. `make swing-study` compares the swing bench at tt with a closed loop of the whole crystal model and with a finer step, and measures its cost on the extracted cells, as described in the reference manual under the block's steady swing. `make gmid-accuracy` compares table lookups with direct ngspice runs at random points, as described under gm/ID tables. `make resolution` measures how far each figure of the sizer moves when every table value moves by one unit in its last place, as described under Reruns and resolution.
 
 ## Tools
 
