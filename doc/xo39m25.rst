@@ -87,6 +87,9 @@ lowpass  bias_lowpass, bias_bypass                    an AC current into PBIAS o
 pushing  pushing                                      an .op and one .ac at the oscillation frequency at 0.9, 1.0 and
                                                       1.1 times vdd, Ceff across the pins with C0 and the board, and
                                                       the spread of the three frequencies
+swing    swing_out                                    a transient of 720 cycles with the motional arm's current
+                                                      forced across the pins and ramped, RN in sliding windows, and
+                                                      the swing at OUT where -RN falls to Rm
 =======  ===========================================  ==============================================================
 
 The enable bench reads a settled current below half the stack's design current as a bias that never started and gives the whole window, 199 µs. Without that floor the zero-current state of the loop would settle at once and pass. The bench integrates by Gear's method, because the trapezoidal rule stopped on a time step too small at the EN edge at ss_hot.
@@ -148,6 +151,86 @@ margin   gm_ms = 2.84591, c1_pf = 13.0966, c2_pf = 15.27, c3_pf = 1.78063
 =======  ===============================================================
 
 The crystal model's ``pierce.series_capacitance`` with the margin bench's gm, C1, C2 and C3 gives 8.603 pF, 3.9 % above the pushing bench. That model is a pi network of capacitors with a real transconductance. The block's two-port, which the margin bench reads but does not print, differs from it in two ways: its transconductance leads by 5.8° at the oscillation frequency, and DRIVE sees 97 µS of conductance. With the four admittances of the same margin deck printed by added echo lines, ``pierce.impedance`` gives 8.2829 pF, within 0.002 % of the pushing bench. ``tests/test_block_benches.py`` runs both benches at tt in plain ngspice on the netlists of the block and holds this two-port comparison within 0.5 %. Swapping the board's two capacitors moves Ceff by 1.1 %, so a swapped pin fails the test, and so does a sign error or a missing C0.
+
+Steady swing
+------------
+
+The swing bench holds the row swing_out to the peak-to-peak swing at OUT in steady state. It stands in for the motional arm with a current source across the pins, outside the block, that drives a cosine at the oscillation frequency into OUT and out of DRIVE. The block has EN high and FAST low, with C0 and the board as in the margin bench. Where the crystal runs steadily, the fundamental of the voltage across the pins in phase with the arm's current is the block's negative resistance RN, and -RN equals Rm. The bench ramps the current slowly and takes the swing at OUT where -RN falls to Rm.
+
+The current's amplitude is zero at the operating point, rises over the first 20 cycles and holds until cycle 80. It then rises quickly to cycle 140 and slowly to the end at cycle 680. The generator names each amplitude by the swing that it would give at OUT on the board and C0 alone, which lies about 13 % above the block's own.
+
+=====  ============  ==========================
+cycle  part          swing on the board and C0
+=====  ============  ==========================
+0      start         0
+20     end of onset  0.03 V
+80     end of hold   0.03 V
+140    end of rise   0.38 V
+680    top           0.94 V
+=====  ============  ==========================
+
+Each window spans four whole cycles and starts one cycle after the one before, from the last window inside the hold to the end. The control block reads every window on a grid of 40 points per cycle. RN is the sum of the pins' difference times the forced current over the sum of the current's square, and the sum with the current in quadrature gives the reactance, from which the bench prints the series capacitance ceff_pf at the crossing. The window's swing is the largest less the least voltage at OUT, and its pin means are the averages of OUT and DRIVE. The first window whose -RN lies below Rm gives the crossing, and the bench interpolates between it and the window before. It prints out_pp_v there, with the crossing's cycle, the current's amplitude motional_ma, the swing of the last window top_pp_v, and the cycles used.
+
+The bench also prints how far the pin means and RN moved from the window before the crossing to the one after, as out_mean_step_mv, drive_mean_step_mv and rn_step_percent. When either mean moved by more than 1 mV or RN by more than 1 %, the reading was taken while the block still followed the ramp, and out_pp_v is printed as the word unsettled. A block whose -RN lies below Rm at the hold would not start, and one whose -RN stays above Rm to the top swings more than the row allows. Neither has a crossing, and out_pp_v is then printed as the word uncrossed. Either word fails the row.
+
+The transient steps at a fortieth of the period by the trapezoidal rule. In a probe of the board and C0 alone with 1 mA forced at the oscillation frequency, Gear's method read 0.47 Ω of RN where the trapezoidal rule read 0.1 mΩ.
+
+Ramp and count of cycles
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mean of DRIVE moves most at the crossing, so it sets how slowly the ramp must pass the swings that the block can have. In probes that held a small amplitude for 1,000 cycles at tt, DRIVE's mean approached OUT's through the feedback resistor with a time constant of about 340 cycles, while RN settled far sooner. RN does not follow that slow mode, but DRIVE's mean does. At the crossing it moved by up to 0.85 mV per cycle for each mV per cycle by which the ramp's swing on the board and C0 rose. The slow part therefore rises by 1.04 mV per cycle, which holds that step below 0.9 mV. A ramp that rose at that rate all the way from the hold would need 880 cycles after it, so the bench rises quickly to 0.38 V first. The slow loops then follow the ramp for at least 190 cycles before the earliest crossing, at sf_cold, which is more than twice the sizer's bound on the slowest loop of the core, 78.4 cycles at that corner. The hold is short because its amplitude is small. At 0.03 V the block's RN stayed within 0.3 % of its settled value from cycle 40 on, while at 0.1 V it still lay 1.7 % away at cycle 120.
+
+The count of 680 cycles keeps the whole signoff of xo39m25 within its 16 minutes on two cores once the block is extracted.
+
+====================================================================  ===========
+item                                                                  figure
+====================================================================  ===========
+budget of signoff xo39m25 with its faults, two cores                  960 s
+whole signoff run without the swing bench, two cores                  88 s
+CPU per cycle of the drawn core xo_core, extracted (Simulation cost)  85.3 ms
+CPU per cycle of the bench on the extracted cells                     315.0 ms
+largest count, from 88 s + 4 × count × CPU per cycle ≤ 960 s          692 cycles
+bench run at one corner at 680 cycles, extracted                      214 s
+whole signoff with the swing bench, extracted                         945 s
+====================================================================  ===========
+
+The whole signoff run without the swing bench was ``taskset -c 6,7 signoff run signoff/xo39m25.toml`` on 2026-12-24, which used 168 s of CPU. The bench's cost on the extracted cells comes from ``make swing-study``, given below, which runs it at tt with the extracted xo_core, xo_bias and xo_buf under the top cell's schematic. An earlier run of the study, on a form of the bench with 720 cycles, gave the figure in the table, which is above that of the run given below, so the count is set from it. The extracted block costs 3.3 to 3.7 times the drawn core, because xo_bias holds 41 extracted transistors and xo_buf 9 beside the core's 32, and ngspice evaluates every one at every time point although the bias is quiet. The 38 % that the architecture gives for a buffer alone would have put the block at 118 ms per cycle. The seven corners run on two cores, so the last one runs alone and the bench lengthens the run by four of its own runs. With the bench on the block's schematic, the whole signoff run in the same way took 242 s, where the estimate from the corners' mean of 32.7 s in the table below gives 219 s. The 15 s that the count leaves once the block is extracted is therefore thin. The count leaves no room in the 16 minutes for the noise bench, whose 10,000 cycles at tt would take about 50 minutes alone at this cost.
+
+Results
+~~~~~~~
+
+The figures come from ``signoff sim signoff/xo39m25.toml swing --schematic --corner CORNER``, run for each corner one after the other on 2026-12-25 under ``taskset -c 6`` on an 8-core AMD EPYC virtual machine without AVX-512, with one ngspice thread. The CPU time is that of the whole command, signoff's own included.
+
+========  ==========  =============  ==============  ========  =========  ========
+corner    out_pp_v    crossing       motional, mA    DRIVE,    RN, %      CPU, s
+                      cycle                          mV
+========  ==========  =============  ==============  ========  =========  ========
+tt        0.575       395.3          1.169           0.81      0.26       34.5
+ss_cold   0.625       446.3          1.265           0.82      0.24       36.2
+ss_hot    0.576       393.7          1.166           0.73      0.30       27.3
+ff_cold   0.575       397.2          1.172           0.88      0.19       31.7
+ff_hot    0.608       437.5          1.248           0.26      0.31       31.2
+sf_cold   0.518       332.2          1.050           0.78      0.32       33.6
+fs_hot    0.609       434.2          1.242           0.69      0.22       34.1
+========  ==========  =============  ==============  ========  =========  ========
+
+Every corner meets the limit of 0.8 V, the largest swing being 0.625 V at ss_cold. The columns DRIVE and RN are the steps of DRIVE's mean and of RN at the crossing, and OUT's mean moved by at most 0.40 mV. The quick rise reads a little low where the crossing follows it soonest. In a probe run at sf_cold, a ramp of 3,000 cycles from a hold at 0.1 V to 0.95 V read 0.532 V, 2.7 % above this bench.
+
+Checks at tt
+~~~~~~~~~~~~
+
+Two comparisons were run once at tt on the block's schematic, outside CI. ``make swing-study`` runs the pex check of signoff, copies the extracted netlists of xo_core, xo_bias and xo_buf to build/swing_study, and calls ``studies/swing/run.py`` with them. The study runs the bench at a fortieth and at a hundredth of the period, and the block in the loop of the whole crystal model, with Rm, Lm and Cm of the record and C0 and the board as in the bench. The closed loop starts near steady state with the bench's motional current in Lm, as in studies/cycle_cost, and runs for 12,000 cycles at a fortieth of the period. The crystal's amplitude relaxes with 2 Lm / Rm, 8,070 cycles, so the study takes the loop as steady when its swing moved by less than 1 % over the last 4,000 cycles, which leaves it within 2.6 % of its steady swing. The study fails when the bench misses the closed loop by more than 10 % or the finer step by more than 1 % of the swing.
+
+==================================  =========  ======  ====================================================
+run                                 out_pp_v   CPU, s  result
+==================================  =========  ======  ====================================================
+bench at period / 40                0.5750 V   28.6    -0.60 % from the closed loop, within 10 %
+bench at period / 100               0.5780 V   64.4    the bench at period / 40 lies 0.52 % below, within 1 %
+closed loop of 12,000 cycles        0.5784 V   549.9   moved 0.080 % over the last 4,000 cycles
+bench on the extracted cells        0.5819 V   193.0   283.8 ms per cycle
+==================================  =========  ======  ====================================================
+
+The run was ``make swing-study`` on 2026-12-25 on an 8-core AMD EPYC virtual machine without AVX-512, under ``taskset -c 6,7`` with one ngspice thread per run and the runs one after the other. Both comparisons pass.
 
 Start-up fault
 --------------
