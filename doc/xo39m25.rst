@@ -180,7 +180,7 @@ Ramp and count of cycles
 
 The mean of DRIVE moves most at the crossing, so it sets how slowly the ramp must pass the swings that the block can have. In probes that held a small amplitude for 1,000 cycles at tt, DRIVE's mean approached OUT's through the feedback resistor with a time constant of about 340 cycles, while RN settled far sooner. RN does not follow that slow mode, but DRIVE's mean does. At the crossing it moved by up to 0.85 mV per cycle for each mV per cycle by which the ramp's swing on the board and C0 rose. The slow part therefore rises by 1.04 mV per cycle, which holds that step below 0.9 mV. A ramp that rose at that rate all the way from the hold would need 880 cycles after it, so the bench rises quickly to 0.38 V first. The slow loops then follow the ramp for at least 190 cycles before the earliest crossing, at sf_cold, which is more than twice the sizer's bound on the slowest loop of the core, 78.4 cycles at that corner. The hold is short because its amplitude is small. At 0.03 V the block's RN stayed within 0.3 % of its settled value from cycle 40 on, while at 0.1 V it still lay 1.7 % away at cycle 120.
 
-The count of 680 cycles keeps the whole signoff of xo39m25 within its 16 minutes on two cores once the block is extracted.
+The count of 680 cycles was set to keep the whole signoff of xo39m25 within its 16 minutes on two cores, from the figures in the table below. They took the whole signoff without the swing bench from a run on the block's schematic, before the block was drawn. On the drawn block the run without the swing bench is several times longer and the bench itself costs more per cycle than the study gave, so the step overruns its budget, as Simulation cost gives with the timed run.
 
 ====================================================================  ===========
 item                                                                  figure
@@ -215,6 +215,8 @@ fs_hot    0.609       434.2          1.242           0.69      0.22       34.1
 ========  ==========  =============  ==============  ========  =========  ========
 
 Every corner meets the limit of 0.8 V, the largest swing being 0.625 V at ss_cold. The columns DRIVE and RN are the steps of DRIVE's mean and of RN at the crossing, and OUT's mean moved by at most 0.40 mV. The quick rise reads a little low where the crossing follows it soonest. In a probe run at sf_cold, a ramp of 3,000 cycles from a hold at 0.1 V to 0.95 V read 0.532 V, 2.7 % above this bench.
+
+On the drawn block, ``signoff sim signoff/xo39m25.toml swing -j 6``, run on 2026-12-25 under ``taskset -c 0-5`` on the same machine, read 0.579 V at tt and at most 0.626 V at ss_cold, every corner within 0.006 V of the schematic's, with every settle figure inside its limit. The seven corners used 38.5 CPU-minutes, 11.0 minutes of wall time on six cores.
 
 Checks at tt
 ~~~~~~~~~~~~
