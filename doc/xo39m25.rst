@@ -216,7 +216,7 @@ fs_hot    0.609       434.2          1.242           0.69      0.22       34.1
 
 Every corner meets the limit of 0.8 V, the largest swing being 0.625 V at ss_cold. The columns DRIVE and RN are the steps of DRIVE's mean and of RN at the crossing, and OUT's mean moved by at most 0.40 mV. The quick rise reads a little low where the crossing follows it soonest. In a probe run at sf_cold, a ramp of 3,000 cycles from a hold at 0.1 V to 0.95 V read 0.532 V, 2.7 % above this bench.
 
-On the drawn block, ``signoff sim signoff/xo39m25.toml swing -j 6``, run on 2026-12-25 under ``taskset -c 0-5`` on the same machine, read 0.579 V at tt and at most 0.626 V at ss_cold, every corner within 0.006 V of the schematic's, with every settle figure inside its limit. The seven corners used 38.5 CPU-minutes, 11.0 minutes of wall time on six cores.
+On the drawn block, ``signoff sim signoff/xo39m25.toml swing -j 6``, run on 2026-12-25 under ``taskset -c 0-5`` on the same machine, read 0.579 V at tt and at most 0.626 V at ss_cold, every corner within 0.01 V of the schematic's, with every settle figure inside its limit. The seven corners used 38.5 CPU-minutes, 11.0 minutes of wall time on six cores.
 
 Checks at tt
 ~~~~~~~~~~~~
