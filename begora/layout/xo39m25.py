@@ -1,8 +1,8 @@
 import klayout.db as db
 
 from begora.bias import load_bias
-from begora.layout import LAYERS, RING_METAL_INSET, VIA_SIZE, Canvas, KitError, um, xo_bias, xo_buf, xo_core
-from begora.layout.xo_core import VIA_ARRAY_SPACE, VIA_END
+from begora.layout import LAYERS, RING_METAL_INSET, Canvas, KitError, um, xo_bias, xo_buf, xo_core
+from begora.layout.xo_core import _box, _cuts
 from begora.sizes import load_core
 
 NAME = "xo39m25"
@@ -70,15 +70,6 @@ def _place(canvas, source, trans):
     cell.copy_tree(source.top)
     canvas.top.insert(db.CellInstArray(cell.cell_index(), trans))
     return _pins(source, trans)
-
-
-def _box(canvas, layer, box):
-    canvas.rect(layer, box.left, box.bottom, box.right, box.top)
-
-
-def _cuts(canvas, layer, box):
-    canvas.cuts(layer, box.left + VIA_END, box.bottom + VIA_END, box.right - VIA_END, box.top - VIA_END, VIA_SIZE,
-                VIA_ARRAY_SPACE)
 
 
 def _column(x, width, y0, y1):
