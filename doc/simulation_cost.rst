@@ -72,3 +72,19 @@ The figures in the table come from one run of studies/cycle_cost/run.py on 2026-
        --extracted build/cycle_cost/xo_amp.extracted.spice
 
 The extracted netlist was a copy of ``build/signoff/xo39m25/netlists/xo_amp.spice`` made straight after the pex run, which reported 212.1 fF and 123 resistors of wiring.
+
+CI steps on two cores
+---------------------
+
+``.ci/run`` ran whole on a fresh clone of the commit that first drew the block with its swing bench, under ``taskset -c 6,7`` with an empty HOME, on 2026-12-25 on an 8-core AMD EPYC virtual machine without AVX-512. It passed in 2,607 s of wall time, within the architecture's 60 minutes. The table sets each step of the architecture's budget against that run. The unit tests' time is the one that pytest printed, and the signoff of xo39m25 runs from the first to the last file that it wrote.
+
+=====================================  =================================  ===============  =================
+budget step                            steps of .ci/run                   time, two cores  budget, two cores
+=====================================  =================================  ===============  =================
+install and gm/ID tables               .venv/installed and tables         106 s            3 min
+views and layouts of every design      sizes, views, layout and edges     286 s            3 min
+unit tests, reruns, independent bench  pytest within test                 631 s            5 min
+signoff xo39m25 with its faults        signoff of xo39m25 within test     1,546 s          16 min
+=====================================  =================================  ===============  =================
+
+Three steps overrun, and signoff/pending lists each. In the signoff of xo39m25 the spec check took 1,333 s, most of it the swing bench's 680 cycles at seven corners on the extracted block, and the faults check 213 s. The sizes of both designs take 129 s of the second step and the layouts and sizes of the two edge cases 152 s.
