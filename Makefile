@@ -13,7 +13,7 @@ SIZER := begora/sizer.py begora/stack.py begora/source.py begora/predict.py bego
 	begora/buffer.py
 
 .PHONY: all tables sizes views layout edges signoff test update-sizes update-views doc-figures core-doc block-doc stack-bench cycle-cost floorplan \
-	gmid-accuracy resolution swing-study clean
+	gmid-accuracy resolution swing-study monitor-ramp-study clean
 
 all: tables sizes signoff
 
@@ -39,6 +39,23 @@ $(VIEWS) $(NETLISTS) &: $(SIZES) begora/xschem.py begora/sizes.py begora/files.p
 	$(HELD) $(PYTHON) -m begora views $(SIZES)
 
 CASE := tests/cases/xtal_$(patsubst xo%,%,$(DESIGN)).toml
+
+# the brown-out monitor, sized from its limits alone
+MONITOR_SIZES := designs/bor/sizes.toml
+MONITOR_VIEWS := build/views/bor.sch build/views/bor.sym build/netlist/bor.spice
+MONITOR_BENCHES := $(patsubst %,build/benches/bor/%.sp,trip monitor)
+
+build/sizes/bor.toml: signoff/bor.limits.toml begora/brownout.py begora/matching.py begora/spice.py begora/limits.py \
+		begora/sizes.py begora/files.py begora/bias.py $(VENV)/installed
+	$(HELD) $(PYTHON) -m begora size-monitor $< --out $@ --runs build/sizer/bor
+
+$(MONITOR_VIEWS) &: $(MONITOR_SIZES) begora/xschem.py begora/brownout.py begora/bias.py begora/sizes.py \
+		begora/files.py $(VENV)/installed
+	$(HELD) $(PYTHON) -m begora views $(MONITOR_SIZES) --monitor
+
+$(MONITOR_BENCHES) &: $(MONITOR_SIZES) begora/monitor_benches.py begora/brownout.py begora/sizes.py begora/files.py \
+		$(VENV)/installed
+	$(HELD) $(PYTHON) -m begora benches $(MONITOR_SIZES) build/benches/bor --monitor
 
 $(BENCHES) &: $(SIZES) $(CASE) begora/benches.py begora/pierce.py begora/sizes.py begora/case.py $(VENV)/installed
 	$(HELD) $(PYTHON) -m begora benches $(SIZES) $(CASE) build/benches/$(DESIGN)
@@ -72,12 +89,12 @@ tables: $(VENV)/installed
 build/sizes/%.toml: $(SIZER) signoff/%.limits.toml $(VENV)/installed | tables
 	$(HELD) $(PYTHON) -m begora size tests/cases/xtal_$(patsubst xo%,%,$*).toml signoff/$*.limits.toml --out $@ --runs build/sizer/$*
 
-sizes: $(DESIGNS:%=build/sizes/%.toml)
+sizes: $(DESIGNS:%=build/sizes/%.toml) build/sizes/bor.toml
 
 update-sizes: sizes
-	for design in $(DESIGNS); do mkdir -p designs/$$design && cp build/sizes/$$design.toml designs/$$design/sizes.toml; done
+	for design in $(DESIGNS) bor; do mkdir -p designs/$$design && cp build/sizes/$$design.toml designs/$$design/sizes.toml; done
 
-views: $(VIEWS) $(NETLISTS) $(BENCHES)
+views: $(VIEWS) $(NETLISTS) $(BENCHES) $(MONITOR_VIEWS) $(MONITOR_BENCHES)
 
 layout: build/gds/xo_amp.gds build/gds/xo_core.gds build/gds/xo_bias.gds build/gds/xo_buf.gds build/gds/xo39m25.gds
 
@@ -116,15 +133,19 @@ build/edges/%/gds/xo_bias.gds: build/edges/%/sizes.toml begora/layout/__init__.p
 update-views: views
 	cp $(VIEWS) designs/$(DESIGN)/
 	mkdir -p designs/$(DESIGN)/benches && cp $(BENCHES) designs/$(DESIGN)/benches/
+	cp build/views/bor.sch build/views/bor.sym designs/bor/
+	mkdir -p designs/bor/benches && cp $(MONITOR_BENCHES) designs/bor/benches/
 
 signoff: sizes views layout
 	$(SIGNOFF) run signoff/$(DESIGN).toml
+	$(SIGNOFF) run signoff/bor.toml
 
 # Signoff's analog kind counts a configuration without a bench as a failed spec check, so the edge
 # configuration runs its drawn group alone. Every edge case runs even when one before it fails.
 test: tables sizes views layout edges
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run signoff/$(DESIGN).toml
+	$(SIGNOFF) run signoff/bor.toml
 	$(PYTHON) -m begora check prediction signoff/$(DESIGN).toml
 	$(PYTHON) -m begora check prediction signoff/$(DESIGN).toml --row core_margin
 	$(PYTHON) -m begora check guard_ring build/gds/xo_amp.gds build/gds/xo_core.gds build/gds/xo_buf.gds \
@@ -170,6 +191,10 @@ swing-study: views layout
 		build/signoff/$(DESIGN)/netlists/xo_buf.spice build/swing_study/
 	$(PYTHON) studies/swing/run.py --extracted build/swing_study/xo_core.spice build/swing_study/xo_bias.spice \
 		build/swing_study/xo_buf.spice
+
+# the swept falling trip of the monitor at tt against a transient ramp of 10 mV per ms
+monitor-ramp-study: views
+	$(PYTHON) studies/monitor_ramp/run.py
 
 gmid-accuracy: tables
 	$(PYTHON) studies/gmid_accuracy/run.py

@@ -8,6 +8,7 @@ from begora.checks.prediction import PredictionError
 from begora.gmid import GmidError
 from begora.layout import KitError
 from begora.limits import LimitsError
+from begora.matching import MatchingError
 from begora.sizes import SizerError, SizesError
 from begora.spice import SpiceError
 from begora.xschem import NetlistError
@@ -36,6 +37,13 @@ def size(args):
     print(f"wrote {path}: N = {design.count}, {design.current * 1e6:.2f} uA")
 
 
+def size_monitor(args):
+    from begora import brownout
+    path, sizes, budget = brownout.write(args.limits, args.out, args.runs)
+    print(f"wrote {path}: {sizes.divider_units} units with the tap at {sizes.tap_units}, falling trip's budget "
+          f"{budget.total_mv:.1f} mV")
+
+
 def document(args):
     from begora import power
     prefix = Path(args.prefix)
@@ -55,6 +63,12 @@ def _top(args):
 def views(args):
     from begora import xschem
     folder = Path(args.views)
+    if args.monitor:
+        sch, sym = xschem.write_monitor(args.sizes, folder)
+        print(f"wrote {sym}")
+        print(f"wrote {sch}")
+        print(f"wrote {xschem.netlist(sch, Path(args.netlist) / (sch.stem + '.spice'), _rcfile())}")
+        return
     top = _top(args)
     written = [xschem.write_stage(args.sizes, folder / "xo_amp.sch"), xschem.write_core(args.sizes, folder),
                *xschem.write_block(args.sizes, folder, top)]
@@ -66,8 +80,14 @@ def views(args):
 
 
 def benches(args):
-    from begora import benches
-    for path in benches.write(args.sizes, args.case, args.folder, _top(args)):
+    from begora import benches, monitor_benches
+    if args.monitor:
+        written = monitor_benches.write(args.sizes, args.folder)
+    elif args.case is None:
+        raise SystemExit("begora benches: the oscillator's benches need the case")
+    else:
+        written = benches.write(args.sizes, args.case, args.folder, _top(args))
+    for path in written:
         print(f"wrote {path}")
 
 
@@ -127,6 +147,12 @@ def main(argv=None):
     command.add_argument("--runs", default="build/sizer", help="folder for the sizer's ngspice runs")
     command.set_defaults(run=size)
 
+    command = commands.add_parser("size-monitor", help="size the brown-out monitor for its limits")
+    command.add_argument("limits")
+    command.add_argument("--out", default="designs/bor/sizes.toml")
+    command.add_argument("--runs", default="build/sizer/bor", help="folder for the sizer's ngspice runs")
+    command.set_defaults(run=size_monitor)
+
     command = commands.add_parser("document", help="the predictions and power analysis of a sizes file for the manual")
     command.add_argument("sizes")
     command.add_argument("prefix", help="PREFIX_corners.rst, PREFIX_power.rst and PREFIX_power.png are written")
@@ -138,13 +164,15 @@ def main(argv=None):
     command.add_argument("--views", default="build/views")
     command.add_argument("--netlist", default="build/netlist")
     command.add_argument("--top", help="the top cell's name; the design's folder or the sizes file's name by default")
+    command.add_argument("--monitor", action="store_true", help="the sizes file is the brown-out monitor's; write bor")
     command.set_defaults(run=views)
 
     command = commands.add_parser("benches", help="write the core's benches from a sizes file and its case")
     command.add_argument("sizes")
-    command.add_argument("case")
+    command.add_argument("case", nargs="?", help="the crystal's case; the monitor's benches need none")
     command.add_argument("folder")
     command.add_argument("--top", help="the top cell's name; the design's folder or the sizes file's name by default")
+    command.add_argument("--monitor", action="store_true", help="the sizes file is the brown-out monitor's")
     command.set_defaults(run=benches)
 
     command = commands.add_parser("check", help="the project's own checks of a signoff run or a layout")
@@ -171,8 +199,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         status = args.run(args)
-    except (CaseError, GmidError, KitError, LimitsError, NetlistError, PredictionError, SizerError, SizesError,
-            SpiceError) as error:
+    except (CaseError, GmidError, KitError, LimitsError, MatchingError, NetlistError, PredictionError, SizerError,
+            SizesError, SpiceError) as error:
         print(f"begora: {error}", file=sys.stderr)
         return 1
     return status or 0

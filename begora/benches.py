@@ -415,7 +415,7 @@ ENABLE_RISE_S = 10e-9
 ENABLE_WINDOW_S = 200e-6
 ENABLE_PRINT_STEP_S = 50e-9
 ENABLE_MEAN_S = 10e-6
-ENABLE_RETRY_TRTOL = 1
+ENABLE_TRTOL = 1
 SETTLE_BAND = 0.1
 
 
@@ -438,17 +438,14 @@ def enable_deck(case, core, top, sources):
         "* default 100 iterations, so the start of the window would not be the EN-low state.",
         ".option itl1=1000",
         "",
+        "* One extraction of the block stopped on a time step too small just after the EN edge at sf_cold, where",
+        "* three other extractions of the same layout ran through, and it ran through with the tighter truncation",
+        "* error. signoff voids a run with any ngspice error, so a retry could not stand in.",
+        f".option trtol={ENABLE_TRTOL}",
+        "",
         ".control",
         "set noaskquit",
         f"tran {_number(ENABLE_PRINT_STEP_S)} {window}",
-        "",
-        "* One extraction of the block stopped on a time step too small just after the EN edge at sf_cold,",
-        "* where another extraction of the same layout ran through, so a run that stops short is retried once",
-        "* with a tighter truncation error, and one that stops short again prints no figure.",
-        f"if time[length(time) - 1] lt {window}",
-        f"  option trtol={ENABLE_RETRY_TRTOL}",
-        f"  tran {_number(ENABLE_PRINT_STEP_S)} {window}",
-        "end",
         "",
         "let last = time[length(time) - 1]",
         f"if last lt {window}",

@@ -4,13 +4,15 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from begora import bias, buffer
+from begora import bias, brownout, buffer
 from begora.sizes import load_core, load_stage, mim_units
 
 GENERATOR = "begora views"
 STAGE_PORTS = ("IN", "OUT", "TOP", "BOT", "NWELL", "VSS")
 CORE_PORTS = ("VDD", "VSS", "OUT", "DRIVE", "PBIAS")
 TOP_PORTS = ("VDD", "VDDB", "VSS", "EN", "FAST", "OUT", "DRIVE", "CLK")
+MONITOR = "bor"
+RESISTOR_ROW = 32
 
 
 class NetlistError(RuntimeError):
@@ -47,6 +49,14 @@ class Sheet:
         self.label(x - 20, y, gate)
         self.label(x + 20, y + 30, bottom, 0, 1)
         self.label(x + 20, y, body, 0, 1)
+
+    def pnp(self, x, y, name, width, length, collector, base, emitter, model="pnpMPA"):
+        self.lines.append(
+            f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nmodel={model}\nspiceprefix=X\n"
+            f"w={_fmt(width)}e-6\nl={_fmt(length)}e-6\nm=1\n}}")
+        self.label(x + 20, y - 30, emitter, 0, 1)
+        self.label(x - 20, y, base)
+        self.label(x + 20, y + 30, collector, 0, 1)
 
     def two_pin(self, x, y, symbol, properties, plus, minus):
         self.lines.append(f"C {{sg13g2_pr/{symbol}.sym}} {x} {y} 0 0 {{{properties}\n}}")
@@ -151,8 +161,8 @@ def core_sheet(core, source):
     return sheet.text()
 
 
-def device_sheet(ports, devices, resistors, capacitors, source, resistor_model):
-    # devices in rows of eight, resistors and capacitors in rows below them
+def device_sheet(ports, devices, resistors, capacitors, source, resistor_model, bipolars=()):
+    # devices in rows of eight, then rows of resistors, capacitors and PNPs below them
     sheet = Sheet(source)
     for index, net in enumerate(ports):
         sheet.port(-600, index * 40, net)
@@ -162,10 +172,16 @@ def device_sheet(ports, devices, resistors, capacitors, source, resistor_model):
                   device.drain, device.gate, device.source, device.body)
     row = 200 * ((len(devices) + 7) // 8) + 100
     for index, resistor in enumerate(resistors):
-        sheet.rhigh(100 * index, row, resistor.name, resistor.width_um, resistor.length_um, resistor.plus,
-                    resistor.minus, "VSS", resistor_model)
+        sheet.rhigh(100 * (index % RESISTOR_ROW), row + 200 * (index // RESISTOR_ROW), resistor.name,
+                    resistor.width_um, resistor.length_um, resistor.plus, resistor.minus, "VSS", resistor_model)
+    row += 200 * max(1, -(-len(resistors) // RESISTOR_ROW))
     for index, capacitor in enumerate(capacitors):
-        sheet.cmim(100 * index, row + 200, capacitor.name, capacitor.side_um, capacitor.plus, capacitor.minus)
+        sheet.cmim(100 * index, row, capacitor.name, capacitor.side_um, capacitor.plus, capacitor.minus)
+    if capacitors:
+        row += 200
+    for index, bipolar in enumerate(bipolars):
+        sheet.pnp(100 * index, row, bipolar.name, bipolar.width_um, bipolar.length_um, bipolar.collector,
+                  bipolar.base, bipolar.emitter)
     return sheet.text()
 
 
@@ -176,6 +192,11 @@ def bias_sheet(sizes, source):
 
 def buffer_sheet(source):
     return device_sheet(buffer.PORTS, buffer.devices(), buffer.resistors(), buffer.capacitors(), source, "rhigh")
+
+
+def monitor_sheet(sizes, source):
+    return device_sheet(brownout.PORTS, brownout.devices(sizes), brownout.resistors(sizes), (), source, "rhigh",
+                        brownout.bipolars())
 
 
 def top_sheet(source):
@@ -203,6 +224,18 @@ def write_block(sizes_path, folder, top):
         path.write_text(text)
         written.append(path)
     return written
+
+
+def write_monitor(sizes_path, folder):
+    # the sizes are read before anything is written, so a garbled file leaves no half-written views
+    sizes = brownout.load_monitor(sizes_path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    source = Path(sizes_path).as_posix()
+    sch_path, sym_path = folder / f"{MONITOR}.sch", folder / f"{MONITOR}.sym"
+    sch_path.write_text(monitor_sheet(sizes, source))
+    sym_path.write_text(cell_symbol(brownout.PORTS, source))
+    return sch_path, sym_path
 
 
 def write_core(sizes_path, folder):

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first table holds the fourteen findings of the design review of the plan, and the second the four findings of the review of the revised plan. A further table holds defects that were found by running the tool, and the last one the state of the planted faults. Each row gives the case that failed, how much it mattered, the fix that the project adopted in the architecture and the locked specification, and the test or run that covers it now. Where a finding is not covered yet, the row names the part of the architecture's order of work that will cover it.
+The first table holds the fourteen findings of the design review of the plan, and the second the four findings of the review of the revised plan. The third holds the six findings of the two reviews of the monitor. A further table holds defects that were found by running the tool, and the last one the state of the planted faults. Each row gives the case that failed, how much it mattered, the fix that the project adopted in the architecture and the locked specification, and the test or run that covers it now. Where a finding is not covered yet, the row names the part of the architecture's order of work that will cover it.
 
 Findings
 --------
@@ -141,6 +141,51 @@ Review of the revised plan
      - The CI form of the noise bench fits a white phase floor and a diffusion term, and a long form outside CI is compared with it at both offsets.
      - not covered yet; the noise bench and its long form, which come with start-up, phase noise and FoM
 
+Reviews of the monitor
+----------------------
+
+Findings 19 to 22 come from the review of the monitor's revision, and findings 23 and 24 from the review of the reordered plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The reference had no start-up that works. After a 10 µs ramp from 0 V with every node at 0 V it rested at 22 to 34 mV 50 µs later, and a delay reset while the reference has collapsed would hold GOOD low for ever.
+     - blocks the mission
+     - A start-up that works in DC. A weak always-on pull-up holds a detect node high, a mirror branch of the loop pulls it low once the loop runs, and while it is high an NMOS pulls the PMOS mirror's gate down.
+     - Covered on the schematic of bor by ``tests/test_monitor_reference.py``, which at all seven corners runs an .op from every node at 0 V and a 10 µs ramp with every node at 0 V, each within 5 % of the reference's value (see Brown-out monitor bor). A copy without the start-up still passed the .op at every corner and failed the ramp at every corner, in a run outside CI. Not covered yet for the 10 ms ramp and the dips, which come with the ramp bench and the dip goal.
+   * - 20
+     - With the ΔVBE resistor under the diode-connected NMOS the loop gain is about 1 + gm·R1, and a downward sweep dropped the reference to 0.106 V inside the trip window.
+     - breaks trip_fall, trip_rise and hysteresis
+     - R1 sits under the NMOS whose drain is the PMOS mirror's diode, which gives a loop gain below one.
+     - Covered on the schematic by ``tests/test_monitor_reference.py``, which sweeps VDD from 3.63 V to 2.5 V at all seven corners and holds the reference within 1 %, and by the comparison of the swept trip at tt with a transient ramp of 10 mV per ms, 0.28 mV apart (see Brown-out monitor bor).
+   * - 21
+     - The kit's rhigh mismatch model draws the sheet-resistance deviation with a mean of one standard deviation, so a ratio of unequal resistors shifts in every sample, and a coefficient fitted to the deviation from nominal reads the σ too high.
+     - costs trip budget and misleads the sizer
+     - Every ratio of the monitor is built from equal unit segments, and the matching coefficients are fitted to the spread of the samples.
+     - Covered by begora/brownout.py, whose R1, R2, divider, tap and hysteresis are counts of one unit, by ``tests/test_matching.py``, which holds the fit to the spread about the samples' mean, and by signoff's trip_fall_mc at all seven corners on the schematic.
+   * - 22
+     - The monitor bench read both states of GOOD by .nodeset at the corner's supply, and at 3.63 V only the GOOD-high state exists in DC, so the GOOD-low current would be read at no such corner.
+     - breaks monitor_current (false pass)
+     - The bench reads GOOD high by .op and GOOD low from a transient to the corner's supply while the delay holds GOOD low, and reports the larger.
+     - Not covered yet. The monitor bench reads each state that holds at the corner's supply by sweeping to it from above and from below. The transient during the delay comes with the delay, in the second half of step 6.
+   * - 23
+     - A pull-down on GOOD, added in the second step to hold it low during the delay, drives against the output inverter's PMOS above the rising trip and drew 3 to 111 µA in probes.
+     - breaks monitor_current by up to 55 times
+     - GOOD is the comparator's decision gated by the delay in a NOR, built in the first step with its delay input tied to the done level, and the delay's current is reserved in the budget.
+     - Covered on the schematic of bor, whose output is the NOR with its delay input on VSS, and by signoff's monitor_current at all seven corners, at most 1.218 µA. The sizer reserves 0.2 µA for the delay. Not covered yet for the GOOD-low transient during the delay.
+   * - 24
+     - No bench exercises the delay's reset, since the trip bench is DC and the other benches start with every node at 0 V.
+     - breaks the hold of EN until the supply is good, and no row sees it
+     - A dip bench from the settled GOOD-high state gives a goal of GOOD at most 0.3 V while VDD is below 2.8 V, and a planted fault that cuts the reset must fail it.
+     - not covered yet; the dip bench and its fault, which come with the delay
+
 Defects found in use
 --------------------
 
@@ -179,7 +224,7 @@ These defects were found by running the tool, after the reviews. Each row names 
 Planted faults
 --------------
 
-The architecture plants six faults, each a patch that signoff's faults check applies to a copy of the project. The table gives the state of each in the run of ``signoff run signoff/xo39m25.toml`` on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512 that first judged the drawn core, and for halved_input_width in ``signoff run signoff/xo39m25.toml --only faults`` on 2026-12-25 on the same machine, once the whole block was drawn.
+The architecture plants seven faults, each a patch that signoff's faults check applies to a copy of the project. The table gives the state of each in the run of ``signoff run signoff/xo39m25.toml`` on 2026-12-24 on an 8-core AMD EPYC virtual machine without AVX-512 that first judged the drawn core, and for halved_input_width in ``signoff run signoff/xo39m25.toml --only faults`` on 2026-12-25 on the same machine, once the whole block was drawn. The monitor's faults are run by ``signoff run signoff/bor.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -204,6 +249,9 @@ The architecture plants six faults, each a patch that signoff's faults check app
      - the lower stage's NMOS, which the sizer names as costliest, drawn with half its fingers in the core's layout. The copy keeps the stage's frame and pins, since the PMOS row is the wider.
      - not caught. ``spec:gm_margin`` on the extracted block reads 3.186 at ss_hot, its least, against the sizer's 3.010, and holds at every corner. signoff/pending lists every corner's figures.
    * - divider_off_window
-     - not planted yet, since the brown-out monitor is not built
+     - eight divider units more than the brown-out sizer chose, written into the monitor's sizes file, which moves the falling trip above its window
+     - ``spec:trip_fall`` on the schematic in ``signoff run signoff/bor.toml`` on 2026-12-25 on the same machine, 3.193 to 3.237 V at the seven corners
+   * - no_dip_reset
+     - not planted yet, since the GOOD delay is not built
      - not run
 

@@ -12,5 +12,6 @@ Begora reference manual
    xo_core
    xo_bias
    xo39m25
+   bor
    simulation_cost
    design_review

@@ -92,7 +92,7 @@ swing    swing_out                                    a transient of 720 cycles 
                                                       the swing at OUT where -RN falls to Rm
 =======  ===========================================  ==============================================================
 
-The enable bench reads a settled current below half the stack's design current as a bias that never started and gives the whole window, 199 µs. Without that floor the zero-current state of the loop would settle at once and pass. The bench integrates by Gear's method, because the trapezoidal rule stopped on a time step too small at the EN edge at ss_hot. One extraction of the block by signoff at sf_cold stopped on a time step too small 0.15 µs after the EN edge, in a .ci/run of 68d0d6c on 2026-12-25 on an 8-core AMD EPYC virtual machine without AVX-512, while the extractions of the same GDS in three earlier runs ran through at every corner. Signoff's extractions of one GDS differ from run to run in how the wiring capacitance is split, and enable_settle at ss_cold read 22.3 µs on two of them and 31.8 µs on the other two. The bench therefore retries a run that stops short once with trtol=1, which read 28.76 µs on that extraction, and gives no figure when the retry stops short as well.
+The enable bench reads a settled current below half the stack's design current as a bias that never started and gives the whole window, 199 µs. Without that floor the zero-current state of the loop would settle at once and pass. The bench integrates by Gear's method, because the trapezoidal rule stopped on a time step too small at the EN edge at ss_hot. One extraction of the block by signoff at sf_cold stopped on a time step too small 0.15 µs after the EN edge, in a .ci/run of 68d0d6c on 2026-12-25 on an 8-core AMD EPYC virtual machine without AVX-512, while the extractions of the same GDS in three earlier runs ran through at every corner. Signoff's extractions of one GDS differ from run to run in how the wiring capacitance is split, and enable_settle at ss_cold read 22.3 µs on two of them and 31.8 µs on the other two. That extraction ran through with trtol=1 and read 28.76 µs. signoff voids a run with any ngspice error, so a retry within the deck could not stand in, and the bench integrates with trtol=1 from the start. A run that stops short gives no figure.
 
 Results
 -------

@@ -81,8 +81,8 @@ def test_enable_gives_the_window_to_a_bias_that_never_starts(tmp_path):
     assert found["bias_settle_us"] == pytest.approx(199)
 
 
-def test_enable_gives_no_figure_when_both_runs_stop_short(tmp_path):
-    # a node with no solution once 100 us have passed stops the transient there, in the retry as well
+def test_enable_gives_no_figure_when_the_run_stops_short(tmp_path):
+    # a node with no solution once 100 us have passed stops the transient there
     cell = "\n".join([f".subckt xo39m25 {TOP_PORTS}", "iload vdd vss pwl(0 0 1u 0 2u 40u)", "rvddb vddb vss 1meg",
                       "rstuck stuck vss 1k", "bstuck stuck vss i = -(time > 100u) * 1m * (1 + v(stuck) * v(stuck))",
                       ".ends"])
@@ -90,7 +90,6 @@ def test_enable_gives_no_figure_when_both_runs_stop_short(tmp_path):
     with pytest.raises(spice.SpiceError):
         simulate(deck, cell, tmp_path)
     log = (tmp_path / "bench.log").read_text()
-    assert log.count("Timestep too small") == 2
     assert "the enable transient stopped short at 0.0001 s" in log
     assert "bias_settle_us =" not in log
 

@@ -1,0 +1,78 @@
+import concurrent.futures
+
+import pytest
+
+from begora import brownout, spice
+from begora.files import read_toml
+from begora.limits import load_corners
+from conftest import ROOT
+
+LIMITS = ROOT / "signoff" / "bor.limits.toml"
+MONITOR_SIZES = ROOT / "designs" / "bor" / "sizes.toml"
+CORNERS = load_corners(LIMITS)
+
+# the trip window's supplies, swept down from the highest supply of the monitor's corners
+SWEEP_TOP_V = 3.63
+SWEEP_BOTTOM_V = 2.5
+SWEEP_STEP_V = 0.005
+START_TOLERANCE = 0.05
+HOLD_TOLERANCE = 0.01
+
+# A ramp with every node at 0 V is the test that the start-up serves. The .op alone reaches the reference
+# from all nodes at 0 V without the start-up too, since ngspice's Newton iteration leaves the zero-current state.
+RAMP_S = 10e-6
+RAMP_READ_S = 100e-6
+RAMP_STEP_S = 10e-9
+
+
+def reference_run(corner, folder):
+    # an .op from every node at 0 V at the corner's supply, then the reference over a falling supply
+    cell = brownout.spice_subcircuit(brownout.load_monitor(MONITOR_SIZES))
+    deck = "\n".join([
+        f"* the monitor's reference at {corner.name}", *spice.mos_header(corner.process, corner.temp),
+        f".lib cornerRES.lib res_{corner.res}", ".lib cornerHBT.lib hbt_typ", cell,
+        f"vdd vdd 0 {corner.vdd:g}", "xdut vdd 0 good bor",
+        ".control", "option itl1=500 itl2=500", "op", 'echo "started = $&v(xdut.reference)"',
+        f"dc vdd {SWEEP_TOP_V:g} {SWEEP_BOTTOM_V:g} -{SWEEP_STEP_V:g}",
+        "let highest = maximum(v(xdut.reference))", "let lowest = minimum(v(xdut.reference))",
+        'echo "highest = $&highest"', 'echo "lowest = $&lowest"',
+        f"meas dc nominal find v(xdut.reference) at={corner.vdd:g}", 'echo "nominal = $&nominal"',
+        f"alter vdd pwl = [ 0 0 {RAMP_S:g} {corner.vdd:g} ]",
+        f"tran {RAMP_STEP_S * 10:g} {RAMP_READ_S:g} 0 {RAMP_STEP_S:g} uic",
+        f"meas tran ramped find v(xdut.reference) at={RAMP_READ_S:g}", 'echo "ramped = $&ramped"',
+        ".endc", ".end"])
+    where = folder / corner.name
+    return corner, spice.figures(spice.run(deck + "\n", where), ("started", "highest", "lowest", "nominal", "ramped"),
+                                 where / "deck.log")
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("reference")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        return dict(pool.map(lambda corner: reference_run(corner, folder), CORNERS))
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_reference_starts_from_every_node_at_zero(runs, corner):
+    predicted = read_toml(MONITOR_SIZES, ValueError, "sizes file")["corner"][corner.name]["reference_v"]
+    started = runs[corner]["started"]
+    assert abs(started - predicted) <= START_TOLERANCE * predicted, (
+        f"{corner.name}: {started:.4f} V from all nodes at 0 V against the sizer's {predicted:.4f} V")
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_reference_holds_across_the_trip_window(runs, corner):
+    found = runs[corner]
+    nominal = found["nominal"]
+    drift = max(found["highest"] - nominal, nominal - found["lowest"]) / nominal
+    assert drift <= HOLD_TOLERANCE, (
+        f"{corner.name}: the reference moves by {100 * drift:.3f} % from {SWEEP_TOP_V} V to {SWEEP_BOTTOM_V} V")
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_reference_starts_on_a_ramp_from_every_node_at_zero(runs, corner):
+    found = runs[corner]
+    assert abs(found["ramped"] - found["nominal"]) <= START_TOLERANCE * found["nominal"], (
+        f"{corner.name}: {found['ramped']:.4f} V {RAMP_READ_S * 1e6:g} us into a {RAMP_S * 1e6:g} us ramp, against "
+        f"{found['nominal']:.4f} V in DC")
