@@ -93,7 +93,7 @@ Checks against a second method
 
 The swept falling trip at tt was compared with a transient ramp of VDD from 3.1 V to 2.85 V at 10 mV per ms on xschem's netlist, by ``make monitor-ramp-study`` on 2026-12-25 on the same machine. The sweep gave 2.9737 V and the ramp 2.9740 V, 0.28 mV apart against the 5 mV allowed. The study's sweep steps by 0.5 mV, which is why its figure differs from the bench's by 0.2 mV.
 
-The sizer's predicted falling trip at tt, 2.9725 V, lies 1.0 mV from the bench's 2.9735 V, within the 15 mV share of the budget that the sizer is given. The largest difference at any corner is 3.2 mV at ff_hot. tests/test_monitor_sizer.py compares the sizer's characterisation with hand figures: the PNP's slope with the model's emission coefficient times kT/q, the rhigh unit with the model's sheet resistance and width, and the reference current with both.
+The sizer's predicted falling trip at tt, 2.9725 V, lies 1.0 mV from the bench's 2.9735 V, within the 15 mV share of the budget that the sizer is given. The largest difference at any corner is 3.2 mV at ff_hot. tests/test_monitor_sizer.py holds the trip at tt within that share and the current with GOOD high at tt within 5 %, with both benches run on the sizer's own subcircuit. tests/test_monitor_sizer.py compares the sizer's characterisation with hand figures: the PNP's slope with the model's emission coefficient times kT/q, the rhigh unit with the model's sheet resistance and width, and the reference current with both.
 
 Start-up
 --------
