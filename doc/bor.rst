@@ -30,9 +30,9 @@ Sizing
 
 ``begora size-monitor signoff/bor.limits.toml`` writes designs/bor/sizes.toml from the locked limits alone. It first runs one ngspice deck at each of the seven corners with a rhigh unit at two lengths, a pnpMPA at two emitter currents, a mirror PMOS at two currents and the start-up chain. From these it predicts, for any sizes, the reference current n·UT·ln 8 / R1, the reference, the falling and rising trips and the current in each state of GOOD at every corner.
 
-The sizer fixes R1 at three units and tries unit lengths from 10 µm upwards in 1 µm steps. For each length it picks R2 for the least spread of the reference over the corners, then the fewest divider units that centre the falling trips' spread within 3 mV of 2.97 V, and then the fewest hysteresis units that leave at least 1.5 times the least hysteresis at every corner. It keeps the shortest unit whose larger state draws at most three quarters of the current limit, less the delay's reserve of 0.2 µA, at every corner. The input pairs are sized from their shares of the window, 25 mV for the reference's NMOS pair and 8 mV for the comparator's PMOS pair at the trip, each a 3σ figure.
+The sizer fixes R1 at three units and tries unit lengths from 10 µm upwards in 1 µm steps. For each length it picks R2 for the least spread of the reference over the corners, then the divider with the fewest units below its tap that centres the falling trips' spread within 3 mV of 2.97 V, and then the fewest hysteresis units that leave at least 1.5 times the least hysteresis at every corner. It keeps the shortest unit whose larger state draws at most three quarters of the current limit, less the delay's reserve of 0.2 µA, at every corner. The input pairs are sized from their shares of the window, 25 mV for the reference's NMOS pair and 8 mV for the comparator's PMOS pair at the trip, each a 3σ figure.
 
-The matching coefficients come from a Monte Carlo of the kit's mismatch models at tt in begora/matching.py, 30 samples with ``setseed`` before each sample's circuit is sourced. Each coefficient is fitted to the spread of the samples about their own mean, so the rhigh model's shifted mean does not enter it. The sizer rejects a design whose budget exceeds the half window or whose rising trip with its mismatch would pass the trip_rise limit.
+The matching coefficients come from a Monte Carlo of the kit's mismatch models at tt in begora/matching.py, 30 samples with ``setseed`` before each sample's circuit is sourced. Each coefficient is fitted to the spread of the samples about their own mean, so the rhigh model's shifted mean does not enter it. Per device, they are 8.55 mV·µm for the HV NMOS, 4.90 mV·µm for the HV PMOS and 5.55 %·µm for rhigh 0.5 µm wide. The sizer rejects a design whose budget exceeds the half window or whose rising trip with its mismatch would pass the trip_rise limit.
 
 =========================  ===============
 size                       value
