@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -54,7 +55,17 @@ def load_kit():
     for entry in (str(python / "pycell4klayout-api" / "source" / "python"), str(python)):
         if entry not in sys.path:
             sys.path.insert(0, entry)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit's library writes each preprocessed PCell module under one fixed name in the temporary folder and
+    # removes it again, so generators that start at once race on that file, as two of signoff's fault builds
+    # did. Each import gets a temporary folder of its own.
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sg13g2_pycells_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = saved
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
         raise KitError("the SG13_dev PCell library did not register")
