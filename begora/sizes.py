@@ -253,17 +253,21 @@ def _toml_value(value, digits=4):
     return text if ("." in text or "e" in text or "n" in text) else text + ".0"
 
 
+def fixed_text(value, step):
+    # a figure on its step, in fixed decimals
+    if not math.isfinite(value):
+        return "nan"
+    decimals = max(1, round(-math.log10(step)))
+    text = f"{value:.{decimals}f}"
+    return "0.0" if float(text) == 0 else text
+
+
 def _figure(value, kind):
-    # a figure on its kind's step, in fixed decimals
     if isinstance(value, (list, tuple)):
         return "[" + ", ".join(_figure(item, kind) for item in value) + "]"
     if kind not in STEPS:
         raise SizerError(f"no step is set for figures of kind {kind}")
-    if not math.isfinite(value):
-        return "nan"
-    decimals = max(1, round(-math.log10(STEPS[kind])))
-    text = f"{value:.{decimals}f}"
-    return "0.0" if float(text) == 0 else text
+    return fixed_text(value, STEPS[kind])
 
 
 def _section(lines, title, rows):
