@@ -43,7 +43,7 @@ CASE := tests/cases/xtal_$(patsubst xo%,%,$(DESIGN)).toml
 # the brown-out monitor, sized from its limits alone
 MONITOR_SIZES := designs/bor/sizes.toml
 MONITOR_VIEWS := build/views/bor.sch build/views/bor.sym build/netlist/bor.spice
-MONITOR_BENCHES := $(patsubst %,build/benches/bor/%.sp,trip monitor)
+MONITOR_BENCHES := $(patsubst %,build/benches/bor/%.sp,trip monitor ramp dip)
 
 build/sizes/bor.toml: signoff/bor.limits.toml begora/brownout.py begora/matching.py begora/spice.py begora/limits.py \
 		begora/sizes.py begora/files.py begora/bias.py $(VENV)/installed

@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from begora import matching, spice
-from begora.bias import Device, Resistor
+from begora.bias import Capacitor, Device, Resistor, mim_capacitance
 from begora.files import read_toml
 from begora.limits import load_corners, load_specs, spec
 from begora.sizes import GRID_UM, SizerError, SizesError, _number, _on_grid, fixed_text
@@ -35,6 +35,29 @@ START_WIDTH_UM = 0.3
 START_LENGTH_UM = 200.0
 START_SWITCH_WIDTH_UM = 1.0
 START_SWITCH_LENGTH_UM = 1.0
+
+# MS2 mirrors the NMOS pair's diode onto its own PNP, so the start-up holds until the loop carries about the
+# chain's current. MS2 with its source on VSS released the start-up at a few pA, and on a 10 ms ramp the reference
+# then rested at 0.48 V at tt.
+SENSE_WIDTH_UM = 40.0
+
+# MS3 pulls the mirror's gate weakly, and MS4 is weak, so that MS5 pulls RUNNING low once DETECT rises a threshold
+# above the replica's emitter
+KICK_WIDTH_UM = 0.3
+KICK_LENGTH_UM = 20.0
+WEAK_WIDTH_UM = 0.3
+WEAK_LENGTH_UM = 40.0
+
+# The chain is a slow RC line, about 100 us at tt. CS couples a rising VDD onto DETECT, so that the start-up acts
+# on a 10 us ramp and on the return from a dip before the chain has charged. CG holds GOOD down while VDD is
+# below every threshold, where GOOD followed VDD to 0.25 V through leakage without it.
+KICK_SIDE_UM = 7.0
+GOOD_SIDE_UM = 7.0
+
+# The timer's mirror device is one long PMOS, a sixteenth of MP1. Eight mirror devices in series left internal
+# nodes that float whenever PGATE reaches VDD, and the operating point then failed at the cold corners.
+TIMER_WIDTH_UM = 1.0
+TIMER_LENGTH_UM = 320.0
 
 # the comparator's NMOS mirror load and its second stage, twice the load so that it carries the tail current
 LOAD_WIDTH_UM = 2.0
@@ -71,6 +94,9 @@ class MonitorSizes:
     hysteresis_units: int
     comparator_pair_width_um: float
     comparator_pair_length_um: float
+    timer_side_um: float
+    settling_us: float
+    reading_us: float
 
 
 SIZE_KEYS = {
@@ -78,6 +104,7 @@ SIZE_KEYS = {
                   ("pair_width_um", float), ("pair_length_um", float)),
     "divider": (("units", int), ("tap_units", int), ("hysteresis_units", int)),
     "comparator": (("pair_width_um", float), ("pair_length_um", float)),
+    "delay": (("timer_side_um", float), ("settling_us", float), ("reading_us", float)),
 }
 
 
@@ -105,13 +132,18 @@ def load_monitor(path):
         tap_units=values[("divider", "tap_units")],
         hysteresis_units=values[("divider", "hysteresis_units")],
         comparator_pair_width_um=values[("comparator", "pair_width_um")],
-        comparator_pair_length_um=values[("comparator", "pair_length_um")])
+        comparator_pair_length_um=values[("comparator", "pair_length_um")],
+        timer_side_um=values[("delay", "timer_side_um")],
+        settling_us=values[("delay", "settling_us")],
+        reading_us=values[("delay", "reading_us")])
     for key in ("unit_length_um", "reference_pair_width_um", "reference_pair_length_um",
-                "comparator_pair_width_um", "comparator_pair_length_um"):
+                "comparator_pair_width_um", "comparator_pair_length_um", "timer_side_um"):
         if not _on_grid(getattr(sizes, key)):
             raise SizesError(f"{path}: {key} is off the {GRID_UM} um grid")
     if not 0 < sizes.hysteresis_units < sizes.tap_units < sizes.divider_units:
         raise SizesError(f"{path}: [divider] needs 0 < hysteresis_units < tap_units < units")
+    if not 0 < sizes.settling_us < sizes.reading_us:
+        raise SizesError(f"{path}: [delay] needs 0 < settling_us < reading_us")
     return sizes
 
 
@@ -131,11 +163,25 @@ def devices(sizes):
         Device("MN1", NMOS, "pgate", "ngate", "delta", "VSS", *pair),
         Device("MN2", NMOS, "ngate", "ngate", "unit", "VSS", *pair),
 
-        # start-up: the chain holds DETECT high until MS2, on the NMOS gate, pulls it low
+        # start-up: the chain holds DETECT high until the loop's current, mirrored by MS2, pulls it low
         *[Device(f"MS1{chr(ord('A') + index)}", PMOS, chain[index + 1], "VSS", chain[index], "VDD",
                  START_WIDTH_UM, START_LENGTH_UM) for index in range(START_CHAIN)],
-        Device("MS2", NMOS, "detect", "ngate", "VSS", "VSS", START_SWITCH_WIDTH_UM, START_SWITCH_LENGTH_UM),
-        Device("MS3", NMOS, "pgate", "detect", "VSS", "VSS", START_SWITCH_WIDTH_UM, START_SWITCH_LENGTH_UM),
+        Device("MS2", NMOS, "detect", "ngate", "replica", "VSS", SENSE_WIDTH_UM, sizes.reference_pair_length_um),
+        Device("MS3", NMOS, "pgate", "restart", "VSS", "VSS", KICK_WIDTH_UM, KICK_LENGTH_UM),
+
+        # DETECT rests on the replica PNP's emitter while the loop runs, so MS5's source sits there too, and two
+        # inverters give RESTART, which UNPOWERED also raises
+        Device("MS4", PMOS, "running", "detect", "VDD", "VDD", WEAK_WIDTH_UM, WEAK_LENGTH_UM),
+        Device("MS5", NMOS, "running", "detect", "replica", "VSS", START_SWITCH_WIDTH_UM, START_SWITCH_LENGTH_UM),
+        Device("MS6", NMOS, "running", "unpowered", "VSS", "VSS", *logic),
+        Device("MS7", PMOS, "restart", "running", "VDD", "VDD", *logic),
+        Device("MS8", NMOS, "restart", "running", "VSS", "VSS", *logic),
+
+        # UNPOWERED rises once the divider's tap falls below an NMOS threshold, VDD near 1.5 V at tt. Its pull-up
+        # has its gates on VSS, since a mirror branch stops conducting at the cold corners once VDD is that low.
+        Device("MU1A", PMOS, "unpowered1", "VSS", "VDD", "VDD", START_WIDTH_UM, START_LENGTH_UM),
+        Device("MU1B", PMOS, "unpowered", "VSS", "unpowered1", "VDD", START_WIDTH_UM, START_LENGTH_UM),
+        Device("MU2", NMOS, "unpowered", "tap", "VSS", "VSS", START_SWITCH_WIDTH_UM, START_SWITCH_LENGTH_UM),
 
         # comparator: the reference on MI1, the divider's tap on MI2, each pair in its own well on the tail
         Device("MP4", PMOS, "tail", "pgate", "VDD", "VDD", *mirror),
@@ -148,11 +194,25 @@ def devices(sizes):
         Device("MA1", PMOS, "low", "second", "VDD", "VDD", *slow),
         Device("MA2", NMOS, "low", "second", "VSS", "VSS", *slow),
 
-        # The output NOR's second input is the delay's, tied to its done level on VSS until the delay is built.
-        Device("MB1", PMOS, "nor", "low", "VDD", "VDD", *logic),
-        Device("MB2", PMOS, "GOOD", "VSS", "nor", "VDD", *logic),
-        Device("MB3", NMOS, "GOOD", "low", "VSS", "VSS", *logic),
-        Device("MB4", NMOS, "GOOD", "VSS", "VSS", "VSS", *logic),
+        # delay: a sixteenth of the loop current charges the timer, which the comparator and RESTART reset
+        Device("MD1", PMOS, "timer", "pgate", "VDD", "VDD", TIMER_WIDTH_UM, TIMER_LENGTH_UM),
+        Device("MD2", NMOS, "timer", "low", "VSS", "VSS", START_SWITCH_WIDTH_UM, START_SWITCH_LENGTH_UM),
+        Device("MD3", NMOS, "timer", "restart", "VSS", "VSS", START_SWITCH_WIDTH_UM, START_SWITCH_LENGTH_UM),
+
+        # HOLD's inverter is starved by a mirror branch, since the timer rises slowly through its threshold
+        Device("MD4", PMOS, "hold", "timer", "starved", "VDD", *slow),
+        Device("MD5", NMOS, "hold", "timer", "VSS", "VSS", *slow),
+        Device("MD6", PMOS, "starved", "pgate", "VDD", "VDD", *mirror),
+
+        # GOOD is the NOR of HOLD, RESTART and UNPOWERED, and the comparator's LOW reaches it through the timer's
+        # reset. With LOW as a fourth input, which leaves a node between two series PMOS floating whenever GOOD is
+        # low, four of 158 mismatch runs of the trip bench failed to converge, against two of 217 without it.
+        Device("MB1", PMOS, "nor", "hold", "VDD", "VDD", *logic),
+        Device("MB2", PMOS, "nor_restart", "restart", "nor", "VDD", *logic),
+        Device("MB3", PMOS, "GOOD", "unpowered", "nor_restart", "VDD", *logic),
+        Device("MB4", NMOS, "GOOD", "hold", "VSS", "VSS", *logic),
+        Device("MB5", NMOS, "GOOD", "restart", "VSS", "VSS", *logic),
+        Device("MB6", NMOS, "GOOD", "unpowered", "VSS", "VSS", *logic),
 
         # hysteresis: GOOD low shorts the divider's lowest units, which raises the rising trip
         Device("MC1", PMOS, "bad", "GOOD", "VDD", "VDD", *logic),
@@ -178,10 +238,16 @@ def resistors(sizes):
             *_chain("RD", "VDD", "VSS", sizes.divider_units, length, below)]
 
 
+def capacitors(sizes):
+    return [Capacitor("CT", "timer", "VSS", sizes.timer_side_um), Capacitor("CS", "VDD", "detect", KICK_SIDE_UM),
+            Capacitor("CG", "GOOD", "VSS", GOOD_SIDE_UM)]
+
+
 def bipolars():
     return [*[Bipolar(f"Q{index + 1}", "VSS", "VSS", "eight") for index in range(PNP_RATIO)],
             Bipolar("QU", "VSS", "VSS", "unit"),
-            Bipolar("QO", "VSS", "VSS", "output")]
+            Bipolar("QO", "VSS", "VSS", "output"),
+            Bipolar("QS", "VSS", "VSS", "replica")]
 
 
 def spice_subcircuit(sizes, name="bor"):
@@ -193,6 +259,9 @@ def spice_subcircuit(sizes, name="bor"):
     for resistor in resistors(sizes):
         lines.append(f"X{resistor.name} {resistor.plus} {resistor.minus} VSS rhigh w={resistor.width_um:g}e-6 "
                      f"l={resistor.length_um:g}e-6 b=0 m=1")
+    for capacitor in capacitors(sizes):
+        lines.append(f"X{capacitor.name} {capacitor.plus} {capacitor.minus} cap_cmim w={capacitor.side_um:g}e-6 "
+                     f"l={capacitor.side_um:g}e-6 m=1")
     for bipolar in bipolars():
         area = bipolar.width_um * bipolar.length_um
         perimeter = 2 * (bipolar.width_um + bipolar.length_um)
@@ -202,11 +271,21 @@ def spice_subcircuit(sizes, name="bor"):
     return "\n".join(lines) + "\n"
 
 
-# the sizer's characterisation: rhigh at two lengths, a PNP and a mirror PMOS at two currents each, and the
-# start-up chain
+# The monitor's operating point failed at the cold corners with ngspice's defaults: its loops through the
+# start-up and the delay leave nodes whose conductance is near gmin while Newton's iteration is far from the
+# solution. A shunt of 1e12 ohm on every node, 3.3 pA at 3.3 V, let every corner converge.
+OPTIONS = ("option itl1=500 itl2=2000 gmin=1e-14 rshunt=1e12",)
+
+
+# the sizer's characterisation: rhigh at two lengths, a PNP and a mirror PMOS at two currents each, the timer's
+# mirror device, HOLD's starved inverter, the start-up chain and UNPOWERED's pull-up
 CHARACTER_LENGTHS_UM = (20.0, 100.0)
 PNP_CURRENTS_A = (100e-9, 800e-9)
 MIRROR_CURRENTS_A = (100e-9, 110e-9)
+
+# the timer's device with its drain at this voltage, about half its swing to HOLD's threshold
+TIMER_DRAIN_V = 0.4
+SWITCH_STEP_V = 0.001
 
 
 @dataclass(frozen=True)
@@ -217,6 +296,9 @@ class Character:
     pnp_slope_v: float
     start_a: float
     mirror_gm_per_a: float
+    timer_ratio: float
+    switch_v: float
+    unpowered_a: float
 
     def unit_ohm(self, length_um):
         return self.unit_fixed_ohm + self.unit_ohm_per_um * length_um
@@ -243,27 +325,45 @@ def character_deck(corner):
     for index in range(START_CHAIN):
         lines.append(f"xs{index} {chain[index + 1]} 0 {chain[index]} vdd {PMOS} w={START_WIDTH_UM:g}u "
                      f"l={START_LENGTH_UM:g}u ng=1 m=1")
+
+    # the timer's device and HOLD's inverter on the first mirror diode, and UNPOWERED's pull-up into VSS
+    lines += [f"vt t 0 {TIMER_DRAIN_V:g}",
+              f"xt t m0 vdd vdd {PMOS} w={TIMER_WIDTH_UM:g}u l={TIMER_LENGTH_UM:g}u ng=1 m=1",
+              f"xd6 st m0 vdd vdd {PMOS} w={MIRROR_WIDTH_UM:g}u l={MIRROR_LENGTH_UM:g}u ng=1 m=1",
+              "vin in 0 0",
+              f"xd4 hold in st vdd {PMOS} w={SLOW_WIDTH_UM:g}u l={SLOW_LENGTH_UM:g}u ng=1 m=1",
+              f"xd5 hold in 0 0 {NMOS} w={SLOW_WIDTH_UM:g}u l={SLOW_LENGTH_UM:g}u ng=1 m=1",
+              "vu u 0 0",
+              f"xu1 u1 0 vdd vdd {PMOS} w={START_WIDTH_UM:g}u l={START_LENGTH_UM:g}u ng=1 m=1",
+              f"xu2 u 0 u1 vdd {PMOS} w={START_WIDTH_UM:g}u l={START_LENGTH_UM:g}u ng=1 m=1"]
     lines += [".control", "op",
               *[f"let unit{index} = 1 / abs(i(vr{index}))" for index in range(len(CHARACTER_LENGTHS_UM))],
               *[f"let veb{index} = v(e{index})" for index in range(len(PNP_CURRENTS_A))],
-              "let start = abs(i(vdd)) - " + " - ".join(f"{current:g}" for current in MIRROR_CURRENTS_A),
+              "let start = abs(i(vdd)) - abs(i(vt)) - abs(i(vu)) - " + " - ".join(
+                  f"{current:g}" for current in MIRROR_CURRENTS_A),
               "let mirror = v(m0) - v(m1)",
+              f"let timer = abs(i(vt)) / {MIRROR_CURRENTS_A[0]:g}",
+              "let unpowered = abs(i(vu))",
               'echo "mirror = $&mirror"',
               *[f'echo "unit{index} = $&unit{index}"' for index in range(len(CHARACTER_LENGTHS_UM))],
               *[f'echo "veb{index} = $&veb{index}"' for index in range(len(PNP_CURRENTS_A))],
-              'echo "start = $&start"', ".endc", ".end"]
+              'echo "start = $&start"', 'echo "timer = $&timer"', 'echo "unpowered = $&unpowered"',
+              f"dc vin 0 {corner.vdd:g} {SWITCH_STEP_V:g}",
+              f"meas dc switch when v(hold)={corner.vdd / 2:g} fall=1",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def characterise(corner, folder):
     where = Path(folder) / corner.name
-    names = ("unit0", "unit1", "veb0", "veb1", "start", "mirror")
+    names = ("unit0", "unit1", "veb0", "veb1", "start", "mirror", "timer", "switch", "unpowered")
     found = spice.figures(spice.run(character_deck(corner), where, "devices"), names, where / "devices.log")
     short, long = CHARACTER_LENGTHS_UM
     per_um = (found["unit1"] - found["unit0"]) / (long - short)
     slope = (found["veb1"] - found["veb0"]) / math.log(PNP_CURRENTS_A[1] / PNP_CURRENTS_A[0])
     gm_per_a = math.log(MIRROR_CURRENTS_A[1] / MIRROR_CURRENTS_A[0]) / found["mirror"]
-    return Character(found["unit0"] - per_um * short, per_um, found["veb0"], slope, found["start"], gm_per_a)
+    return Character(found["unit0"] - per_um * short, per_um, found["veb0"], slope, found["start"], gm_per_a,
+                     found["timer"], found["switch"], found["unpowered"])
 
 
 @dataclass(frozen=True)
@@ -274,13 +374,16 @@ class Prediction:
     rise_v: float
     current_high_a: float
     current_low_a: float
+    delay_high_a: float
+    delay_low_a: float
+    delay_s: float
 
     @property
     def hysteresis_v(self):
         return self.rise_v - self.fall_v
 
 
-def predict(sizes, character, vdd):
+def predict(sizes, character, corner):
     # The NMOS pair holds the unit PNP's emitter and the resistor's top equal, so the eightfold PNP at an
     # eighth of the current leaves the PNP slope times ln 8 across R1.
     unit = character.unit_ohm(sizes.unit_length_um)
@@ -290,11 +393,18 @@ def predict(sizes, character, vdd):
     rise = reference * (sizes.divider_units - sizes.hysteresis_units) / (sizes.tap_units - sizes.hysteresis_units)
 
     # With GOOD high the second stage's NMOS is off and MP5 carries nothing; with GOOD low MH shorts the
-    # divider's lowest units.
+    # divider's lowest units and the timer's device runs into its reset. UNPOWERED's pull-up runs in both.
+    vdd = corner.vdd
+    timer = character.timer_ratio * current
     high = (MIRROR_BRANCHES - 1) * current + vdd / (sizes.divider_units * unit) + character.start_a
     low = MIRROR_BRANCHES * current + vdd / ((sizes.divider_units - sizes.hysteresis_units) * unit) \
         + character.start_a
-    return Prediction(current, reference, fall, rise, high, low)
+    delay_high, delay_low = character.unpowered_a, character.unpowered_a + timer
+
+    # the timer's device charges CT from its reset to HOLD's threshold
+    delay = mim_capacitance(sizes.timer_side_um, corner.cap) * character.switch_v / timer
+    return Prediction(current, reference, fall, rise, high + delay_high, low + delay_low, delay_high, delay_low,
+                      delay)
 
 
 # the sizer's choices
@@ -308,6 +418,18 @@ DELAY_RESERVE_UA = 0.2
 CURRENT_SHARE = 0.75
 COMPARATOR_LENGTH_UM = 4.0
 REFERENCE_PAIR_LENGTH_UM = 20.0
+
+# The delay is the reference's settling at the slowest corner times DELAY_FACTOR at every corner, and the monitor
+# bench reads the current with GOOD held low at READING_FACTOR times that settling. Settling is the last time the
+# reference lies more than SETTLING_TOLERANCE from its operating point after a ramp from 0 V.
+SETTLING_TOLERANCE = 0.05
+DELAY_FACTOR = 2.5
+READING_FACTOR = 2.0
+SETTLING_RAMP_S = 10e-6
+SETTLING_WINDOW_S = 300e-6
+SETTLING_STEP_S = 10e-9
+TIMER_SIDES_UM = tuple(round(10.0 + 0.5 * index, 1) for index in range(131))
+PLACEHOLDER_SIDE_UM = 30.0
 
 # the falling trip's budget against the half window, 3 sigma at the trip where a share is a spread
 REFERENCE_PAIR_SHARE_MV = 25.0
@@ -331,6 +453,41 @@ def _grid(value):
 
 def _spread(values):
     return max(values) - min(values)
+
+
+def settled_after(times, values, final, tolerance=SETTLING_TOLERANCE):
+    # the last time that a value lies outside the tolerance about its final value
+    if len(times) != len(values) or not len(times):
+        raise SizerError("the settling run gave no waveform")
+    if not final > 0:
+        raise SizerError(f"the reference's operating point of {final} V is not positive")
+    outside = [time for time, value in zip(times, values) if abs(value - final) > tolerance * final]
+    if outside and outside[-1] >= times[-1]:
+        raise SizerError(f"the reference had not settled within {tolerance:.0%} by the end of the run")
+    return outside[-1] if outside else times[0]
+
+
+def settling_deck(sizes, corner):
+    return "\n".join([
+        f"* the reference's settling at {corner.name}", *spice.mos_header(corner.process, corner.temp),
+        f".lib cornerRES.lib res_{corner.res}", ".lib cornerHBT.lib hbt_typ", f".lib cornerCAP.lib cap_{corner.cap}",
+        spice_subcircuit(sizes), f"vdd vdd 0 {corner.vdd:g}", "xdut vdd 0 good bor",
+        ".control", *OPTIONS, "op", 'echo "operating = $&v(xdut.reference)"',
+        f"alter vdd pwl = [ 0 0 {SETTLING_RAMP_S:g} {corner.vdd:g} ]",
+        f"tran {SETTLING_STEP_S:g} {SETTLING_WINDOW_S:g} 0 {SETTLING_STEP_S:g} uic",
+        "wrdata settling.txt v(xdut.reference)", ".endc", ".end"]) + "\n"
+
+
+def settling_time(sizes, corner, folder):
+    where = Path(folder) / "settling"
+    log = spice.run(settling_deck(sizes, corner), where, "settling")
+    operating = spice.figures(log, ("operating",), where / "settling.log")["operating"]
+    rows = [line.split() for line in (where / "settling.txt").read_text().splitlines() if line.strip()]
+    try:
+        times, values = [float(row[0]) for row in rows], [float(row[1]) for row in rows]
+    except (IndexError, ValueError):
+        raise SizerError(f"{where / 'settling.txt'} is not a waveform of two columns") from None
+    return settled_after(times, values, operating)
 
 
 @dataclass(frozen=True)
@@ -361,6 +518,7 @@ class MonitorSizer:
         if NOMINAL not in [corner.name for corner in self.corners]:
             raise SizerError(f"{limits_path}: the sizer needs the corner {NOMINAL}")
         self.coefficients = coefficients
+        self.runs_folder = Path(runs_folder)
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(self.corners)) as pool:
             found = pool.map(lambda corner: characterise(corner, runs_folder), self.corners)
             self.character = dict(zip((corner.name for corner in self.corners), found))
@@ -370,11 +528,11 @@ class MonitorSizer:
         return (self.trip_low + self.trip_high) / 2
 
     def predictions(self, sizes):
-        return {corner.name: predict(sizes, self.character[corner.name], corner.vdd) for corner in self.corners}
+        return {corner.name: predict(sizes, self.character[corner.name], corner) for corner in self.corners}
 
     def candidate(self, length):
         # R2 for the least spread of the reference over the corners, then the divider that centres the trip
-        base = MonitorSizes(length, R1_UNITS, R1_UNITS, 1.0, 1.0, 3, 2, 1, 1.0, 1.0)
+        base = MonitorSizes(length, R1_UNITS, R1_UNITS, 1.0, 1.0, 3, 2, 1, 1.0, 1.0, PLACEHOLDER_SIDE_UM, 1.0, 2.0)
         low, high = (math.ceil(R1_UNITS * ratio) for ratio in R2_RATIOS)
 
         def reference_spread(units):
@@ -402,7 +560,9 @@ class MonitorSizer:
         raise SizerError(f"no hysteresis tap reaches {HYSTERESIS_FACTOR} times the least hysteresis")
 
     def most_current(self, sizes):
-        return max(max(item.current_high_a, item.current_low_a) for item in self.predictions(sizes).values())
+        # the monitor without its delay, which has a reserve of its own
+        return max(max(item.current_high_a - item.delay_high_a, item.current_low_a - item.delay_low_a)
+                   for item in self.predictions(sizes).values())
 
     def pairs(self, sizes):
         # each pair's area from its share, with its offset referred to the trip through the divider's ratio
@@ -473,18 +633,43 @@ class MonitorSizer:
         if highest > self.rise_high:
             raise SizerError(f"the rising trip reaches {highest:.3f} V with its mismatch, above "
                              f"{self.rise_high:g} V")
-        return sizes, budget
+        return self.delay(sizes), budget
+
+    def slowest(self):
+        # the ss corner at the lowest temperature, where the reference settles last
+        slow = [corner for corner in self.corners if corner.process == "ss"]
+        if not slow:
+            raise SizerError(f"{self.limits_path}: the sizer needs an ss corner for the reference's settling")
+        return min(slow, key=lambda corner: corner.temp)
+
+    def delay(self, sizes):
+        # the smallest timer whose shortest delay is DELAY_FACTOR times the settling, within the delay's reserve
+        settling = settling_time(sizes, self.slowest(), self.runs_folder)
+        for side in TIMER_SIDES_UM:
+            sized = replace(sizes, timer_side_um=side, settling_us=round(1e6 * settling, 1),
+                            reading_us=round(1e6 * READING_FACTOR * settling, 1))
+            found = self.predictions(sized).values()
+            if min(item.delay_s for item in found) >= DELAY_FACTOR * settling:
+                break
+        else:
+            raise SizerError(f"no timer up to {TIMER_SIDES_UM[-1]} um delays GOOD by {DELAY_FACTOR} times the "
+                             f"reference's settling of {1e6 * settling:.1f} us")
+        most = max(max(item.delay_high_a, item.delay_low_a) for item in found)
+        if most > DELAY_RESERVE_UA * 1e-6:
+            raise SizerError(f"the delay draws {most * 1e6:.3f} uA, above its reserve of {DELAY_RESERVE_UA} uA")
+        return sized
 
 
 GENERATOR = "begora size-monitor"
 CORNER_STEPS = (("reference_v", 0.0001), ("reference_na", 0.1), ("trip_fall_v", 0.0001), ("trip_rise_v", 0.0001),
-                ("hysteresis_mv", 0.1), ("current_high_ua", 0.001), ("current_low_ua", 0.001))
+                ("hysteresis_mv", 0.1), ("current_high_ua", 0.001), ("current_low_ua", 0.001), ("delay_us", 0.1))
 
 
 def sizes_text(sizer, sizes, budget):
     lines = [f"# Generated by {GENERATOR} from {sizer.limits_path.as_posix()}; edit the sizer, not this file.",
-             "# Each corner's figures are the sizer's predictions from its own runs of one rhigh unit, one pnpMPA and",
-             "# the start-up chain at that corner; signoff's benches measure the cell.",
+             "# Each corner's figures are the sizer's predictions from its own runs of one rhigh unit, one pnpMPA,",
+             "# the mirror's devices and the start-up chain at that corner, and the settling from a ramp of the whole",
+             "# cell at the slowest corner; signoff's benches measure the cell.",
              "", "[reference]",
              f"unit_length_um = {sizes.unit_length_um!r}",
              f"r1_units = {sizes.r1_units}",
@@ -498,6 +683,10 @@ def sizes_text(sizer, sizes, budget):
              "", "[comparator]",
              f"pair_width_um = {sizes.comparator_pair_width_um!r}",
              f"pair_length_um = {sizes.comparator_pair_length_um!r}",
+             "", "[delay]",
+             f"timer_side_um = {sizes.timer_side_um!r}",
+             f"settling_us = {sizes.settling_us!r}",
+             f"reading_us = {sizes.reading_us!r}",
              "", "[matching]",
              f"nmos_avt_mv_um = {fixed_text(sizer.coefficients.nmos_avt_mv_um, 0.01)}",
              f"pmos_avt_mv_um = {fixed_text(sizer.coefficients.pmos_avt_mv_um, 0.01)}",
@@ -518,7 +707,7 @@ def sizes_text(sizer, sizes, budget):
         figures = {"reference_v": found.reference_v, "reference_na": found.reference_current_a * 1e9,
                    "trip_fall_v": found.fall_v, "trip_rise_v": found.rise_v,
                    "hysteresis_mv": 1000 * found.hysteresis_v, "current_high_ua": found.current_high_a * 1e6,
-                   "current_low_ua": found.current_low_a * 1e6}
+                   "current_low_ua": found.current_low_a * 1e6, "delay_us": found.delay_s * 1e6}
         lines += ["", f"[corner.{name}]", *[f"{key} = {fixed_text(figures[key], step)}" for key, step in CORNER_STEPS]]
     return "\n".join(lines) + "\n"
 

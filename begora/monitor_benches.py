@@ -1,6 +1,7 @@
 from pathlib import Path
 
-from begora.brownout import load_monitor
+from begora.brownout import OPTIONS, load_monitor
+from begora.sizes import SizesError
 
 GENERATOR = "begora benches"
 
@@ -16,14 +17,27 @@ STEP_V = 1e-3
 # the monitor bench reaches GOOD high from above every corner's supply and the rising trip's limit
 ABOVE_V = 3.63
 
-# iteration limits of a sweep's first point and of each point after it
-FIRST_ITERATIONS = 500
-SWEEP_ITERATIONS = 2000
+# the monitor bench's transient with GOOD held low by the delay, averaged over a window before its reading
+HELD_RAMP_S = 10e-6
+HELD_WINDOW_S = 10e-6
+HELD_STEP_S = 10e-9
 
-# The branches carry about 100 nA, and the default gmin of 1e-12 S stopped one mismatch sample at ss_cold where
-# GOOD flips on the sweep up, even at 2,000 iterations a point. With 1e-14 S all 217 runs of the trip bench
-# went through.
-GMIN_S = 1e-14
+# the ramp bench's two ramps from 0 V, each stopped once VDD passes the row's 2.8 V
+RAMPS_S = (10e-6, 10e-3)
+RAMP_STEPS_S = (10e-9, 1e-6)
+ENABLE_BELOW_V = 2.8
+RAMP_STOP_V = 2.85
+
+# The dip bench starts from the nominal supply or the corner's, whichever is higher, since GOOD is high in DC
+# only above the rising trip. Each dip falls and returns at the same rate.
+NOMINAL_V = 3.3
+DIP_LEVELS_V = (0.5, 1.0, 2.0)
+DIP_START_S = 5e-6
+DIP_FALL_S = 10e-6
+DIP_HOLD_S = 20e-6
+DIP_RETURN_S = 10e-6
+DIP_AFTER_S = 10e-6
+DIP_STEP_S = 10e-9
 
 TRIP_FIGURES = ("fall_v", "rise_v", "hysteresis_mv", "reference_v", "reference_drift_percent")
 
@@ -35,16 +49,16 @@ def _number(value):
 def _iterations():
     return [
         "* A sweep up stopped on a time step too small where the comparator's loop flips, at ss_cold and fs_cold",
-        "* with ngspice's limits, in one of 30 mismatch samples at ss_cold with 500 iterations a point, and in",
-        "* another with 2,000 and the default gmin.",
-        f"option itl1={FIRST_ITERATIONS} itl2={SWEEP_ITERATIONS} gmin={GMIN_S:g}",
+        "* with ngspice's limits, and in mismatch samples at ss_cold with the default gmin. The monitor's operating",
+        "* point failed at the cold corners without a shunt on every node, 1e12 ohm, 3.3 pA at 3.3 V.",
+        *OPTIONS,
     ]
 
 
-def _reached(sweep, end, reading):
+def _reached(sweep, end, reading, swept="v(vdd)"):
     # the reading's lines, run only where the sweep's last point is within half a step of its end
     return [
-        "let last = v(vdd)[length(v(vdd)) - 1]",
+        f"let last = {swept}[length({swept}) - 1]",
         f"if abs(last - {end}) gt {_number(STEP_V / 2)}",
         f'  echo "the sweep {sweep} stopped short at $&last V"',
         "else",
@@ -53,20 +67,21 @@ def _reached(sweep, end, reading):
     ]
 
 
-def _crossing(name, falls, found):
-    # GOOD through half of VDD, from a first point on the other side, between the two points either side of
-    # the first crossing
+def _crossing(name, falls, found, first="0", last="length(v(vdd)) - 1"):
+    # GOOD through half of VDD between the points first and last, from a first point on the other side, between
+    # the two points either side of the first crossing
     start, through, stays = ("gt", "lt", "ge") if falls else ("lt", "gt", "le")
     return [
         "let swept = v(vdd)",
         "let margin = v(good) - v(vdd) / 2",
-        "let count = length(swept)",
-        "let index = 1",
-        f"while index lt count - 1 and margin[index] {stays} 0",
+        f"let first = {first}",
+        f"let final = {last}",
+        "let index = first + 1",
+        f"while index lt final and margin[index] {stays} 0",
         "  let index = index + 1",
         "end",
         "let previous = index - 1",
-        f"if margin[0] {start} 0 and margin[index] {through} 0",
+        f"if margin[first] {start} 0 and margin[index] {through} 0",
         "  let share = margin[previous] / (margin[previous] - margin[index])",
         f"  let {name} = swept[previous] + share * (swept[index] - swept[previous])",
         f'  echo "{name} = $&{name}"',
@@ -79,23 +94,26 @@ def _crossing(name, falls, found):
 
 def trip_deck(source):
     bottom, step = _number(BOTTOM_V), _number(STEP_V)
-    falling = [
-        # The second sweep makes a plot of its own, where this one's vectors are out of reach, so the falling
-        # trip is kept in a variable.
-        *_crossing("fall_v", True, ["set fell = 1", "set fall_level = $&fall_v"]),
+    reading = [
+        *_crossing("fall_v", True, ["set fell = 1"], "0", "turn"),
         "let reference = v(xdut.reference)",
         "let reference_v = reference[nominal]",
         'echo "reference_v = $&reference_v"',
-        "let reference_drift_percent = 100 * vecmax(abs(reference - reference_v)) / reference_v",
+        "let falling = reference[0,turn]",
+        "let reference_drift_percent = 100 * vecmax(abs(falling - reference_v)) / reference_v",
         'echo "reference_drift_percent = $&reference_drift_percent"',
+        *_crossing("rise_v", False, ["if $fell eq 1", "  let hysteresis_mv = 1000 * (rise_v - fall_v)",
+                                     '  echo "hysteresis_mv = $&hysteresis_mv"', "end"], "turn"),
     ]
-    hysteresis = ["if $fell eq 1", "  let hysteresis_mv = 1000 * (rise_v - $fall_level)",
-                  '  echo "hysteresis_mv = $&hysteresis_mv"', "end"]
     lines = [
         f"* trip points of the monitor, generated by {GENERATOR} from {source}",
         "",
-        f"* VDD starts a tenth above the row's supply, and the sweeps take it down to {bottom} V and back up",
-        f"vdd vdd 0 {{{TOP_FACTOR:g} * vdd}}",
+        f"* VDD follows a path from a tenth above the row's supply down to {bottom} V and back up to the supply, in",
+        "* one sweep of PATH, so that the way up starts from the state that the way down left. Two sweeps needed an",
+        "* operating point at the bottom, which failed in one mismatch sample at ff_cold.",
+        f"vtop top 0 {{{TOP_FACTOR:g} * vdd}}",
+        "vpath path 0 0",
+        f"bvdd vdd 0 v = v(path) < v(top) - {bottom} ? v(top) - v(path) : v(path) - v(top) + {_number(2 * BOTTOM_V)}",
         "vss vss 0 0",
         "xdut vdd vss good bor",
         "",
@@ -103,21 +121,19 @@ def trip_deck(source):
         "set noaskquit",
         *_iterations(),
         "",
-        "* The top of the sweeps, the rows' supply, the point of the falling sweep there and the end of the",
-        "* sweep up are set ahead of the first sweep, so that every sweep's plot reaches them.",
-        "let top = @vdd[dc]",
+        "* The path's turn, the rows' supply on the way down and the path's end are set ahead of the sweep.",
+        "let top = @vtop[dc]",
         f"let supply = top / {TOP_FACTOR:g}",
-        f"let nominal = floor((top - top / {TOP_FACTOR:g}) / {step} + 0.5)",
-        f"let stop = supply + {_number(STEP_V / 2)}",
+        f"let turn = floor((top - {bottom}) / {step} + 0.5)",
+        f"let nominal = floor((top - supply) / {step} + 0.5)",
+        f"let length = top - {bottom} + supply - {bottom}",
+        f"let stop = length + {_number(STEP_V / 2)}",
         "",
-        "* Each sweep stops half a step past its end, since ngspice's sum of the steps passes the end by a",
-        "* rounding error and would leave the last point out.",
-        f"dc vdd $&top {_number(BOTTOM_V - STEP_V / 2)} -{step}",
+        "* The sweep stops half a step past its end, since ngspice's sum of the steps passes the end by a rounding",
+        "* error and would leave the last point out.",
+        f"dc vpath 0 $&stop {step}",
         "set fell = 0",
-        *_reached("down", bottom, falling),
-        "",
-        f"dc vdd {bottom} $&stop {step}",
-        *_reached("up", "supply", _crossing("rise_v", False, hysteresis)),
+        *_reached("along the path", "length", reading, "v(path)"),
         ".endc",
         ".end",
     ]
@@ -135,7 +151,24 @@ def _state(start):
     ]
 
 
-def monitor_deck(source):
+def _held(reading_s):
+    # the current averaged over a window ending at the reading, printed only while GOOD is still held low
+    start = _number(reading_s - HELD_WINDOW_S)
+    return [
+        f"alter vdd pwl = [ 0 0 {_number(HELD_RAMP_S)} $&supply ]",
+        f"tran {_number(HELD_STEP_S)} {_number(reading_s + HELD_WINDOW_S)} 0 {_number(HELD_STEP_S)} uic",
+        f"meas tran held_ua avg i(vdd) from={start} to={_number(reading_s)}",
+        f"meas tran held_good_v find v(good) at={_number(reading_s)}",
+        "if held_good_v lt supply / 10",
+        "  let monitor_ua = -1e6 * held_ua",
+        '  echo "monitor_ua = $&monitor_ua"',
+        "else",
+        f'  echo "GOOD rose to $&held_good_v V before the reading at {_number(reading_s)} s"',
+        "end",
+    ]
+
+
+def monitor_deck(source, reading_s):
     step = _number(STEP_V)
     lines = [
         f"* current into VDD in each state of GOOD, generated by {GENERATOR} from {source}",
@@ -166,20 +199,124 @@ def monitor_deck(source):
         f"let below_stop = supply + {_number(STEP_V / 2)}",
         *_state("above"),
         *_state("below"),
+        "",
+        "* Above the highest rising trip GOOD is low in DC only below the supply, so the state that the delay holds",
+        "* is read from a ramp of VDD with every node at 0 V, once the reference has settled and before the delay",
+        "* that the sizer predicts at the fastest corner has run out.",
+        *_held(reading_s),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+def _window(name, condition):
+    # the highest GOOD where the condition holds, or a line saying that it never holds
+    return [
+        f"let inside = {condition}",
+        "if vecmax(inside) gt 0",
+        f"  let {name} = vecmax(v(good) * inside - 10 * (1 - inside))",
+        f'  echo "{name} = $&{name}"',
+        "else",
+        f'  echo "the window of {name} is empty"',
+        "end",
+    ]
+
+
+def ramp_deck(source):
+    below = _number(ENABLE_BELOW_V)
+    lines = [
+        f"* GOOD while VDD ramps from 0 V, generated by {GENERATOR} from {source}",
+        "",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "xdut vdd vss good bor",
+        "",
+        ".control",
+        "set noaskquit",
+        *_iterations(),
+        "",
+        "* A ramp of 10 ms stopped with a time step too small where GOOD rises or the start-up acts, at ff_cold,",
+        "* ff_hot, sf_hot and fs_cold, with ngspice's truncation error, and at fs_cold with trtol=1 alone. The gear",
+        "* method with trtol=1 ran through at every corner.",
+        "option method=gear trtol=1",
+        "let supply = @vdd[dc]",
+    ]
+    for ramp, step in zip(RAMPS_S, RAMP_STEPS_S):
+        # each run ends once VDD is above the row's level, since GOOD is judged below it only
+        lines += [
+            "",
+            f"* a ramp of {_number(ramp)} s with every node at 0 V",
+            f"let stop = {_number(ramp)} * {_number(RAMP_STOP_V)} / supply",
+            "if stop gt " + _number(ramp),
+            f"  let stop = {_number(ramp)}",
+            "end",
+            f"alter vdd pwl = [ 0 0 {_number(ramp)} $&supply ]",
+            f"tran {_number(step)} $&stop 0 {_number(step)} uic",
+            *_window("good_early_v", f"v(vdd) lt {below}"),
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dip_deck(source, settling_s):
+    fall = DIP_START_S + DIP_FALL_S
+    back = fall + DIP_HOLD_S
+    top = back + DIP_RETURN_S
+    settled = top + settling_s
+    below = _number(ENABLE_BELOW_V)
+    lines = [
+        f"* GOOD after dips of VDD from its settled high state, generated by {GENERATOR} from {source}",
+        "",
+        f"vdd vdd 0 {{max(vdd, {_number(NOMINAL_V)})}}",
+        "vss vss 0 0",
+        "xdut vdd vss good bor",
+        "",
+        ".control",
+        "set noaskquit",
+        *_iterations(),
+        "",
+        "* The return from a dip to 0.5 V stopped with a time step too small at ss_cold with ngspice's truncation",
+        "* error. The gear method with trtol=1 ran through at every corner, like the ramps.",
+        "option method=gear trtol=1",
+        "let top = @vdd[dc]",
+    ]
+    for level in DIP_LEVELS_V:
+        # GOOD is judged from the start of the return on, while VDD is below the row's level, and then until the
+        # reference's settling time after VDD is back, which the delay must cover. On the fall GOOD lags the
+        # falling trip by the reference's response, which no row bounds.
+        lines += [
+            "",
+            f"* a dip to {_number(level)} V for {_number(DIP_HOLD_S)} s, from the operating point with GOOD high",
+            f"alter vdd pwl = [ 0 $&top {_number(DIP_START_S)} $&top {_number(fall)} {_number(level)} "
+            f"{_number(back)} {_number(level)} {_number(top)} $&top ]",
+            f"tran {_number(DIP_STEP_S)} {_number(settled + DIP_AFTER_S)} 0 {_number(DIP_STEP_S)}",
+            f"meas tran before_v find v(good) at={_number(DIP_START_S)}",
+            "if before_v gt 0.9 * top",
+            *(f"  {line}" for line in _window("good_after_dip_v",
+                                               f"(time ge {_number(back)}) * (v(vdd) lt {below})")),
+            *(f"  {line}" for line in _window("good_unsettled_v",
+                                               f"(time ge {_number(back)}) * (time le {_number(settled)})")),
+            "else",
+            '  echo "GOOD was $&before_v V before the dip, not high"',
+            "end",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def write(sizes_path, folder):
-    # The decks take no size yet, but a sizes file that can't be read writes none.
-    load_monitor(sizes_path)
+    # a sizes file that can't be read writes none of the decks
+    sizes = load_monitor(sizes_path)
+    if sizes.reading_us * 1e-6 < HELD_RAMP_S + HELD_WINDOW_S:
+        raise SizesError(f"{sizes_path}: reading_us ends before the held ramp and its window of "
+                         f"{1e6 * (HELD_RAMP_S + HELD_WINDOW_S):g} us")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     source = Path(sizes_path).as_posix()
     written = []
-    for name, text in (("trip", trip_deck(source)), ("monitor", monitor_deck(source))):
+    for name, text in (("trip", trip_deck(source)), ("monitor", monitor_deck(source, sizes.reading_us * 1e-6)),
+                       ("ramp", ramp_deck(source)), ("dip", dip_deck(source, sizes.settling_us * 1e-6))):
         path = folder / f"{name}.sp"
         path.write_text(text)
         written.append(path)

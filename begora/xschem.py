@@ -195,8 +195,8 @@ def buffer_sheet(source):
 
 
 def monitor_sheet(sizes, source):
-    return device_sheet(brownout.PORTS, brownout.devices(sizes), brownout.resistors(sizes), (), source, "rhigh",
-                        brownout.bipolars())
+    return device_sheet(brownout.PORTS, brownout.devices(sizes), brownout.resistors(sizes), brownout.capacitors(sizes),
+                        source, "rhigh", brownout.bipolars())
 
 
 def top_sheet(source):

@@ -59,7 +59,7 @@ Findings
      - On a 10 µs supply ramp the divider tap follows VDD within 1 µs while a sub-µA reference needs about 12 µs, so GOOD rises near 2.8 V on a reference that is not yet valid.
      - fails ``enable_early``
      - A pull-down holds GOOD low until a delay longer than the reference's settling time at ss and -30 °C has expired. The row takes the worse of 10 µs and 10 ms ramps from all nodes at 0 V.
-     - not covered yet; the ramp bench at every monitor corner, which comes with the brown-out sizer, schematic and benches
+     - Covered on the schematic of bor by the ramp bench at every corner (row ``enable_early``), with ramps of 10 µs and 10 ms from every node at 0 V. GOOD reached at most 13.3 mV while VDD was below 2.8 V, in the run named under Brown-out monitor bor. The delay that holds GOOD low after the reference has started is sized to 2.5 times the reference's settling at ss_cold. Not covered yet for the layout.
    * - 10
      - At 2.97 V the monitor sits inside its hysteresis band, so the operating point can land in either state or leave the comparator output half-way, at 0.82 V with 2.87 µA drawn. Resistor-set currents at ff_hot are 1.7 times those at tt.
      - fails ``monitor_current``
@@ -102,7 +102,7 @@ Two cases were filed in the project's issue tracker after a second reading of th
    * - 1
      - VDD stays at 3.3 V long enough for the monitor's start-up delay to expire, falls to 1 V for 20 µs, which collapses the reference, and returns to 2.6 V within 1 µs. Nothing re-arms the delay, and its sub-µA timing node keeps its charge through the dip. The comparator can then raise GOOD at 2.6 V before the reference has recovered and enable the oscillator below its lowest supply.
      - The delay is reset quickly whenever VDD falls below the trip or the reference collapses, and then runs again in full. The system bench adds fast dips to 0.5, 1 and 2 V that return to 2.6 V.
-     - Held for the plan as read. Not covered yet, since the brown-out monitor and the system bench are not built.
+     - Covered for the monitor's schematic by ``tests/test_monitor_dips.py`` at all seven corners: from GOOD high at 3.3 V, VDD falls to 1 V in 10 µs, stays there for 20 µs and returns to 2.6 V in 1 µs. GOOD stays at most 0.6 mV from the start of the return for 300 µs, and the reference recovers within 5 % of its predicted value at 2.6 V. Not covered yet for the oscillator, which comes with the system bench.
    * - 2
      - The architecture's pushing bound M_max² · δ ≤ 0.7 is 100 times too tight for δ in percent. Its own figure of 0.043 ppm × M² per 3 % of gm change and the 1.0 ppm limit give M² · δ ≤ 3 / 0.043, about 70, with δ in percent. At M = 3 the stated bound would demand δ ≤ 0.08 %, and it would reject a design with M = 4 and δ = 2 %, which moves about 0.46 ppm (0.043 × 16 × 2 / 3) and meets the row.
      - Superseded by finding 17 of the review of the revised plan: the coefficient of 0.043 ppm was twice too large. The sizer predicts the spread by the pushing row's method and holds it at 1.0 ppm, and M² · δ ≤ 139 is a cross-check only. A test puts one design just below and one just above 1.0 ppm.
@@ -159,7 +159,7 @@ Findings 19 to 22 come from the review of the monitor's revision, and findings 2
      - The reference had no start-up that works. After a 10 µs ramp from 0 V with every node at 0 V it rested at 22 to 34 mV 50 µs later, and a delay reset while the reference has collapsed would hold GOOD low for ever.
      - blocks the mission
      - A start-up that works in DC. A weak always-on pull-up holds a detect node high, a mirror branch of the loop pulls it low once the loop runs, and while it is high an NMOS pulls the PMOS mirror's gate down.
-     - Covered on the schematic of bor by ``tests/test_monitor_reference.py``, which at all seven corners runs an .op from every node at 0 V and a 10 µs ramp with every node at 0 V, each within 5 % of the reference's value (see Brown-out monitor bor). A copy without the start-up still passed the .op at every corner and failed the ramp at every corner, in a run outside CI. Not covered yet for the 10 ms ramp and the dips, which come with the ramp bench and the dip goal.
+     - Covered on the schematic of bor by ``tests/test_monitor_reference.py``, which at all seven corners runs an .op from every node at 0 V and a 10 µs ramp with every node at 0 V, each within 5 % of the reference's value, and a 10 ms ramp at tt, by the ramp bench at every corner and by the dip bench's return to the supply (see Brown-out monitor bor). The start-up was mended in the second half of step 6. MS2 on the NMOS pair's gate, with its source on VSS, released it at a few picoamperes, and on a 10 ms ramp the reference rested below 0.5 V at tt. MS2 now mirrors the pair onto a replica PNP. A copy without the start-up still passed the .op at every corner and failed the 10 µs ramp at every corner, in a run outside CI before that mend.
    * - 20
      - With the ΔVBE resistor under the diode-connected NMOS the loop gain is about 1 + gm·R1, and a downward sweep dropped the reference to 0.106 V inside the trip window.
      - breaks trip_fall, trip_rise and hysteresis
@@ -174,17 +174,17 @@ Findings 19 to 22 come from the review of the monitor's revision, and findings 2
      - The monitor bench read both states of GOOD by .nodeset at the corner's supply, and at 3.63 V only the GOOD-high state exists in DC, so the GOOD-low current would be read at no such corner.
      - breaks monitor_current (false pass)
      - The bench reads GOOD high by .op and GOOD low from a transient to the corner's supply while the delay holds GOOD low, and reports the larger.
-     - Not covered yet. The monitor bench reads each state that holds at the corner's supply by sweeping to it from above and from below. The transient during the delay comes with the delay, in the second half of step 6.
+     - Covered on the schematic of bor by the monitor bench, which adds the current with GOOD held low by the delay after a ramp from 0 V, read at twice the reference's settling time, and by signoff's ``monitor_current`` at every corner, the largest of the three readings. At ff_hot the held reading was 1.231 µA and the largest reading of any corner 1.289 µA, at ss_hot, in the run named under Brown-out monitor bor.
    * - 23
      - A pull-down on GOOD, added in the second step to hold it low during the delay, drives against the output inverter's PMOS above the rising trip and drew 3 to 111 µA in probes.
      - breaks monitor_current by up to 55 times
      - GOOD is the comparator's decision gated by the delay in a NOR, built in the first step with its delay input tied to the done level, and the delay's current is reserved in the budget.
-     - Covered on the schematic of bor, whose output is the NOR with its delay input on VSS, and by signoff's monitor_current at all seven corners, at most 1.218 µA. The sizer reserves 0.2 µA for the delay. Not covered yet for the GOOD-low transient during the delay.
+     - Covered on the schematic of bor, whose GOOD is the NOR of the delay's HOLD, RESTART and UNPOWERED, with the comparator's LOW acting through the timer's reset, and by the monitor bench's reading with GOOD held low at every corner (see finding 22). The sizer predicts the delay's currents and holds them within the reserve of 0.2 µA.
    * - 24
      - No bench exercises the delay's reset, since the trip bench is DC and the other benches start with every node at 0 V.
      - breaks the hold of EN until the supply is good, and no row sees it
      - A dip bench from the settled GOOD-high state gives a goal of GOOD at most 0.3 V while VDD is below 2.8 V, and a planted fault that cuts the reset must fail it.
-     - not covered yet; the dip bench and its fault, which come with the delay
+     - Covered on the schematic of bor by the dip bench at every corner, whose rows ``dip`` and ``dip_unsettled`` are held to 0.3 V by two goals of signoff/bor.toml, 0.15 mV at most, and by the fault ``no_dip_reset``, which ``dip_unsettled`` catches (see Planted faults below). Since the comparator's LOW reaches GOOD through the same reset, that copy also fails ``dip`` and the trip rows.
 
 Defects found in use
 --------------------
@@ -250,8 +250,8 @@ The architecture plants seven faults, each a patch that signoff's faults check a
      - not caught. ``spec:gm_margin`` on the extracted block reads 3.186 at ss_hot, its least, against the sizer's 3.010, and holds at every corner. signoff/pending lists every corner's figures.
    * - divider_off_window
      - eight divider units more than the brown-out sizer chose, written into the monitor's sizes file, which moves the falling trip above its window
-     - ``spec:trip_fall`` on the schematic in ``signoff run signoff/bor.toml`` on 2026-12-25 on the same machine, 3.193 to 3.237 V at the seven corners
+     - ``spec:trip_fall`` on the schematic in ``signoff run signoff/bor.toml --only faults`` on 2026-12-25 on the same machine, 3.1955 to 3.2385 V at the seven corners
    * - no_dip_reset
-     - not planted yet, since the GOOD delay is not built
-     - not run
+     - the timer's reset switches MD2 and MD3 left out of the monitor, so the delay that has run out once does not run again
+     - ``spec:dip_unsettled`` on the schematic in ``signoff run signoff/bor.toml --only faults`` on 2026-12-25 on the same machine, with GOOD at 3.3 to 3.63 V, the full supply, in 20 of the copy's 21 runs at the seven corners
 

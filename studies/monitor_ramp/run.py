@@ -5,7 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from begora import spice  # noqa: E402
+from begora import brownout, spice  # noqa: E402
 
 # VDD falls through the trip at 10 mV per ms, from above the highest falling trip to below the lowest
 RAMP_TOP_V = 3.1
@@ -17,12 +17,12 @@ AGREEMENT_V = 0.005
 
 def header(cell):
     return ["* the monitor at tt", *spice.mos_header("tt", 27), ".lib cornerRES.lib res_typ",
-            ".lib cornerHBT.lib hbt_typ", cell.read_text()]
+            ".lib cornerHBT.lib hbt_typ", ".lib cornerCAP.lib cap_typ", cell.read_text()]
 
 
 def swept(cell, folder):
     deck = "\n".join([*header(cell), "vdd vdd 0 3.63", "xdut vdd 0 good bor", ".control",
-                      "option itl1=500 itl2=2000", f"dc vdd {RAMP_TOP_V:g} {RAMP_BOTTOM_V:g} -0.0005",
+                      *brownout.OPTIONS, f"dc vdd {RAMP_TOP_V:g} {RAMP_BOTTOM_V:g} -0.0005",
                       "let margin = v(good) - v(vdd) / 2", "meas dc fall when margin=0 fall=1",
                       'echo "swept_v = $&fall"', ".endc", ".end"])
     return spice.figures(spice.run(deck + "\n", folder / "swept"), ("swept_v",), folder / "swept")["swept_v"]
@@ -31,7 +31,7 @@ def swept(cell, folder):
 def ramped(cell, folder):
     length = (RAMP_TOP_V - RAMP_BOTTOM_V) / RAMP_V_PER_S
     deck = "\n".join([*header(cell), f"vdd vdd 0 pwl(0 {RAMP_TOP_V:g} {length:g} {RAMP_BOTTOM_V:g})",
-                      "xdut vdd 0 good bor", ".control", "option itl1=500",
+                      "xdut vdd 0 good bor", ".control", *brownout.OPTIONS,
                       f"tran {RAMP_STEP_S:g} {length:g} 0 {RAMP_STEP_S:g}",
                       "let margin = v(good) - v(vdd) / 2", "meas tran crossing when margin=0 fall=1",
                       f"let ramped_v = {RAMP_TOP_V:g} - {RAMP_V_PER_S:g} * crossing", 'echo "ramped_v = $&ramped_v"',

@@ -2,7 +2,7 @@
 
 Begora turns a crystal record and a 3.3 V supply into a sized, simulated, laid-out and signed-off block on IHP SG13G2. The oscillator is a Pierce crystal oscillator whose amplifier is a stack of CMOS inverter stages, after the paper A Low-Power CMOS Crystal Oscillator Using a Stacked-Amplifier Architecture. A brown-out monitor holds the oscillator's enable low until the supply is good.
 
-The tool reads a case and its crystal record, sweeps gm/ID tables of the kit's HV devices at every locked corner, and sizes the oscillator core from them: the number of stacked stages, every device, the coupling, decoupling and feedback parts, the well-bias divider and the current source, with the gm margin, headroom and pushing predicted at every corner. The sizer also sizes the constant-gm bias generator with its start-up branch and active-RC low-pass, and predicts the stack current at every corner from that generator's simulated operating point. The amplifier stage xo_amp, the oscillator core xo_core and the bias generator xo_bias are drawn at the sizer's sizes, the output buffer xo_buf at its fixed sizes, and the core's rows are judged on its extracted layout. The whole block xo39m25 is drawn from those three cells, and the block's margin, current, enable, pushing and swing benches hold the locked rows to its extracted layout at every corner. The brown-out monitor bor is sized from its locked limits alone, with a bandgap reference of pnpMPA devices, a hysteretic comparator and a divider of equal rhigh units, and its trip, Monte Carlo and current rows are judged on its schematic at every corner. Its GOOD delay and layout are not built yet, and signoff/pending lists every part and figure that is still open.
+The tool reads a case and its crystal record, sweeps gm/ID tables of the kit's HV devices at every locked corner, and sizes the oscillator core from them: the number of stacked stages, every device, the coupling, decoupling and feedback parts, the well-bias divider and the current source, with the gm margin, headroom and pushing predicted at every corner. The sizer also sizes the constant-gm bias generator with its start-up branch and active-RC low-pass, and predicts the stack current at every corner from that generator's simulated operating point. The amplifier stage xo_amp, the oscillator core xo_core and the bias generator xo_bias are drawn at the sizer's sizes, the output buffer xo_buf at its fixed sizes, and the core's rows are judged on its extracted layout. The whole block xo39m25 is drawn from those three cells, and the block's margin, current, enable, pushing and swing benches hold the locked rows to its extracted layout at every corner. The brown-out monitor bor is sized from its locked limits alone, with a bandgap reference of pnpMPA devices, a hysteretic comparator, a divider of equal rhigh units and a GOOD delay that runs again after every dip, and its trip, Monte Carlo, current, ramp and dip rows are judged on its schematic at every corner. Its layout is not drawn yet, and signoff/pending lists every part and figure that is still open.
 
 ## Commands
 
