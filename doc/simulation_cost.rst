@@ -87,4 +87,4 @@ unit tests, reruns, independent bench  pytest within test                 631 s 
 signoff xo39m25 with its faults        signoff of xo39m25 within test     1,546 s          16 min
 =====================================  =================================  ===============  =================
 
-The brown-out monitor's signoff, ``signoff run signoff/bor.toml``, was timed alone under ``taskset -c 6,7`` on 2026-12-25 on the same machine, with one thread for each ngspice run, while the unit tests ran on the other six cores. It took 488 s of wall time against its budget of 8 minutes, 470 s of it the spec check, almost all the trip bench's 217 runs of 3.3 s of one core each at seven corners and 30 samples, and 18 s the faults check. It overruns by 8 s and is listed in signoff/pending. Three steps of the oscillator overrun as well, and signoff/pending lists each. In the signoff of xo39m25 the spec check took 1,333 s, most of it the swing bench's 680 cycles at seven corners on the extracted block, and the faults check 213 s. The sizes of both designs take 129 s of the second step and the layouts and sizes of the two edge cases 152 s.
+The brown-out monitor's signoff, ``signoff run signoff/bor.toml``, was timed alone under ``taskset -c 6,7`` on 2026-12-25 on the same machine, with one thread for each ngspice run, while ``.ci/run`` of a fresh clone ran on the other six cores. It took 1,320 s of wall time against its budget of 8 minutes. The spec check took 1,094 s, for the trip bench's 217 runs at seven corners and 30 samples and the monitor, ramp and dip benches at seven corners, and the faults check 225 s. The delay, the mended start-up and UNPOWERED added 16 MOS devices, three capacitors and a PNP to the cell, and the new benches run transients of up to 104 µs at steps of at most 10 ns. The step overruns and is listed in signoff/pending. Three steps of the oscillator overrun as well, and signoff/pending lists each. In the signoff of xo39m25 the spec check took 1,333 s, most of it the swing bench's 680 cycles at seven corners on the extracted block, and the faults check 213 s. The sizes of both designs take 129 s of the second step and the layouts and sizes of the two edge cases 152 s.
