@@ -40,7 +40,7 @@ The sizer fixes R1 at three units and tries unit lengths from 10 µm upwards in 
 
 The matching coefficients come from a Monte Carlo of the kit's mismatch models at tt in begora/matching.py, 30 samples with ``setseed`` before each sample's circuit is sourced. Each coefficient is fitted to the spread of the samples about their own mean, so the rhigh model's shifted mean does not enter it. Per device, they are 8.55 mV·µm for the HV NMOS, 4.90 mV·µm for the HV PMOS and 5.55 %·µm for rhigh 0.5 µm wide. The sizer rejects a design whose budget exceeds the half window or whose rising trip with its mismatch would pass the trip_rise limit.
 
-The delay is sized last. The sizer ramps the whole cell from 0 V to the supply in 10 µs at the slowest corner, the ss corner at the lowest temperature, and takes the reference's settling time as the last moment at which it lies more than 5 % from its operating point. The timer capacitor is the smallest square of cmim, in steps of 0.5 µm, whose shortest delay over the corners is 2.5 times that settling. The delay at a corner is CT times HOLD's switching point, divided by the timer's current at the predicted loop current. The delay and UNPOWERED draw their own currents, which the sizer holds within the reserve of 0.2 µA.
+The delay is sized last. The sizer ramps the whole cell from 0 V to the supply in 10 µs at the slowest corner, the ss corner at the lowest temperature, and takes the reference's settling time as the last moment at which it lies more than 5 % from its operating point. The timer capacitor is the smallest square of cmim, in steps of 0.5 µm, whose shortest delay over the corners is 2.5 times that settling. The delay at a corner is CT times HOLD's switching point, divided by the timer's current at the predicted loop current. For the committed sizes the reference settles within 5 % after 49.1 µs at ss_cold, and the shortest delay is 123.6 µs at ff_hot. The delay and UNPOWERED draw their own currents, which the sizer holds within the delay's reserve.
 
 =========================  ===============
 size                       value
