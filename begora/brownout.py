@@ -467,10 +467,15 @@ def settled_after(times, values, final, tolerance=SETTLING_TOLERANCE):
     return outside[-1] if outside else times[0]
 
 
+def corner_header(corner):
+    # the kit's libraries of a monitor corner, for a deck of the whole cell
+    return [*spice.mos_header(corner.process, corner.temp), f".lib cornerRES.lib res_{corner.res}",
+            ".lib cornerHBT.lib hbt_typ", f".lib cornerCAP.lib cap_{corner.cap}"]
+
+
 def settling_deck(sizes, corner):
     return "\n".join([
-        f"* the reference's settling at {corner.name}", *spice.mos_header(corner.process, corner.temp),
-        f".lib cornerRES.lib res_{corner.res}", ".lib cornerHBT.lib hbt_typ", f".lib cornerCAP.lib cap_{corner.cap}",
+        f"* the reference's settling at {corner.name}", *corner_header(corner),
         spice_subcircuit(sizes), f"vdd vdd 0 {corner.vdd:g}", "xdut vdd 0 good bor",
         ".control", *OPTIONS, "op", 'echo "operating = $&v(xdut.reference)"',
         f"alter vdd pwl = [ 0 0 {SETTLING_RAMP_S:g} {corner.vdd:g} ]",

@@ -10,11 +10,11 @@ The reference is a self-biased bandgap without an amplifier. The PMOS mirror MP1
 
 The loop also rests at zero current, and leakage does not leave that state. The start-up works in DC. A chain of eight long PMOS, their gates on VSS, pulls the node DETECT up with about 19 nA at tt. MS2 has its gate on the NMOS pair's gate and its source on the replica PNP QS, so it mirrors MN2 and pulls DETECT down once the loop carries about the chain's current. One such PMOS 60 µm long drew 0.5 µA at tt with VDD across it, so the pull-up is eight devices of 200 µm in series. DETECT then rests at QS's emitter, so the inverter MS4 and MS5, whose NMOS has its source there too, and the inverter MS7 and MS8 turn it into RESTART. While RESTART is high, the weak MS3 pulls the PMOS mirror's gate down. The chain is a slow RC line, about 100 µs at tt, so the capacitor CS from VDD to DETECT raises DETECT on a fast rise of VDD, on a 10 µs ramp and on the return from a dip.
 
-An earlier start-up had MS2 on the NMOS pair's gate with its source on VSS, where it sees the PNP's VEB on top of MN2's own gate voltage. It released the start-up at a loop current of a few picoamperes, and on a ramp of 10 ms the reference rested at 0.35 to 0.48 V at tt, in probes outside CI. tests/test_monitor_reference.py holds the reference on that ramp at tt.
+An earlier start-up had MS2 on the NMOS pair's gate with its source on VSS, where it sees the PNP's VEB on top of MN2's own gate voltage. It released the start-up at a loop current of a few picoamperes, and on a ramp of 10 ms the reference rested at 0.35 to 0.48 V at tt, in two probes outside CI on 2026-12-25 on the machine named under Results. tests/test_monitor_reference.py holds the reference on that ramp at tt.
 
 The comparator is the PMOS pair MI1 and MI2 on the tail MP4, each in a well tied to the tail, with the NMOS mirror MN3 and MN4 as its load. The reference drives MI1 and the divider's tap drives MI2. The second stage MN5 with MP5 as its load feeds the long inverter MA1 and MA2, whose output LOW is high while the tap lies below the reference.
 
-GOOD is the NOR of HOLD, RESTART and UNPOWERED, so it draws no current in either state (design review, finding 23). HOLD comes from the GOOD delay. MD1, a mirror PMOS of 1 µm by 320 µm, charges the timer capacitor CT with about a sixteenth of the loop current, and the inverter MD4 and MD5, starved by the mirror branch MD6, pulls HOLD low once the timer passes an NMOS threshold. The comparator's LOW and the start-up's RESTART each reset the timer through MD2 and MD3, so the delay runs again in full whenever VDD falls below the falling trip or the reference's loop has collapsed. The timer's current follows the loop's, so a reference that settles slowly also delays GOOD longer. UNPOWERED rises once the divider's tap falls below MU2's threshold, near 1.5 V of VDD at tt, and pulls GOOD low and raises RESTART. Its pull-up MU1A and MU1B has its gates on VSS, since a mirror branch stops conducting once VDD is that low at the cold corners. Without it, GOOD stayed at VDD through a fast fall of VDD, because the reference lags a falling supply and the comparator never saw the fall, and it followed VDD back up on the return. The capacitor CG holds GOOD down while VDD is below every threshold, where leakage carried it up to 0.25 V without it.
+GOOD is the NOR of HOLD, RESTART and UNPOWERED, so it draws no current in either state (design review, finding 23). HOLD comes from the GOOD delay. MD1, a mirror PMOS of 1 µm by 320 µm, charges the timer capacitor CT with about a sixteenth of the loop current, and the inverter MD4 and MD5, starved by the mirror branch MD6, pulls HOLD low once the timer passes an NMOS threshold. The comparator's LOW and the start-up's RESTART each reset the timer through MD2 and MD3, so the delay runs again in full whenever VDD falls below the falling trip or the reference's loop has collapsed. The timer's current follows the loop's, so a reference that settles slowly also delays GOOD longer. UNPOWERED rises once the divider's tap falls below MU2's threshold, near 1.5 V of VDD at tt, and pulls GOOD low and raises RESTART. Its pull-up MU1A and MU1B has its gates on VSS, since a mirror branch stops conducting once VDD is that low at the cold corners. Without it, GOOD stayed at VDD through a fast fall of VDD, because the reference lags a falling supply and the comparator never saw the fall, and it followed VDD back up on the return. The capacitor CG holds GOOD down while VDD is below every threshold, where leakage carried it up to 0.25 V without it in a probe outside CI on the same day and machine.
 
 The monitor has no second reference against which to measure 90 % of its own value, so the reset that the architecture asks for when the reference falls below 90 % is made of RESTART, which holds while the loop carries less than about the chain's current, and of the delay, which runs in full after that. The dip bench checks that GOOD stays low until the reference's settling time after VDD is back, which is what the 90 % rule protects.
 
@@ -74,7 +74,7 @@ Schematic and benches
 
 designs/bor/bor.sch and its symbol are generated by ``begora views designs/bor/sizes.toml --monitor`` from the device lists of begora/brownout.py and netlisted by xschem. The cell has 47 MOS devices, 129 rhigh units, 3 cmim capacitors and 11 PNPs. A test holds xschem's netlist equal, device by device, to the subcircuit that the sizer's own tests simulate.
 
-Every bench sets ngspice's iteration limits to 500 for an operating point and 2,000 for each later point, gmin to 1e-14 S and a shunt of 1e12 Ω on every node. The monitor's operating point failed at the cold corners without the shunt, since its loops through the start-up and the delay leave nodes whose conductance is near gmin while Newton's iteration is far from the solution. The shunt draws 3.3 pA at 3.3 V from each node. A shunt of 1e11 Ω moved one sample's falling trip up by 15 mV, through the divider's 98 inner nodes, so the shunt of 1e12 Ω moves the trips up by about 1.5 mV. A retry within a deck cannot stand in, since signoff voids a run with any ngspice error. Each run of ngspice is held to one thread.
+Every bench sets ngspice's iteration limits to 500 for an operating point and 2,000 for each later point, gmin to 1e-14 S and a shunt of 1e12 Ω on every node. The monitor's operating point failed at the cold corners without the shunt, since its loops through the start-up and the delay leave nodes whose conductance is near gmin while Newton's iteration is far from the solution. The shunt draws 3.3 pA at 3.3 V from each node. A shunt of 1e11 Ω moved one sample's falling trip up by 15 mV in a run of the bench outside signoff on the same day and machine, through the divider's 98 inner nodes, so the shunt of 1e12 Ω moves the trips up by about 1.5 mV. A retry within a deck cannot stand in, since signoff voids a run with any ngspice error. Each run of ngspice is held to one thread.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,7 @@ The swept falling trip at tt was compared with a transient ramp of VDD from 3.1 
 
 The sizer's predicted falling trip at tt, 2.9725 V, lies 3.0 mV from the bench's 2.9755 V, within the 15 mV share of the budget that the sizer is given, and the largest difference at any corner is 5.3 mV at sf_hot. About 1.5 mV of each is the benches' shunt on the divider's nodes. tests/test_monitor_sizer.py holds the trip at tt within that share and the current with GOOD high at tt within 5 %, with both benches run on the sizer's own subcircuit. It also compares the sizer's characterisation with hand figures: the PNP's slope with the model's emission coefficient times kT/q, the rhigh unit with the model's sheet resistance and width, and the reference current with both.
 
-The sizer's delay at tt, 280.4 µs, was compared with a ramp of the cell from 0 V at tt, from the moment the timer leaves its reset to HOLD's fall. The ramp gave 274.7 µs, 2 % shorter, and tests/test_monitor_sizer.py holds the two within 20 %.
+The sizer's delay at tt, 280.4 µs, was compared with a ramp of the cell from 0 V at tt, from the moment the timer leaves its reset to HOLD's fall. The ramp gave 274.7 µs, 2 % shorter, in a run of tests/test_monitor_sizer.py on 2026-12-25 on the same machine, and the test holds the two within 20 %.
 
 Start-up
 --------

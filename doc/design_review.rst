@@ -184,7 +184,7 @@ Findings 19 to 22 come from the review of the monitor's revision, and findings 2
      - No bench exercises the delay's reset, since the trip bench is DC and the other benches start with every node at 0 V.
      - breaks the hold of EN until the supply is good, and no row sees it
      - A dip bench from the settled GOOD-high state gives a goal of GOOD at most 0.3 V while VDD is below 2.8 V, and a planted fault that cuts the reset must fail it.
-     - Covered on the schematic of bor by the dip bench at every corner, whose rows ``dip`` and ``dip_unsettled`` are held to 0.3 V by two goals of signoff/bor.toml, 0.15 mV at most, and by the fault ``no_dip_reset``, which ``dip_unsettled`` catches (see Planted faults below). Since the comparator's LOW reaches GOOD through the same reset, that copy also fails ``dip`` and the trip rows.
+     - Covered on the schematic of bor by the dip bench at every corner, whose rows ``dip`` and ``dip_unsettled`` are held to 0.3 V by two goals of signoff/bor.toml, 0.15 mV at most in the run named under Brown-out monitor bor, and by the fault ``no_dip_reset``, which ``dip_unsettled`` catches (see Planted faults below). Since the comparator's LOW reaches GOOD through the same reset, that copy also fails ``dip`` and the trip rows.
 
 Defects found in use
 --------------------

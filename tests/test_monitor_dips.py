@@ -5,6 +5,7 @@ import pytest
 from begora import brownout, spice
 from begora.files import read_toml
 from begora.limits import load_corners
+from begora.monitor_benches import DIP_FALL_S, DIP_HOLD_S, DIP_START_S, DIP_STEP_S
 from conftest import ROOT
 
 LIMITS = ROOT / "signoff" / "bor.limits.toml"
@@ -12,36 +13,32 @@ MONITOR_SIZES = ROOT / "designs" / "bor" / "sizes.toml"
 CORNERS = load_corners(LIMITS)
 
 # The second review's case 1: VDD falls from GOOD high to 1 V, stays there for 20 us, collapsing the reference,
-# and comes back to 2.6 V within 1 us, below every oscillator corner. The fall takes as long as the dip bench's.
+# and comes back to 2.6 V within 1 us, below every oscillator corner. It starts, falls, holds and steps like the
+# dip bench.
 # The return of 1.6 V in 1 us stopped with a time step too small at ff_cold with the trapezoidal method, and at
 # fs_cold with the gear method alone, so these runs take the gear method with a relative tolerance of 1e-4.
 TOP_V = 3.3
 LEVEL_V = 1.0
 RETURN_V = 2.6
-START_S = 5e-6
-FALL_S = 10e-6
-HOLD_S = 20e-6
 RETURN_S = 1e-6
 AFTER_S = 300e-6
-STEP_S = 10e-9
 GOOD_MAX_V = 0.3
 RECOVERED_TOLERANCE = 0.05
 
 
 def case_run(corner, folder):
     cell = brownout.spice_subcircuit(brownout.load_monitor(MONITOR_SIZES))
-    low = START_S + FALL_S
-    back = low + HOLD_S
+    low = DIP_START_S + DIP_FALL_S
+    back = low + DIP_HOLD_S
     deck = "\n".join([
-        f"* a dip to {LEVEL_V:g} V that returns to {RETURN_V:g} V at {corner.name}",
-        *spice.mos_header(corner.process, corner.temp), f".lib cornerRES.lib res_{corner.res}",
-        ".lib cornerHBT.lib hbt_typ", f".lib cornerCAP.lib cap_{corner.cap}", cell,
-        f"vdd vdd 0 pwl 0 {TOP_V:g} {START_S:g} {TOP_V:g} {low:g} {LEVEL_V:g} {back:g} {LEVEL_V:g} "
+        f"* a dip to {LEVEL_V:g} V that returns to {RETURN_V:g} V at {corner.name}", *brownout.corner_header(corner),
+        cell,
+        f"vdd vdd 0 pwl 0 {TOP_V:g} {DIP_START_S:g} {TOP_V:g} {low:g} {LEVEL_V:g} {back:g} {LEVEL_V:g} "
         f"{back + RETURN_S:g} {RETURN_V:g}",
         "xdut vdd 0 good bor",
         ".control", *brownout.OPTIONS, "option method=gear reltol=1e-4",
-        f"tran {STEP_S:g} {back + RETURN_S + AFTER_S:g} 0 {STEP_S:g}",
-        f"meas tran before find v(good) at={START_S:g}",
+        f"tran {DIP_STEP_S:g} {back + RETURN_S + AFTER_S:g} 0 {DIP_STEP_S:g}",
+        f"meas tran before find v(good) at={DIP_START_S:g}",
         f"let after = time ge {back:g}",
         "let highest = vecmax(v(good) * after - 10 * (1 - after))",
         'echo "highest = $&highest"',

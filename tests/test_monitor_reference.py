@@ -35,8 +35,7 @@ def reference_run(corner, folder):
     # an .op from every node at 0 V at the corner's supply, then the reference over a falling supply
     cell = brownout.spice_subcircuit(brownout.load_monitor(MONITOR_SIZES))
     deck = "\n".join([
-        f"* the monitor's reference at {corner.name}", *spice.mos_header(corner.process, corner.temp),
-        f".lib cornerRES.lib res_{corner.res}", ".lib cornerHBT.lib hbt_typ", f".lib cornerCAP.lib cap_{corner.cap}",
+        f"* the monitor's reference at {corner.name}", *brownout.corner_header(corner),
         cell, f"vdd vdd 0 {corner.vdd:g}", "xdut vdd 0 good bor",
         ".control", *brownout.OPTIONS, "op", 'echo "started = $&v(xdut.reference)"',
         f"dc vdd {SWEEP_TOP_V:g} {SWEEP_BOTTOM_V:g} -{SWEEP_STEP_V:g}",
@@ -90,8 +89,7 @@ def test_reference_starts_on_a_slow_ramp(tmp_path):
     cell = brownout.spice_subcircuit(brownout.load_monitor(MONITOR_SIZES))
     stop = SLOW_RAMP_S * SLOW_STOP_V / corner.vdd
     deck = "\n".join([
-        "* the monitor's reference on a slow ramp at tt", *spice.mos_header(corner.process, corner.temp),
-        f".lib cornerRES.lib res_{corner.res}", ".lib cornerHBT.lib hbt_typ", f".lib cornerCAP.lib cap_{corner.cap}",
+        "* the monitor's reference on a slow ramp at tt", *brownout.corner_header(corner),
         cell, f"vdd vdd 0 {SLOW_STOP_V:g}", "xdut vdd 0 good bor",
         ".control", *brownout.OPTIONS, "op", 'echo "operating = $&v(xdut.reference)"',
         f"alter vdd pwl = [ 0 0 {SLOW_RAMP_S:g} {corner.vdd:g} ]",

@@ -340,8 +340,7 @@ def test_delay_at_tt_against_a_ramp_of_the_cell(tmp_path):
     corner = next(corner for corner in load_corners(LIMITS) if corner.name == "tt")
     cell = brownout.spice_subcircuit(brownout.load_monitor(MONITOR_SIZES))
     deck = "\n".join([
-        "* the monitor's delay at tt", *spice.mos_header(corner.process, corner.temp),
-        f".lib cornerRES.lib res_{corner.res}", ".lib cornerHBT.lib hbt_typ", f".lib cornerCAP.lib cap_{corner.cap}",
+        "* the monitor's delay at tt", *brownout.corner_header(corner),
         cell, f"vdd vdd 0 pwl(0 0 {DELAY_RAMP_S:g} {corner.vdd:g})", "xdut vdd 0 good bor",
         ".control", *brownout.OPTIONS,
         f"tran {DELAY_STEP_S:g} {DELAY_WINDOW * predicted:g} 0 {DELAY_STEP_S:g} uic",
