@@ -77,8 +77,9 @@ bench    rows                                         method
 =======  ===========================================  ==============================================================
 margin   gm_margin, gm_margin_low                     the core margin bench's .ac at the oscillation frequency on the
                                                       whole block, EN high and FAST low, with C0 and the board
-current  core_current, core_current_disabled          .op with EN high and FAST low, then with EN low; the current
-                                                      into VDD, and with EN low its magnitude
+current  core_current, core_current_disabled          .op with EN high and FAST low, then with EN low an .op and
+                                                      100 µs of transient from it; the current into VDD, and with
+                                                      EN low its magnitude at the start if it holds within 1 nA
 enable   enable_settle                                an .op with EN low, then EN and FAST stepped high after 1 µs,
                                                       200 µs of transient without the motional arm, and the last
                                                       time the VDD current lies outside 10 % of its mean over the
@@ -116,7 +117,9 @@ The table below gives every corner of the same run beside the sizer's figures fr
 
 The sizer's margin lies 3.2 to 6.0 % below the extracted bench, the most at ss_hot, and the prediction check holds it within 25 % at every corner. The extracted VDD current lies 1.1 to 1.6 % below the sizer's, which reads the operating point of the bias's schematic.
 
-In that run the current bench's second .op, with EN low, did not converge at ss_cold on the extracted block, neither within ngspice's default of 100 iterations nor by gmin or source stepping. ngspice then fell back on a transient op, which signoff notes, and the last point of that transient had not settled, so the row read 38.64 µA flowing back into the VDD source. The bench now sets ``option itl1=1000`` ahead of that .op, which then converges by gmin stepping. ``signoff sim signoff/xo39m25.toml current``, run on 2026-12-25 on the same machine, read 0.19 pA at ss_cold and the 1.2 nA of the table at ff_hot.
+In that run the current bench's .op with EN low did not converge at ss_cold on the extracted block, neither within ngspice's default of 100 iterations nor by gmin or source stepping. ngspice then fell back on a transient op, which signoff notes. That transient stops 10 µs after its start, and its last point had not settled, so the row read 38.64 µA. With ``option itl1=1000`` that extraction converged by gmin stepping and read 0.19 pA. Another extraction of the same GDS, in a .ci/run of c5a5f1a on 2026-12-25 on the same machine, failed in the same way with 1,000 iterations and read 38.51 µA. Its floating nodes lie in the bias and the buffer's input, and they settle over milliseconds. In probes on that extraction outside CI, the fallback's transient read 2.47 µA when made to run for 1 ms and 0.127 µA for 10 ms, while a second .op from the fallback's last point converged by gmin stepping to 0.75 pA.
+
+The bench therefore follows the EN-low .op with 100 µs of transient, whose own operating point starts from the .op's answer. It reads the current at the start and prints the word unsettled, which fails the row, where the current moves by more than 1 nA in the window. On the failing extraction the current moved by 8 pA and the row read 0.75 pA. At tt, ff_hot and sf_cold of the same extraction the bench read what the plain .op had read. A copy of the deck that sent the transient's operating point straight to the fallback moved by 38.7 µA and printed unsettled. tests/test_block_benches.py holds the bound with drifts of 0.9 and 1.1 nA and a run that stops short.
 
 Supply pushing
 --------------

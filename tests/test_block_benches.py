@@ -105,6 +105,39 @@ def test_current_reads_both_states(tmp_path):
     assert found["disabled_ua"] == pytest.approx(0.002, rel=1e-3)
 
 
+def drifting(drift_na):
+    # with EN low the current grows by drift_na over the window, as an unsettled start would move
+    return "\n".join([f".subckt xo39m25 {TOP_PORTS}",
+                      f"bload vdd vss i = 42u * v(en) / 3.3 + (1 - v(en) / 3.3) * (2n + {drift_na}n * time / 100u)",
+                      "rvddb vddb vss 100k", ".ends"])
+
+
+@pytest.mark.parametrize("drift_na, unsettled", [(0.9, False), (1.1, True)])
+def test_current_just_either_side_of_the_drift_bound(tmp_path, drift_na, unsettled):
+    log = simulate(benches.current_deck("xo39m25", SOURCES[:1]), drifting(drift_na), tmp_path)
+    found = spice.figures(log, ["drift_ua"], tmp_path / "bench.log")
+    assert found["drift_ua"] == pytest.approx(drift_na * 1e-3, rel=0.02)
+    if unsettled:
+        assert "disabled_ua = unsettled" in log
+        with pytest.raises(spice.SpiceError, match="not a number"):
+            spice.figures(log, ["disabled_ua"], tmp_path / "bench.log")
+    else:
+        assert spice.figures(log, ["disabled_ua"], tmp_path / "bench.log")["disabled_ua"] == pytest.approx(
+            0.002, rel=1e-3)
+
+
+def test_current_gives_no_figure_when_the_en_low_run_stops_short(tmp_path):
+    # a node with no solution once 50 us have passed stops the EN-low transient there
+    cell = "\n".join([f".subckt xo39m25 {TOP_PORTS}", "bload vdd vss i = 42u * v(en) / 3.3 + 2n",
+                      "rvddb vddb vss 100k", "rstuck stuck vss 1k",
+                      "bstuck stuck vss i = -(time > 50u) * 1m * (1 + v(stuck) * v(stuck))", ".ends"])
+    with pytest.raises(spice.SpiceError):
+        simulate(benches.current_deck("xo39m25", SOURCES[:1]), cell, tmp_path)
+    log = (tmp_path / "bench.log").read_text()
+    assert "the EN-low transient stopped short at" in log
+    assert "disabled_ua =" not in log
+
+
 def test_lowpass_reads_an_rc_corner_and_its_bypass(tmp_path):
     # 1 Mohm and 1.5915 nF give 100 Hz; FAST high adds 3.3 uS, which gives 430 Hz
     cell = "\n".join([".subckt xo_bias vdd vss en fast pbias", "rlow pbias vdd 1meg", "clow pbias vdd 1.5915n",
