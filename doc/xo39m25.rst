@@ -83,7 +83,7 @@ current  core_current, core_current_disabled          .op with EN high and FAST 
 enable   enable_settle                                an .op with EN low, then EN and FAST stepped high after 1 µs,
                                                       200 µs of transient without the motional arm, and the last
                                                       time the VDD current lies outside 10 % of its mean over the
-                                                      last 10 µs
+                                                      last 10 µs, if it holds within 1 nA ahead of the edge
 lowpass  bias_lowpass, bias_bypass                    an AC current into PBIAS of xo_bias, FAST low and then high
 pushing  pushing                                      an .op and one .ac at the oscillation frequency at 0.9, 1.0 and
                                                       1.1 times vdd, Ceff across the pins with C0 and the board, and
@@ -94,6 +94,8 @@ swing    swing_out                                    a transient of 720 cycles 
 =======  ===========================================  ==============================================================
 
 The enable bench reads a settled current below half the stack's design current as a bias that never started and gives the whole window, 199 µs. Without that floor the zero-current state of the loop would settle at once and pass. The bench integrates by Gear's method, because the trapezoidal rule stopped on a time step too small at the EN edge at ss_hot. One extraction of the block by signoff at sf_cold stopped on a time step too small 0.15 µs after the EN edge, in a .ci/run of 68d0d6c on 2026-12-25 on an 8-core AMD EPYC virtual machine without AVX-512, while the extractions of the same GDS in three earlier runs ran through at every corner. Signoff's extractions of one GDS differ from run to run in how the wiring capacitance is split, and enable_settle at ss_cold read 22.3 µs on two of them and 31.8 µs on the other two. That extraction ran through with trtol=1 and read 28.76 µs. signoff voids a run with any ngspice error, so a retry within the deck could not stand in, and the bench integrates with trtol=1 from the start. A run that stops short gives no figure.
+
+The enable bench runs an .op with EN low ahead of its transient, so that the transient's operating point starts from its answer, as the current bench's does below. Where the current moves by more than 1 nA before the edge, the start was not the EN-low state, and the bench prints the word unsettled for both figures. On the extraction at ss_cold that failed the current bench's .op, the bench read 31.74 µs with the current moving by 1.8 pA ahead of the edge. A copy whose operating point went straight to ngspice's fallback moved by 18.9 nA and printed unsettled, in a probe outside CI on the same day and machine.
 
 Results
 -------

@@ -81,6 +81,24 @@ def test_enable_gives_the_window_to_a_bias_that_never_starts(tmp_path):
     assert found["bias_settle_us"] == pytest.approx(199)
 
 
+@pytest.mark.parametrize("drift_na, unsettled", [(0.9, False), (1.1, True)])
+def test_enable_just_either_side_of_the_start_drift_bound(tmp_path, drift_na, unsettled):
+    # the EN-low current moves by drift_na ahead of the edge, as a start from an unsettled point would
+    drift_ua = drift_na * 1e-3
+    waveform = [(0, 0), (0.9e-6, drift_ua), (1e-6, drift_ua), (31e-6, 40), (200e-6, 40)]
+    deck = benches.enable_deck(load_case(CASE), load_core(SIZES), "xo39m25", SOURCES)
+    log = simulate(deck, drawing(waveform), tmp_path)
+    found = spice.figures(log, ["start_drift_ua"], tmp_path / "bench.log")
+    assert found["start_drift_ua"] == pytest.approx(drift_ua, rel=0.02)
+    if unsettled:
+        assert "bias_settle_us = unsettled" in log
+        with pytest.raises(spice.SpiceError, match="not a number"):
+            spice.figures(log, ["bias_settle_us"], tmp_path / "bench.log")
+    else:
+        assert spice.figures(log, ["bias_settle_us"], tmp_path / "bench.log")["bias_settle_us"] == pytest.approx(
+            27.0, abs=0.1)
+
+
 def test_enable_gives_no_figure_when_the_run_stops_short(tmp_path):
     # a node with no solution once 100 us have passed stops the transient there
     cell = "\n".join([f".subckt xo39m25 {TOP_PORTS}", "iload vdd vss pwl(0 0 1u 0 2u 40u)", "rvddb vddb vss 1meg",
