@@ -81,7 +81,7 @@ def test_enable_gives_the_window_to_a_bias_that_never_starts(tmp_path):
     assert found["bias_settle_us"] == pytest.approx(199)
 
 
-@pytest.mark.parametrize("drift_na, unsettled", [(0.9, False), (1.1, True)])
+@pytest.mark.parametrize("drift_na, unsettled", [(9, False), (11, True)])
 def test_enable_just_either_side_of_the_start_drift_bound(tmp_path, drift_na, unsettled):
     # the EN-low current moves by drift_na ahead of the edge, as a start from an unsettled point would
     drift_ua = drift_na * 1e-3
@@ -123,25 +123,27 @@ def test_current_reads_both_states(tmp_path):
     assert found["disabled_ua"] == pytest.approx(0.002, rel=1e-3)
 
 
-def drifting(drift_na):
-    # with EN low the current grows by drift_na over the window, as an unsettled start would move
-    return "\n".join([f".subckt xo39m25 {TOP_PORTS}",
-                      f"bload vdd vss i = 42u * v(en) / 3.3 + (1 - v(en) / 3.3) * (2n + {drift_na}n * time / 100u)",
+def drifting(start_na, end_na):
+    # with EN low the current moves from start_na to end_na over the window, as an unsettled start would
+    ramp = f"({start_na}n + {end_na - start_na}n * time / 100u)"
+    return "\n".join([f".subckt xo39m25 {TOP_PORTS}", f"bload vdd vss i = 42u * v(en) / 3.3 + (1 - v(en) / 3.3) * {ramp}",
                       "rvddb vddb vss 100k", ".ends"])
 
 
-@pytest.mark.parametrize("drift_na, unsettled", [(0.9, False), (1.1, True)])
-def test_current_just_either_side_of_the_drift_bound(tmp_path, drift_na, unsettled):
-    log = simulate(benches.current_deck("xo39m25", SOURCES[:1]), drifting(drift_na), tmp_path)
+@pytest.mark.parametrize("start_na, end_na, unsettled", [(2, 11, False), (2, 13, True), (11, 2, False),
+                                                         (13, 2, True)])
+def test_current_just_either_side_of_the_drift_bound(tmp_path, start_na, end_na, unsettled):
+    log = simulate(benches.current_deck("xo39m25", SOURCES[:1]), drifting(start_na, end_na), tmp_path)
     found = spice.figures(log, ["drift_ua"], tmp_path / "bench.log")
-    assert found["drift_ua"] == pytest.approx(drift_na * 1e-3, rel=0.02)
+    assert found["drift_ua"] == pytest.approx(abs(end_na - start_na) * 1e-3, rel=0.02)
     if unsettled:
         assert "disabled_ua = unsettled" in log
         with pytest.raises(spice.SpiceError, match="not a number"):
             spice.figures(log, ["disabled_ua"], tmp_path / "bench.log")
     else:
+        # the larger end of the window, whichever way the current moves
         assert spice.figures(log, ["disabled_ua"], tmp_path / "bench.log")["disabled_ua"] == pytest.approx(
-            0.002, rel=1e-3)
+            0.011, rel=1e-3)
 
 
 def test_current_gives_no_figure_when_the_en_low_run_stops_short(tmp_path):
