@@ -95,7 +95,7 @@ swing    swing_out                                    a transient of 720 cycles 
 
 The enable bench reads a settled current below half the stack's design current as a bias that never started and gives the whole window, 199 µs. Without that floor the zero-current state of the loop would settle at once and pass. The bench integrates by Gear's method, because the trapezoidal rule stopped on a time step too small at the EN edge at ss_hot. One extraction of the block by signoff at sf_cold stopped on a time step too small 0.15 µs after the EN edge, in a .ci/run of 68d0d6c on 2026-12-25 on an 8-core AMD EPYC virtual machine without AVX-512, while the extractions of the same GDS in three earlier runs ran through at every corner. Signoff's extractions of one GDS differ from run to run in how the wiring capacitance is split, and enable_settle at ss_cold read 22.3 µs on two of them and 31.8 µs on the other two. That extraction ran through with trtol=1 and read 28.76 µs. signoff voids a run with any ngspice error, so a retry within the deck could not stand in, and the bench integrates with trtol=1 from the start. A run that stops short gives no figure.
 
-The enable bench runs an .op with EN low ahead of its transient, so that the transient's operating point starts from its answer, as the current bench's does below. Where the current moves by more than 10 nA before the edge, the start was not the EN-low state, and the bench prints the word unsettled for both figures. On the extraction at ss_cold that failed the current bench's .op, the bench read 31.74 µs with the current moving by 1.8 pA ahead of the edge. A copy whose operating point went straight to ngspice's fallback moved by 18.9 nA and printed unsettled, in a probe outside CI on the same day and machine.
+The enable bench runs an .op with EN low ahead of its transient, so that the transient's operating point starts from its answer, as the current bench's does below. Where the current moves by more than 10 nA before the edge, the start was not the EN-low state, and the bench prints the word unsettled for both figures. In probes outside CI on the same day and machine, the bench read 31.74 µs at ss_cold on the extraction that failed the current bench's .op, with the current moving by 1.8 pA ahead of the edge, and a copy whose operating point went straight to ngspice's fallback moved by 18.9 nA and printed unsettled.
 
 Results
 -------
@@ -121,7 +121,7 @@ The sizer's margin lies 3.2 to 6.0 % below the extracted bench, the most at ss_h
 
 In that run the current bench's .op with EN low did not converge at ss_cold on the extracted block, neither within ngspice's default of 100 iterations nor by gmin or source stepping. ngspice then fell back on a transient op, which signoff notes. That transient stops 10 µs after its start, and its last point had not settled, so the row read 38.64 µA. With ``option itl1=1000`` that extraction converged by gmin stepping and read 0.19 pA. Another extraction of the same GDS, in a .ci/run of c5a5f1a on 2026-12-25 on the same machine, failed in the same way with 1,000 iterations and read 38.51 µA. Its floating nodes lie in the bias and the buffer's input, and they settle over milliseconds. In probes on that extraction outside CI, the fallback's transient read 2.47 µA when made to run for 1 ms and 0.127 µA for 10 ms, while a second .op from the fallback's last point converged by gmin stepping to 0.75 pA.
 
-The bench therefore follows the EN-low .op with 100 µs of transient, whose own operating point starts from the .op's answer. It prints the word unsettled, which fails the row, where the current moves by more than 10 nA, a tenth of the limit, in the window, and otherwise the largest magnitude in the window. On the failing extraction the current moved by 8 pA. A copy of the deck that sent the transient's operating point straight to the fallback moved by 38.7 µA and printed unsettled. The bound first stood at 1 nA, which a .ci/run of 77eb8af on the same day and machine failed at fs_hot. There source stepping found the .op, whose current of 0.17 nA became 1.30 nA at the transient's first step while floating bias nodes fell by 0.4 V/ms, so the current moved by 1.13 nA. The bench reads 1.30 nA there. tests/test_block_benches.py holds the bound with currents that rise and fall by 9 and 11 nA and a run that stops short.
+The bench therefore follows the EN-low .op with 100 µs of transient, whose own operating point starts from the .op's answer. It prints the word unsettled, which fails the row, where the current moves by more than 10 nA, a tenth of the limit, in the window, and otherwise the largest magnitude in the window. In probes outside CI on the same day and machine, the current moved by 8 pA on the failing extraction, and a copy of the deck that sent the transient's operating point straight to the fallback moved by 38.7 µA and printed unsettled. The bound first stood at 1 nA, which a .ci/run of 77eb8af on the same day and machine failed at fs_hot. There source stepping found the .op, whose current of 0.17 nA became 1.30 nA at the transient's first step while floating bias nodes fell by 0.4 V/ms, so the current moved by 1.13 nA. The bench read 1.30 nA on that extraction in a probe outside CI, and 1.29 nA at fs_hot in the .ci/run of 4fdd099 on the same day and machine. tests/test_block_benches.py holds the bound with currents that rise and fall by 9 and 11 nA and a run that stops short.
 
 Supply pushing
 --------------

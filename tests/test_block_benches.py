@@ -81,6 +81,16 @@ def test_enable_gives_the_window_to_a_bias_that_never_starts(tmp_path):
     assert found["bias_settle_us"] == pytest.approx(199)
 
 
+def judged(log, name, folder, unsettled):
+    # the figure, or the word unsettled in its place, which gives no number
+    if unsettled:
+        assert f"{name} = unsettled" in log
+        with pytest.raises(spice.SpiceError, match="not a number"):
+            spice.figures(log, [name], folder / "bench.log")
+        return None
+    return spice.figures(log, [name], folder / "bench.log")[name]
+
+
 @pytest.mark.parametrize("drift_na, unsettled", [(9, False), (11, True)])
 def test_enable_just_either_side_of_the_start_drift_bound(tmp_path, drift_na, unsettled):
     # the EN-low current moves by drift_na ahead of the edge, as a start from an unsettled point would
@@ -90,13 +100,9 @@ def test_enable_just_either_side_of_the_start_drift_bound(tmp_path, drift_na, un
     log = simulate(deck, drawing(waveform), tmp_path)
     found = spice.figures(log, ["start_drift_ua"], tmp_path / "bench.log")
     assert found["start_drift_ua"] == pytest.approx(drift_ua, rel=0.02)
-    if unsettled:
-        assert "bias_settle_us = unsettled" in log
-        with pytest.raises(spice.SpiceError, match="not a number"):
-            spice.figures(log, ["bias_settle_us"], tmp_path / "bench.log")
-    else:
-        assert spice.figures(log, ["bias_settle_us"], tmp_path / "bench.log")["bias_settle_us"] == pytest.approx(
-            27.0, abs=0.1)
+    settle_us = judged(log, "bias_settle_us", tmp_path, unsettled)
+    if not unsettled:
+        assert settle_us == pytest.approx(27.0, abs=0.1)
 
 
 def test_enable_gives_no_figure_when_the_run_stops_short(tmp_path):
@@ -136,14 +142,10 @@ def test_current_just_either_side_of_the_drift_bound(tmp_path, start_na, end_na,
     log = simulate(benches.current_deck("xo39m25", SOURCES[:1]), drifting(start_na, end_na), tmp_path)
     found = spice.figures(log, ["drift_ua"], tmp_path / "bench.log")
     assert found["drift_ua"] == pytest.approx(abs(end_na - start_na) * 1e-3, rel=0.02)
-    if unsettled:
-        assert "disabled_ua = unsettled" in log
-        with pytest.raises(spice.SpiceError, match="not a number"):
-            spice.figures(log, ["disabled_ua"], tmp_path / "bench.log")
-    else:
+    disabled_ua = judged(log, "disabled_ua", tmp_path, unsettled)
+    if not unsettled:
         # the larger end of the window, whichever way the current moves
-        assert spice.figures(log, ["disabled_ua"], tmp_path / "bench.log")["disabled_ua"] == pytest.approx(
-            0.011, rel=1e-3)
+        assert disabled_ua == pytest.approx(0.011, rel=1e-3)
 
 
 def test_current_gives_no_figure_when_the_en_low_run_stops_short(tmp_path):
