@@ -4,7 +4,7 @@ Case, crystal and critical gm
 Design
 ------
 
-A case is the input of every design. It holds the crystal record, the board capacitors, the supply and the temperature range, and ``begora/case.py`` reads it. The crystal is the Butterworth-Van Dyke model of ``begora/crystal.py``, a motional arm of Lm, Cm and Rm with the shunt capacitance C0 across it. The Pierce network of the core is in ``begora/pierce.py``. Its equations follow A Low-Power CMOS Crystal Oscillator Using a Stacked-Amplifier Architecture, §II-A, whose C3 is the crystal's C0 here.
+A case is the input of every design. It holds the crystal record, the capacitance outside the block on each crystal pin, the supply and the temperature range, and ``begora/case.py`` reads it. The crystal is the Butterworth-Van Dyke model of ``begora/crystal.py``, a motional arm of Lm, Cm and Rm with the shunt capacitance C0 across it. The Pierce network of the core is in ``begora/pierce.py``. Its equations follow A Low-Power CMOS Crystal Oscillator Using a Stacked-Amplifier Architecture, §II-A, whose C3 is the crystal's C0 here.
 
 ``python -m begora case tests/cases/xtal_39m25.toml`` reads a case and prints the crystal's derived figures.
 
@@ -21,8 +21,13 @@ crystal       motional_resistance_ohm     Rm, the largest ESR, used for every ma
 crystal       motional_capacitance_f      Cm
 crystal       motional_inductance_h       Lm
 crystal       shunt_capacitance_f         C0
-board         c1_f                        board capacitor on OUT, the amplifier input
-board         c2_f                        board capacitor on DRIVE, the amplifier output
+board         c1_f                        whole capacitance from OUT, the amplifier input,
+                                          to VSS outside the block, with the board
+                                          capacitor, traces, pad, ESD devices and package
+                                          together
+board         c2_f                        whole capacitance from DRIVE, the amplifier
+                                          output, to VSS outside the block, with the same
+                                          parts together
 supply        nominal_v                   nominal supply
 supply        tolerance                   relative tolerance of the supply
 temperature   min_c, max_c                temperature range in °C
@@ -52,7 +57,7 @@ Pulling is d(ln f)/dCL at the rated load, −Cm / (2 (C0 + CL) (C0 + CL + Cm)).
 Critical gm
 -----------
 
-With C1 and C2 the total capacitance on OUT and DRIVE, board and core together, the critical transconductance of the core is
+With C1 and C2 the total capacitance on OUT and DRIVE, the case's and the core's together, the critical transconductance of the core is
 
 .. math::
 
